@@ -1,0 +1,23 @@
+* fullscale: all 15 cells steered to OUTP, 1 kohm per side to AVDD, ideal 20 uA into IREF
+
+* supplies
+VAVDD AVDD 0 {vdd}
+VVDDL VDDL 0 {vddl}
+VHIGH DHIGH 0 {vddl}
+
+* ideal reference and loads
+IREF AVDD IREF 20u
+RP AVDD OUTP 1k
+RN AVDD OUTN 1k
+
+XDUT DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH
++ OUTP OUTN IREF AVDD VDDL 0 dac
+
+.control
+set num_threads=1
+op
+let ifs_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
+let ioutn_ua = (v(AVDD) - v(OUTN)) / 1k * 1e6
+print ifs_ua ioutn_ua
+.endc
+.end

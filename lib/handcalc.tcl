@@ -1,0 +1,178 @@
+# Operating points behind the hand calculation of the sizing notes
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] record.tcl]
+
+namespace eval handcalc {
+    # A_VT of nfet_g5v0d10v5 in the kit's model (sw_mm_vth0), mV um
+    variable avt 8.2
+    variable m1 {@m.xdut.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}
+}
+
+proc handcalc::cells {spicedir} {
+    set text ""
+    foreach name {dac_unit dac_ref dac} {
+        set path [file join $spicedir $name.spice]
+        if {![file readable $path]} {
+            return -code error "schematic $path is missing (run nascent-sizer netlist first)"
+        }
+        append text ".include [file normalize $path]\n"
+    }
+    return $text
+}
+
+# whole DAC at full scale, as the fullscale bench drives it
+proc handcalc::dac_deck {corner spicedir} {
+    variable m1
+    set deck "* hand calculation, full-scale operating point\n"
+    append deck [spice::header $corner] [cells $spicedir]
+    append deck {
+VAVDD AVDD 0 {vdd}
+VVDDL VDDL 0 {vddl}
+VHIGH DHIGH 0 {vddl}
+IREF AVDD IREF 20u
+RP AVDD OUTP 1k
+RN AVDD OUTN 1k
+XDUT DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH
++ OUTP OUTN IREF AVDD VDDL 0 dac
+.control
+set num_threads=1
+op
+}
+    append deck "let gm_id = $m1\[gm\] / $m1\[id\]\n"
+    append deck "let vdsat = $m1\[vdsat\]\n"
+    append deck {let ifs_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
+let vbn = v(IREF)
+let vcasc = v(XDUT.VCASC)
+let vdrv = v(XDUT.VDRV)
+let vds_m1 = v(XDUT.XU1.n1)
+let vds_switch = v(XDUT.XU1.n2p) - v(XDUT.XU1.n1)
+let off_drain = v(XDUT.XU1.n2n)
+let iavdd_ua = -i(VAVDD) * 1e6
+print gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua
+.endc
+.end
+}
+    return $deck
+}
+
+# reference slot and one unit with OUTP at AVDD - 0.3 V, which gives the mirror ratio
+proc handcalc::ratio_deck {corner spicedir} {
+    set deck "* hand calculation, mirror ratio of one unit to the reference slot\n"
+    append deck [spice::header $corner] [cells $spicedir]
+    append deck {
+VAVDD AVDD 0 {vdd}
+VVDDL VDDL 0 {vddl}
+VHIGH DHIGH 0 {vddl}
+VOUT OUTP 0 {vdd - 0.3}
+VOUTN OUTN 0 {vdd}
+IREF AVDD IREF 20u
+XREF IREF VCASC VDRV 0 dac_ref
+XU1 DHIGH OUTP OUTN IREF VCASC VDRV VDDL 0 dac_unit
+XBIAS IREF VCASC VDRV AVDD 0 dac_bias
+.control
+set num_threads=1
+op
+let ratio = -i(VOUT) / 20u
+print ratio
+.endc
+.end
+}
+    return $deck
+}
+
+# one row per corner: the figures of the full-scale point, sigma(I)/I predicted from gm/I, and 15 x ratio x 20 uA
+proc handcalc::table {limitsfile recordfile spicedir workdir} {
+    variable avt
+    set sizing [record::read $recordfile]
+    set m1 [record::device $sizing m1]
+    set area [expr {[dict get $m1 w] * [dict get $m1 l]}]
+    set rows {}
+    foreach corner [spice::corners $limitsfile] {
+        set name [dict get $corner name]
+        puts stderr "hand calculation: $name"
+        set point [spice::run [file join $workdir $name dac] [dac_deck $corner $spicedir]]
+        set ratio [spice::run [file join $workdir $name ratio] [ratio_deck $corner $spicedir]]
+        foreach key {gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua} {
+            if {![dict exists $point $key]} {
+                return -code error "corner $name: the operating point printed no $key"
+            }
+        }
+        if {![dict exists $ratio ratio]} {
+            return -code error "corner $name: the mirror-ratio run printed no ratio"
+        }
+        set row [dict create corner $name]
+        foreach key {gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua} {
+            dict set row $key [dict get $point $key]
+        }
+        dict set row sigma_pct [expr {100.0 * [dict get $point gm_id] * $avt * 1e-3 / sqrt($area)}]
+        dict set row ratio [dict get $ratio ratio]
+        dict set row hand_ifs_ua [expr {15 * 20.0 * [dict get $ratio ratio]}]
+        lappend rows $row
+    }
+    return $rows
+}
+
+# A bench deck run outside signoff on the schematic: its title line kept, the header and cells added after it.
+proc handcalc::bench {benchfile corner spicedir workdir} {
+    if {![file readable $benchfile]} {
+        return -code error "bench $benchfile cannot be read"
+    }
+    set channel [open $benchfile r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set deck [lindex $lines 0]\n
+    append deck [spice::header $corner] [cells $spicedir]
+    append deck [join [lrange $lines 1 end] \n]
+    return [spice::run $workdir $deck]
+}
+
+proc handcalc::format_table {rows} {
+    set columns {
+        corner     Corner           %s
+        gm_id      "gm/I (1/V)"     %.2f
+        sigma_pct  "sigma(I)/I (%)" %.2f
+        vdsat      "VDSAT M1 (V)"   %.3f
+        vds_m1     "VDS M1 (V)"     %.3f
+        vds_switch "VDS switch (V)" %.3f
+        vbn        "VBN (V)"        %.3f
+        vcasc      "VCASC (V)"      %.3f
+        vdrv       "VDRV (V)"       %.3f
+        off_drain  "Off drain (V)"  %.3f
+        ratio      "Ratio"          %.4f
+        hand_ifs_ua "15 x ratio x 20 uA" %.1f
+        ifs_ua     "Full scale (uA)" %.1f
+        iavdd_ua   "AVDD (uA)"      %.1f
+    }
+    set header {}
+    set widths {}
+    foreach {key title format} $columns {
+        lappend header $title
+    }
+    set body {}
+    foreach row $rows {
+        set cells {}
+        foreach {key title format} $columns {
+            lappend cells [format $format [dict get $row $key]]
+        }
+        lappend body $cells
+    }
+    foreach title $header {
+        lappend widths [string length $title]
+    }
+    foreach cells $body {
+        set index 0
+        foreach cell $cells {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] " "]
+    set out [list $rule [join [lmap title $header width $widths {format %-*s $width $title}] " "] $rule]
+    foreach cells $body {
+        lappend out [join [lmap cell $cells width $widths {format %-*s $width $cell}] " "]
+    }
+    lappend out $rule
+    return [join $out \n]
+}

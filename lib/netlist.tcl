@@ -1,0 +1,115 @@
+# SPICE netlister for the DAC cells, driven by the sizing record
+
+source [file join [file dirname [info script]] record.tcl]
+
+namespace eval netlist {
+    variable ports {
+        dac_unit {D OUTP OUTN VBN VCASC VDRV VDDL VSS}
+        dac_ref  {IREF VCASC VDRV VSS}
+        dac_bias {IREF VCASC VDRV AVDD VSS}
+        dac      {D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL VSS}
+    }
+    variable cells {dac_unit dac_ref dac}
+}
+
+# one kit device; w is the total over nf fingers, and the schematic carries it as one device
+proc netlist::device {sizing instance role terminals} {
+    set fields [record::device $sizing $role]
+    set kind [dict get $fields kind]
+    set w [dict get $fields w]
+    set l [dict get $fields l]
+    if {[string match res_* $kind]} {
+        return "X$instance $terminals sky130_fd_pr__$kind l=$l"
+    }
+    return "X$instance $terminals sky130_fd_pr__$kind w=$w l=$l"
+}
+
+proc netlist::subckt {name body} {
+    variable ports
+    set text ".subckt $name [dict get $ports $name]\n"
+    append text [join $body \n] \n
+    append text ".ends $name\n"
+    return $text
+}
+
+proc netlist::dac_unit {sizing} {
+    subckt dac_unit [list \
+        [device $sizing M1 m1      "n1 VBN VSS VSS"] \
+        [device $sizing M2 switch  "n2p gp n1 VSS"] \
+        [device $sizing M3 switch  "n2n gn n1 VSS"] \
+        [device $sizing M4 cascode "OUTP VCASC n2p VSS"] \
+        [device $sizing M5 cascode "OUTN VCASC n2n VSS"] \
+        [device $sizing MB1N buf_n "db D VSS VSS"] \
+        [device $sizing MB1P buf_p "db D VDDL VDDL"] \
+        [device $sizing MB2N buf_n "dd db VSS VSS"] \
+        [device $sizing MB2P buf_p "dd db VDDL VDDL"] \
+        [device $sizing MD1N drv_n "gp db VSS VSS"] \
+        [device $sizing MD1P drv_p "gp db VDRV VDRV"] \
+        [device $sizing MD2N drv_n "gn dd VSS VSS"] \
+        [device $sizing MD2P drv_p "gn dd VDRV VDRV"]]
+}
+
+# copy of M1 under an always-on replica switch and a replica cascode, gate from the top of the stack
+proc netlist::dac_ref {sizing} {
+    subckt dac_ref [list \
+        [device $sizing M1 m1      "n1 IREF VSS VSS"] \
+        [device $sizing M2 switch  "n2 VDRV n1 VSS"] \
+        [device $sizing M4 cascode "IREF VCASC n2 VSS"]]
+}
+
+proc netlist::dac_bias {sizing} {
+    subckt dac_bias [list \
+        [device $sizing MN1 bias_n      "pbias IREF VSS VSS"] \
+        [device $sizing MP1 bias_p      "pbias pbias AVDD AVDD"] \
+        [device $sizing MP2 bias_p      "VCASC pbias AVDD AVDD"] \
+        [device $sizing MC1 vcasc_n     "VCASC VCASC VSS VSS"] \
+        [device $sizing MC2 vcasc_cap   "VSS VCASC VSS VSS"] \
+        [device $sizing MP3 bias_p      "vgate pbias AVDD AVDD"] \
+        [device $sizing MG1 vdrv_follow "vgate vgate vlevel VSS"] \
+        [device $sizing MG2 vdrv_level  "vlevel vlevel VSS VSS"] \
+        [device $sizing MF1 vdrv_follow "AVDD vgate VDRV VSS"] \
+        [device $sizing RL1 vdrv_load   "VDRV VSS VSS"] \
+        [device $sizing MC3 vdrv_cap    "VSS VDRV VSS VSS"]]
+}
+
+# 15 units, a dummy at each end with its gates at VSS, the reference slot and the bias
+proc netlist::dac {sizing} {
+    set body [list "XREF IREF VCASC VDRV VSS dac_ref"]
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend body "XU$k D$k OUTP OUTN IREF VCASC VDRV VDDL VSS dac_unit"
+    }
+    foreach side {A B} {
+        lappend body "XDUMMY$side VSS OUTP OUTN VSS VCASC VDRV VDDL VSS dac_unit"
+    }
+    lappend body "XBIAS IREF VCASC VDRV AVDD VSS dac_bias"
+    set text [subckt dac $body]
+    append text \n [dac_bias $sizing]
+    return $text
+}
+
+proc netlist::cell {sizing name} {
+    variable cells
+    if {$name ni $cells} {
+        return -code error "no such cell '$name' (cells: [join $cells {, }])"
+    }
+    set text "* $name, written by bin/nascent-sizer netlist from the sizing record; do not edit\n"
+    append text [$name $sizing]
+    return $text
+}
+
+# writes every cell's schematic into DIR, each through a temporary file
+proc netlist::write {recordfile dir} {
+    variable cells
+    set sizing [record::read $recordfile]
+    file mkdir $dir
+    set written {}
+    foreach name $cells {
+        set path [file join $dir $name.spice]
+        set channel [open $path.tmp w]
+        puts -nonewline $channel [cell $sizing $name]
+        close $channel
+        file rename -force $path.tmp $path
+        lappend written $path
+    }
+    return $written
+}

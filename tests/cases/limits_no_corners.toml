@@ -1,0 +1,3 @@
+# Test case: a limits file with rows but no corners.
+kind = "analog"
+kit = "sky130"

@@ -1,0 +1,3 @@
+# Test case: a thick-oxide cascode 5 nm shorter than its kit minimum of 0.5 um.
+record 1 kit sky130A
+device cascode nfet_g5v0d10v5 w 2 l 0.495 nf 1

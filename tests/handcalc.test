@@ -1,0 +1,59 @@
+# Full-scale bench against the hand calculation, and the corner runner
+
+source [file join $::root lib handcalc.tcl]
+
+set limits [file join $::root signoff dac.limits.toml]
+set spicedir [file join $::root build spice]
+set work [makeDirectory handcalc_work]
+exec tclsh [file join $::root bin nascent-sizer] netlist --out $spicedir
+
+proc corner {name} {
+    foreach corner [spice::corners $::limits] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+test corners-read "the specification's seven corners" -body {
+    lmap corner [spice::corners $limits] {dict get $corner name}
+} -result {tt ss_hot ss_cold ff_hot ff_cold sf fs}
+
+test corners-garbled "a garbled limits file fails with the parser's message" -body {
+    spice::corners [file join $::root tests cases limits_garbled.toml]
+} -returnCodes error -match glob -result {*limits_garbled.toml: *TOMLDecodeError*}
+
+test corners-none "a limits file without corners fails" -body {
+    spice::corners [file join $::root tests cases limits_no_corners.toml]
+} -returnCodes error -match glob -result {*has no corners}
+
+test corners-missing "a missing limits file fails" -body {
+    spice::corners [file join $::root tests cases no_such_limits.toml]
+} -returnCodes error -match glob -result {*cannot be read}
+
+test header-unknown-process "an unknown process fails" -body {
+    spice::header {name odd process xx vdd 3.3 temp 27}
+} -returnCodes error -result {corner odd: unknown process 'xx'}
+
+test run-failed-simulation "a deck that ngspice cannot run fails" -body {
+    spice::run [file join $work broken] "* broken\nX1 a b no_such_subckt\n.control\nop\n.endc\n.end"
+} -returnCodes error -match glob -result {*ngspice*}
+
+# The bench at tt on the schematic against 15 units times the mirror ratio of one unit to the
+# reference slot. A factor of 2 or a swapped load would be far outside 1%.
+test fullscale-hand-tt "fullscale bench at tt within 1% of 15 x ratio x 20 uA" -body {
+    set corner [corner tt]
+    set bench [handcalc::bench [file join $::root benches fullscale.sp] $corner $spicedir [file join $work bench]]
+    set ratio [spice::run [file join $work ratio] [handcalc::ratio_deck $corner $spicedir]]
+    set hand [expr {15 * 20.0 * [dict get $ratio ratio]}]
+    set error [expr {abs([dict get $bench ifs_ua] - $hand) / $hand}]
+    list [expr {$error < 0.01}] [expr {abs([dict get $ratio ratio] - 1) < 0.05}]
+} -result {1 1}
+
+test fullscale-bench-outn "the bench leaves OUTN without current at full scale" -body {
+    set bench [handcalc::bench [file join $::root benches fullscale.sp] [corner tt] $spicedir [file join $work bench_outn]]
+    expr {abs([dict get $bench ioutn_ua]) < 0.1}
+} -result 1
+
+cleanupTests

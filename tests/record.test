@@ -1,0 +1,74 @@
+# Sizing record reader
+
+source [file join $::root lib record.tcl]
+
+proc case {name} {
+    file join $::root tests cases $name
+}
+
+test record-design "the design's record reads with every device" -body {
+    set sizing [record::read [file join $::root design sizing.tcl]]
+    list [dict get $sizing kit] [llength [dict keys [dict get $sizing devices]]] \
+        [record::device $sizing m1] [dict keys [dict get $sizing predicted]]
+} -result {sky130A 15 {kind nfet_g5v0d10v5 w 8 l 4 nf 2} {tt ss_hot ss_cold ff_hot ff_cold sf fs}}
+
+test record-missing-size "a device without a length fails" -body {
+    record::read [case record_missing_size.tcl]
+} -returnCodes error -match glob -result {*device 'm1' has no size l}
+
+test record-garbled "a record cut off mid-line fails" -body {
+    record::read [case record_garbled.tcl]
+} -returnCodes error -match glob -result {*record_garbled.tcl: cannot be read: missing close-brace*}
+
+test record-off-grid "a width off the 5 nm grid fails" -body {
+    record::read [case record_off_grid.tcl]
+} -returnCodes error -match glob -result {*device 'switch' has w = 2.003 um per finger, off the kit's 0.005 um grid}
+
+test record-finger-off-grid "a finger width off the grid fails" -body {
+    record::read [case record_finger_off_grid.tcl]
+} -returnCodes error -match glob -result {*device 'm1' has w = 4.0025 um per finger, off the kit's 0.005 um grid}
+
+test record-short-channel "a thin switch 5 nm under the minimum length fails" -body {
+    record::read [case record_short_channel.tcl]
+} -returnCodes error -match glob -result {*device 'switch' has l = 0.145 um per finger, below the kit's minimum of 0.15 um for nfet_01v8}
+
+test record-short-thick "a thick cascode 5 nm under its minimum length fails" -body {
+    record::read [case record_narrow_thick.tcl]
+} -returnCodes error -match glob -result {*device 'cascode' has l = 0.495 um per finger, below the kit's minimum of 0.5 um for nfet_g5v0d10v5}
+
+test record-unknown-kind "an unknown device kind fails" -body {
+    record::read [case record_unknown_kind.tcl]
+} -returnCodes error -match glob -result {*device 'm1' has unknown kind 'nfet_g5v0d10v5_lvt'}
+
+test record-wrong-kit "a record for another kit fails" -body {
+    record::read [case record_wrong_kit.tcl]
+} -returnCodes error -match glob -result {*kit 'nokit' is not one this netlister draws (sky130A)}
+
+test record-not-number "a width that is not a number fails" -body {
+    record::read [case record_not_number.tcl]
+} -returnCodes error -match glob -result {*device 'm1' has w = 'eight', not a positive number}
+
+test record-no-header "a record without its record line fails" -body {
+    record::read [case record_no_header.tcl]
+} -returnCodes error -match glob -result {*has no 'record' line}
+
+test record-missing-device "a record without the cascode fails" -body {
+    record::read [case record_missing_device.tcl]
+} -returnCodes error -match glob -result {*device 'cascode' is missing}
+
+test record-missing-file "a record that does not exist fails" -body {
+    record::read [case no_such_record.tcl]
+} -returnCodes error -match glob -result {*no_such_record.tcl: cannot be read}
+
+test record-no-commands "a record cannot run commands" -body {
+    set file [makeFile "record 1 kit sky130A\nexec true\n" record_exec.tcl]
+    record::read $file
+} -returnCodes error -match glob -result {*cannot be read: invalid command name "exec"}
+
+test record-at-minimum "sizes exactly at the kit's minimum read" -body {
+    set file [makeFile "record 1 kit sky130A\ndevice switch nfet_01v8 w 0.42 l 0.15\ndevice cascode nfet_g5v0d10v5 w 0.42 l 0.5" record_minimum.tcl]
+    catch {record::read $file} message
+    set message
+} -match glob -result {*device 'm1' is missing}
+
+cleanupTests

@@ -1,0 +1,39 @@
+# nascent-sizer
+
+nascent-sizer sizes the output stage of a current-steering DAC and its bias in SKY130 at every
+corner of the specification, draws the cells in Magic and carries them through sign-off. The
+first design is a 15-cell thermometer DAC (20 uA units, 1 kohm loads, 3.3 V analog and 1.8 V
+logic) behind a two-channel look-ahead MASH 1-1 modulator.
+
+## Set-up
+
+Two commands, from the repository's root:
+
+    make        # builds every netlist and layout from source and runs sign-off on the DAC
+    make test   # runs the tests; the last line reads "N passed, N failed"
+
+`make netlist` and `make layout` build the parts alone into `build/`. `make pending` prints the
+open items of sign-off.
+
+## Tools
+
+The project needs these tools on PATH: tclsh with tcllib, python3 (3.11 or newer), ngspice,
+Magic, Netgen, KLayout and `signoff`, with the sky130A PDK under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off command. `signoff run signoff/dac.toml` runs DRC, LVS,
+extraction and every bench of the specification, and its last line is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is still on
+`signoff/pending`, the list of rows not met yet and parts not built yet.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `bin/` | the `nascent-sizer` command (`--help` lists its commands) |
+| `lib/` | the Tcl package: record reader, netlister, corner runner |
+| `design/` | the sizing record that schematics and layouts are generated from |
+| `layout/` | Magic Tcl scripts for each cell |
+| `benches/` | ngspice decks for sign-off |
+| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `doc/` | sizing notes and the design review table |
+| `tests/` | tcltest suites, our own `cases/`, `fixtures/` taken from elsewhere, planted `faults/` |
