@@ -56,4 +56,27 @@ test fullscale-bench-outn "the bench leaves OUTN without current at full scale" 
     expr {abs([dict get $bench ioutn_ua]) < 0.1}
 } -result 1
 
+test hand-calc-command-garbled "the command refuses a garbled limits file" -body {
+    set code [catch {exec tclsh [file join $::root bin nascent-sizer] hand-calc \
+        --limits [file join $::root tests cases limits_garbled.toml] --work [file join $work command]} message]
+    list $code [string match "*limits_garbled.toml: *TOMLDecodeError*" $message]
+} -result {1 1}
+
+test hand-calc-command-help "the command answers --help" -body {
+    exec tclsh [file join $::root bin nascent-sizer] hand-calc --help
+} -match glob -result {usage: nascent-sizer hand-calc*}
+
+# The plan's rule for VBN: each unit current within 1% of IREF with OUTP at AVDD - 0.3 V, at every corner.
+test unit-ratio-corners "one unit within 1% of IREF at every corner" -body {
+    set outside {}
+    foreach corner [spice::corners $limits] {
+        set name [dict get $corner name]
+        set ratio [dict get [spice::run [file join $work ratio_$name] [handcalc::ratio_deck $corner $spicedir]] ratio]
+        if {abs($ratio - 1) > 0.01} {
+            lappend outside $name [format %.4f $ratio]
+        }
+    }
+    set outside
+} -result {}
+
 cleanupTests

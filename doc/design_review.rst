@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+This is the project's own table of the design review of the first plan, with the cases of
+the second review and those found while sizing. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Where that
+test belongs to a part not built yet, the row names the part and says that the test is not
+written yet. Figures name the run that made them.
+
+Design review of the first plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The printed post-decode C1 = CF0·CL1 + CL0·(CF0 + CL1) disagrees with the
+       loop-unrolled modulator in 2720 of 4096 cases at q = 4. The bar over CL0 was lost in
+       the text.
+     - high
+     - Implement C1 = CF0·CL1 + !CL0·(CF0 + CL1).
+     - The exhaustive equivalence in the Tcl model and the formal proof on the RTL, both
+       carried by the modulator. Not written yet.
+   * - R2
+     - With the driver on VDDL the on switch's gate reaches 1.95 V in DC at ff and 2.04 to
+       2.12 V in a full-scale step. The off switch's drain reached 2.04 V at ff_hot.
+     - high
+     - The driver runs from VDRV, made by a follower from AVDD. The drivers in dac_unit are
+       on VDRV, and the dac schematic has the follower with 1.7 pF of decoupling. VDRV is
+       1.48 to 1.58 V and the off switch's drain at most 1.69 V in DC (``nascent-sizer
+       hand-calc``, sizing notes).
+     - The oxide bench at ff_hot and ff_cold through both full-scale steps, with a negative
+       case of a driver on VDDL. Not written yet; the switch_oxide rows stay pending.
+   * - R3
+     - A plain diode copy of M1 sits at VDS = VGS, and full scale falls to 270 to 282 uA
+       at ss_hot and other corners.
+     - high
+     - The copy of M1 in dac_ref sits under an always-on replica switch and a replica
+       cascode, with its gate from the top of the stack.
+     - The fullscale bench on the schematic passes at all seven corners, 302.20 uA at
+       ss_hot and 302.67 uA at ss_cold (``signoff sim signoff/dac.toml fullscale
+       --schematic``). The sizer case with a plain diode at the VDSAT edge belongs to the
+       sizer and is not written yet.
+   * - R4
+     - The plain corner sections set MC_MM_SWITCH to 0, so a Monte Carlo run shows no
+       mismatch and the A_VT fit comes out zero. ``set rndseed`` did not repeat.
+     - high
+     - Mismatch runs load the ``_mm`` sections and set the seed with ``.option seed`` or
+       ``setseed``. The confirmation is two-sided.
+     - The A_VT fit within 10% of 8.2 mV um, a failing fit on a plain section and two
+       identical fresh runs, all carried by the matching fit. Not written yet. The hand
+       calculation takes A_VT from the model parameter and runs no Monte Carlo.
+   * - R5
+     - An 8/2 cascode settled in 2.3 to 3.0 ns and failed at five corners; with an
+       undecoupled VCASC it took 7.3 to 9.3 ns.
+     - high
+     - The cascode is 2/0.5 um (1 um2), from the settling budget in the sizing notes, and
+       VCASC has 1.2 pF of decoupling in the dac schematic.
+     - The settle bench in both directions at ss_hot and fs on the extracted array, and a
+       sizer case that rejects an 8/2 cascode. Neither is written yet.
+   * - R6
+     - A 0.5 um cascode still gives 12 to 104 Mohm against the 2 Mohm row, so the
+       cascode_l_min fault cannot fail it.
+     - medium
+     - None to the design, which is never weakened to catch a fault.
+     - The fault run of cascode_l_min with the rout bench, its result recorded. Not planted
+       yet.
+   * - R7
+     - A full-scale 8-bit sine gives y from -1 to 17, and a 4-bit register wraps the
+       excursions into 15-LSB glitches.
+     - medium
+     - Clamp the input to 16 ... 223 ahead of the look-ahead adder in the RTL and the model.
+     - Inputs 0, 15, 16, 223, 224 and 255 and a full-scale sine through the RTL and the
+       model, carried by the modulator. Not written yet.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The plan leaves the SNDR tone open. A DAC with a cubic INL of 0.25 LSB peak passes
+       both static rows, and its third harmonic lies in band for a 3 MHz tone (SNDR about
+       35 dB) but at 50 MHz, out of band, for a band-edge tone (about 49 dB). The system
+       bench can hide distortion the same way.
+     - high
+     - The sndr and system benches use one fixed tone, coherent, near the full clamp range
+       and below 3.3 MHz (a fifth of the 16.7 MHz band edge), so that harmonics 2 to 5 fall
+       in band. The band-edge tone runs separately and only for spur_db.
+     - Both benches belong to the behavioural loop and the modulator and are not written
+       yet. The rule stands in the reasons of the sndr, sndr_mismatch and sndr_transient
+       rows of the pending list. Nothing was simulated for this case.
+
+Found while sizing
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A first VDRV follower took its pull-down from a copy of M1 at VBN. With the ideal
+       20 uA source the operating point at ss_cold and fs settled with IREF at 13 V and
+       VDRV at 0.64 V. A higher VBN made the pull-down stronger, which lowered VDRV and
+       starved the replica switch, so VBN rose further.
+     - high
+     - The follower's load is a resistor (res_xhigh_po, 25 um), so a rising VBN can only
+       raise VDRV.
+     - The fullscale bench at ss_cold and fs, 302.67 and 303.27 uA.
+   * - N2
+     - The unit current is 1.09% above IREF at fs with OUTP at AVDD - 0.3 V, just outside
+       the plan's 1% rule for VBN. The unit's cascode drain sits near 3 V and the
+       reference's at VBN, so M1 in the unit sees about 40 mV more VDS.
+     - low
+     - None yet. The full_scale row holds with 11.7 uA to spare, and the sizer will take
+       the rule up.
+     - The test unit-ratio-corners, a listed miss.
