@@ -133,3 +133,16 @@ Found while sizing
      - None yet. The full_scale row holds with 11.7 uA to spare, and the sizer will take
        the rule up.
      - The test unit-ratio-corners, a listed miss.
+   * - N3
+     - A first transient of the dac schematic at ff_hot (all 15 inputs stepped together,
+       1 kohm and 200 fF per side) shows the drain of an off switch at 1.69 V after a long
+       off time and 2.19 V just after its gate turns on, above the 1.95 V thin-oxide limit.
+       The same run at ss_hot peaks at 2.09 V and at tt at 1.75 V. Those runs were an
+       exploration outside the project's benches and are not committed.
+     - high
+     - None yet. VCASC sets where the off drain floats to, and it cannot simply come down,
+       because M1 has only 0.2 V of VDS above VDSAT at ff_hot. The oxide bench and the
+       sizer will take it up, with a smaller switch, a lower VCASC at the fast corners or
+       more capacitance on the cascode's source as candidates.
+     - The switch_oxide row, whose bench is not written yet, and whose pending reason names
+       this case.

@@ -57,6 +57,9 @@ proc record::read {file} {
     if {[dict get $result version] eq ""} {
         fail $file "has no 'record' line"
     }
+    if {[dict get $result kit] eq ""} {
+        fail $file "names no kit on its record line"
+    }
     foreach name $required {
         if {![dict exists $result devices $name]} {
             fail $file "device '$name' is missing"
@@ -155,5 +158,8 @@ proc record::Predicted {file corner args} {
 
 # one device's fields
 proc record::device {sizing name} {
+    if {![dict exists $sizing devices $name]} {
+        return -code error -errorcode {RECORD INVALID} "sizing record has no device '$name'"
+    }
     dict get $sizing devices $name
 }

@@ -56,6 +56,14 @@ test record-missing-device "a record without the cascode fails" -body {
     record::read [case record_missing_device.tcl]
 } -returnCodes error -match glob -result {*device 'cascode' is missing}
 
+test record-no-kit "a record line without a kit fails" -body {
+    record::read [case record_no_kit.tcl]
+} -returnCodes error -match glob -result {*names no kit on its record line}
+
+test record-unknown-role "asking for a device the record does not hold fails" -body {
+    record::device [record::read [file join $::root design sizing.tcl]] m9
+} -returnCodes error -result {sizing record has no device 'm9'}
+
 test record-missing-file "a record that does not exist fails" -body {
     record::read [case no_such_record.tcl]
 } -returnCodes error -match glob -result {*no_such_record.tcl: cannot be read}
