@@ -76,7 +76,12 @@ proc spice::run {dir deck} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
-    if {[catch {exec ngspice -b $path >& [file join $dir run.log] < /dev/null} message]} {
+    # ngspice drops side files such as bsim4v5.out into its working folder, so it runs in DIR
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b run.sp >& run.log < /dev/null} message]
+    cd $here
+    if {$code} {
         return -code error "ngspice failed in $dir: $message (see run.log)"
     }
     set channel [open [file join $dir run.log] r]

@@ -7,7 +7,8 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set ::root [file dirname $here]
 
-configure -testdir $here -singleproc 1 -verbose {e}
+file mkdir [file join $::root build tests]
+configure -testdir $here -tmpdir [file join $::root build tests] -singleproc 1 -verbose {e}
 foreach {option value} $argv {
     configure $option $value
 }
