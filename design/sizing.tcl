@@ -1,4 +1,4 @@
-# Hand-filled until the sizer exists: every size below comes from the hand calculation in the sizing notes (doc/sizing.rst).
+# Hand-filled until the sizer exists. Every size below comes from the hand calculation in "Sizing of the output stage".
 record 1 kit sky130A
 
 # unit cell and reference slot

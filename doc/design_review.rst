@@ -34,9 +34,9 @@ Design review of the first plan
      - The driver runs from VDRV, made by a follower from AVDD. The drivers in dac_unit are
        on VDRV, and the dac schematic has the follower with 1.7 pF of decoupling. VDRV is
        1.48 to 1.58 V and the off switch's drain at most 1.69 V in DC (``nascent-sizer
-       hand-calc``, sizing notes).
+       hand-calc``, "Sizing of the output stage", Operating points).
      - The oxide bench at ff_hot and ff_cold through both full-scale steps, with a negative
-       case of a driver on VDDL. Not written yet; the switch_oxide rows stay pending.
+       case of a driver on VDDL. Not written yet, so the switch_oxide rows stay pending.
    * - R3
      - A plain diode copy of M1 sits at VDS = VGS, and full scale falls to 270 to 282 uA
        at ss_hot and other corners.
@@ -60,7 +60,7 @@ Design review of the first plan
      - An 8/2 cascode settled in 2.3 to 3.0 ns and failed at five corners; with an
        undecoupled VCASC it took 7.3 to 9.3 ns.
      - high
-     - The cascode is 2/0.5 um (1 um2), from the settling budget in the sizing notes, and
+     - The cascode is 2/0.5 um (1 um2), from the settling budget in "Sizing of the output stage" (Cascode), and
        VCASC has 1.2 pF of decoupling in the dac schematic.
      - The settle bench in both directions at ss_hot and fs on the extracted array, and a
        sizer case that rejects an 8/2 cascode. Neither is written yet.
@@ -137,12 +137,12 @@ Found while sizing
      - A first transient of the dac schematic at ff_hot (all 15 inputs stepped together,
        1 kohm and 200 fF per side) shows the drain of an off switch at 1.69 V after a long
        off time and 2.19 V just after its gate turns on, above the 1.95 V thin-oxide limit.
-       The same run at ss_hot peaks at 2.09 V and at tt at 1.75 V. Those runs were an
-       exploration outside the project's benches and are not committed.
+       The same step at ss_hot peaked at 2.09 V and at tt at 1.75 V in an exploration run
+       that is not committed. The ff_hot step is the test oxide-probe-ff-hot.
      - high
      - None yet. VCASC sets where the off drain floats to, and it cannot simply come down,
        because M1 has only 0.2 V of VDS above VDSAT at ff_hot. The oxide bench and the
        sizer will take it up, with a smaller switch, a lower VCASC at the fast corners or
        more capacitance on the cascode's source as candidates.
-     - The switch_oxide row, whose bench is not written yet, and whose pending reason names
-       this case.
+     - The test oxide-probe-ff-hot, a listed miss, and the switch_oxide row, whose bench is
+       not written yet and whose pending reason names this case.

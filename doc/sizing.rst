@@ -56,14 +56,16 @@ The stack from VSS to OUTP is M1, the on switch and the cascode. At full scale O
 0.3 V below AVDD, so it is 2.7 V at the slow corners. VCASC is made by a single long diode
 (1/6 um at 5 uA), so it follows the cascode's VGS and adds room for M1. M1 then sees 0.39 to
 0.67 V against a VDSAT of 0.29 to 0.46 V, and the switch drops 25 to 55 mV. The cascode has
-more than 1.2 V of VDS at every corner.
+more than 2 V of VDS at every corner.
 
 VDRV comes from a source follower whose gate is set by a stack of a diode matched to the
 follower and a long diode (1/5 um), so VDRV is close to that diode's VGS. It lies between
 1.48 and 1.58 V, which keeps the switch gates well below 1.95 V in DC and leaves the
-switches about 1 V of gate drive at ss_cold. The off switch's drain floats up to 1.69 V at
-ff_hot in DC. The kick when its gate turns on is not simulated yet; the oxide bench will
-do that.
+switches about 1.1 V of VGS at ss_cold. The off switch's drain floats up to 1.69 V at
+ff_hot in DC. The test oxide-probe-ff-hot steps all 15 inputs at ff_hot and reads 2.19 V on
+that drain just after its gate turns on, above the 1.95 V thin-oxide limit. It is a listed
+miss, and the oxide bench and the sizer must bring the peak down (case N3 of the design
+review table).
 
 Cascode
 -------
