@@ -105,6 +105,18 @@ proc layout::finish {cell} {
 }
 
 # Bounding box of TYPES inside the cell being edited, within AREA.
+# moves a device's lower-left corner to (x, y) and fails where Magic put it elsewhere
+proc layout::place {name x y} {
+    select cell $name
+    move to ${x}um ${y}um
+    select cell $name
+    lassign [box values] placed_x placed_y
+    if {abs($placed_x - $x) > 0.001 || abs($placed_y - $y) > 0.001} {
+        error "device $name could not be moved to ($x, $y)"
+    }
+    select clear
+}
+
 proc layout::extent {types area} {
     box values {*}[lmap value $area {format %sum $value}]
     select clear
@@ -155,14 +167,7 @@ proc layout::device {sizing role name x y args} {
     }
     load $parent
 
-    select cell $name
-    move to ${x}um ${y}um
-    select cell $name
-    lassign [box values] placed_x placed_y
-    if {abs($placed_x - $x) > 0.001 || abs($placed_y - $y) > 0.001} {
-        error "device $name could not be moved to ($x, $y)"
-    }
-    select clear
+    place $name $x $y
     set dx [expr {$x - $ox1}]
     set dy [expr {$y - $oy1}]
 
@@ -237,15 +242,7 @@ proc layout::shift {device dx dy} {
     set name [dict get $device name]
     select cell $name
     lassign [box values] x1 y1
-    set x [ongrid [expr {$x1 + $dx}]]
-    set y [ongrid [expr {$y1 + $dy}]]
-    move to ${x}um ${y}um
-    select cell $name
-    lassign [box values] placed_x placed_y
-    if {abs($placed_x - $x) > 0.001 || abs($placed_y - $y) > 0.001} {
-        error "device $name could not be moved to ($x, $y)"
-    }
-    select clear
+    place $name [ongrid [expr {$x1 + $dx}]] [ongrid [expr {$y1 + $dy}]]
     foreach key {outline gate ring} {
         dict set device $key [lmap value [dict get $device $key] offset [list $dx $dy $dx $dy] {expr {$value + $offset}}]
     }
