@@ -32,7 +32,7 @@ Design review of the first plan
        2.12 V in a full-scale step. The off switch's drain reached 2.04 V at ff_hot.
      - high
      - The driver runs from VDRV, made by a follower from AVDD. The drivers in dac_unit are
-       on VDRV, and the dac schematic has the follower with 1.7 pF of decoupling. VDRV is
+       on VDRV, and the dac schematic has the follower with 200 um2 of thin-oxide gate as decoupling. VDRV is
        1.48 to 1.58 V and the off switch's drain at most 1.69 V in DC (``nascent-sizer
        hand-calc``, "Sizing of the output stage", Operating points).
      - The oxide bench at ff_hot and ff_cold through both full-scale steps, with a negative
@@ -61,7 +61,7 @@ Design review of the first plan
        undecoupled VCASC it took 7.3 to 9.3 ns.
      - high
      - The cascode is 2/0.5 um (1 um2), from the settling budget in "Sizing of the output stage" (Cascode), and
-       VCASC has 1.2 pF of decoupling in the dac schematic.
+       VCASC has 400 um2 of thick-oxide gate as decoupling in the dac schematic.
      - The settle bench in both directions at ss_hot and fs on the extracted array, and a
        sizer case that rejects an 8/2 cascode. Neither is written yet.
    * - R6

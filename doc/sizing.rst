@@ -26,11 +26,11 @@ driver       nfet_01v8         0.42   0.15   1       two inverters on VDRV, one 
 bias_n       nfet_g5v0d10v5    2      4      1       copy of M1 at a quarter width, 5 uA
 bias_p       pfet_g5v0d10v5    4      1      1       PMOS mirror feeding both generators
 vcasc_n      nfet_g5v0d10v5    1      6      1       diode that sets VCASC
-vcasc_cap    nfet_g5v0d10v5    40     10     4       VCASC decoupling, about 1.2 pF
+vcasc_cap    nfet_g5v0d10v5    40     10     4       VCASC decoupling, 400 um2 of thick gate
 vdrv_level   nfet_g5v0d10v5    1      5      1       diode that sets the follower's gate
 vdrv_follow  nfet_g5v0d10v5    4      0.5    1       VDRV follower and its matched diode
-vdrv_load    res_xhigh_po_0p35 0.35   25     1       follower load, about 140 kohm
-vdrv_cap     nfet_01v8         20     10     2       VDRV decoupling, about 1.7 pF
+vdrv_load    res_xhigh_po_0p35 0.35   25     1       follower load, 71 squares of xhigh_po
+vdrv_cap     nfet_01v8         20     10     2       VDRV decoupling, 200 um2 of thin gate
 ============ ================= ====== ====== ======= ===============================================
 
 Current source
@@ -105,6 +105,8 @@ just outside the plan's rule of each unit within 1% of IREF, although the full-s
 (285 to 315 uA) holds with 11.7 uA to spare. The sizer has to take this up, for example with
 more VDS on M1 or a longer cascode.
 
-The supply column includes the 300 uA through the loads. The bias takes 5 uA in the mirror
-branch, 5 uA in each generator and about 10 uA in the follower, so about 345 uA is drawn
-from AVDD in all, which leaves room under the 0.4 mA stretch row.
+The supply column is the whole current of the AVDD source in the bench, so it includes the
+301 to 303 uA through the loads and the 20 uA of the ideal reference, which the bench draws from
+AVDD too. The rest, 20 to 25 uA, is the bias: 5 uA in the mirror branch, 5 uA in each
+generator and about 10 uA through the follower and its load. Without the reference the
+block and its loads draw 323 to 327 uA, which leaves room under the 0.4 mA stretch row.

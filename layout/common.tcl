@@ -96,15 +96,17 @@ proc layout::finish {cell} {
     select top cell
     puts "$cell: [join [lmap value [box values] {format %.3f $value}]] um"
     select clear
+    # written beside the target and renamed, so a failed run leaves the last GDS in place
     set target [file join $folder $cell.gds]
-    file delete $target
-    gds write $target
-    if {![file exists $target]} {
+    set partial [file join $folder $cell.partial.gds]
+    file delete $partial
+    gds write $partial
+    if {![file exists $partial]} {
         error "$target was not written"
     }
+    file rename -force $partial $target
 }
 
-# Bounding box of TYPES inside the cell being edited, within AREA.
 # moves a device's lower-left corner to (x, y) and fails where Magic put it elsewhere
 proc layout::place {name x y} {
     select cell $name
@@ -117,6 +119,7 @@ proc layout::place {name x y} {
     select clear
 }
 
+# Bounding box of TYPES inside the cell being edited, within AREA.
 proc layout::extent {types area} {
     box values {*}[lmap value $area {format %sum $value}]
     select clear
