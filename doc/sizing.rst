@@ -107,6 +107,7 @@ more VDS on M1 or a longer cascode.
 
 The supply column is the whole current of the AVDD source in the bench, so it includes the
 301 to 303 uA through the loads and the 20 uA of the ideal reference, which the bench draws from
-AVDD too. The rest, 20 to 25 uA, is the bias: 5 uA in the mirror branch, 5 uA in each
-generator and about 10 uA through the follower and its load. Without the reference the
+AVDD too. The rest, 20 to 25 uA, is the bias. The mirror branch and each generator's
+branch carry about a quarter of IREF each (bias_n is M1 at a quarter width), and the
+remainder runs through the follower and its load. Without the reference the
 block and its loads draw 323 to 327 uA, which leaves room under the 0.4 mA stretch row.
