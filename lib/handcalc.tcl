@@ -7,6 +7,7 @@ namespace eval handcalc {
     # A_VT of nfet_g5v0d10v5 in the kit's model (sw_mm_vth0), mV um
     variable avt 8.2
     variable m1 {@m.xdut.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc handcalc::cells {spicedir} {
@@ -21,20 +22,29 @@ proc handcalc::cells {spicedir} {
     return $text
 }
 
-# whole DAC at full scale, as the fullscale bench drives it
+# the circuit part of a bench deck: every line after the title and ahead of .control
+proc handcalc::bench_circuit {benchfile} {
+    if {![file readable $benchfile]} {
+        return -code error "bench $benchfile cannot be read"
+    }
+    set channel [open $benchfile r]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set end [lsearch -regexp $lines {^\s*\.control}]
+    if {$end < 0} {
+        return -code error "bench $benchfile has no .control section"
+    }
+    return [join [lrange $lines 0 $end-1] \n]
+}
+
+# whole DAC at full scale, on the fullscale bench's own circuit
 proc handcalc::dac_deck {corner spicedir} {
     variable m1
+    variable root
     set deck "* hand calculation, full-scale operating point\n"
     append deck [spice::header $corner] [cells $spicedir]
+    append deck [bench_circuit [file join $root benches fullscale.sp]]
     append deck {
-VAVDD AVDD 0 {vdd}
-VVDDL VDDL 0 {vddl}
-VHIGH DHIGH 0 {vddl}
-IREF AVDD IREF 20u
-RP AVDD OUTP 1k
-RN AVDD OUTN 1k
-XDUT DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH
-+ OUTP OUTN IREF AVDD VDDL 0 dac
 .control
 set num_threads=1
 op

@@ -32,6 +32,16 @@ with open(sys.argv[1], "rb") as f:
     return $result
 }
 
+# one corner of the limits file by name
+proc spice::corner {limitsfile name} {
+    foreach corner [corners $limitsfile] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    return -code error "limits file $limitsfile has no corner '$name'"
+}
+
 # The kit's corner section expanded into its includes, which ngspice reads far faster than .lib.
 proc spice::header {corner} {
     variable kit

@@ -8,17 +8,20 @@ set work [makeDirectory handcalc_work]
 exec tclsh [file join $::root bin nascent-sizer] netlist --out $spicedir
 
 proc corner {name} {
-    foreach corner [spice::corners $::limits] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "no corner $name"
+    spice::corner $::limits $name
 }
 
 test corners-read "the specification's seven corners" -body {
     lmap corner [spice::corners $limits] {dict get $corner name}
 } -result {tt ss_hot ss_cold ff_hot ff_cold sf fs}
+
+test corner-unknown "a corner that the limits file lacks fails" -body {
+    spice::corner $limits nokit_corner
+} -returnCodes error -match glob -result {*has no corner 'nokit_corner'}
+
+test bench-no-control "a bench without a .control section fails" -body {
+    handcalc::bench_circuit [makeFile "* title\nR1 a 0 1k\n.end" no_control.sp]
+} -returnCodes error -match glob -result {*has no .control section}
 
 test corners-garbled "a garbled limits file fails with the parser's message" -body {
     spice::corners [file join $::root tests cases limits_garbled.toml]

@@ -34,22 +34,14 @@ print drain_before drain_peak
 }
 
 test oxide-probe-sense "the probe reads the floating drain before the step" -body {
-    foreach corner [spice::corners $limits] {
-        if {[dict get $corner name] eq "tt"} {
-            set figures [spice::run [file join $work tt] [step_deck $corner]]
-        }
-    }
+    set figures [spice::run [file join $work tt] [step_deck [spice::corner $limits tt]]]
     # at tt the off drain floats to about 1.3 V in DC, and the step only adds to it
     list [expr {[dict get $figures drain_before] > 1.0 && [dict get $figures drain_before] < 1.6}] \
         [expr {[dict get $figures drain_peak] >= [dict get $figures drain_before]}]
 } -result {1 1}
 
 test oxide-probe-ff-hot "the off switch's drain stays under 1.95 V through the step at ff_hot" -body {
-    foreach corner [spice::corners $limits] {
-        if {[dict get $corner name] eq "ff_hot"} {
-            set figures [spice::run [file join $work ff_hot] [step_deck $corner]]
-        }
-    }
+    set figures [spice::run [file join $work ff_hot] [step_deck [spice::corner $limits ff_hot]]]
     expr {[dict get $figures drain_peak] <= 1.95 ? "under" : [format "%.2f V" [dict get $figures drain_peak]]}
 } -result under
 
