@@ -5,9 +5,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref
 
-.PHONY: all netlist layout signoff test pending clean
+.PHONY: all netlist layout signoff test pending clean cosim
 
-all: netlist layout signoff
+all: netlist layout cosim signoff
 
 netlist:
 	tclsh bin/nascent-sizer netlist --out build/spice
@@ -27,6 +27,20 @@ signoff: netlist layout
 
 test:
 	tclsh tests/all.tcl
+
+# Verilator library of the modulator for the d_cosim model. vlnggen builds into its working folder
+# and names the library after the first Verilog file, so mash11.v goes first.
+COSIM_OUT := build/cosim
+COSIM_RTL := rtl/mash11.v rtl/tidsm_stage.v rtl/la_tidsm_step.v rtl/unrolled_tidsm_step.v
+
+cosim: $(COSIM_OUT)/mash11.so
+
+$(COSIM_OUT)/mash11.so: $(COSIM_RTL)
+	rm -rf $(COSIM_OUT)/mash11.so $(COSIM_OUT)/mash11_obj_dir
+	mkdir -p $(COSIM_OUT)
+	cd $(COSIM_OUT) && ngspice vlnggen -- --top-module mash11 $(abspath $(COSIM_RTL)) < /dev/null > vlnggen.log 2>&1 \
+		|| { tail -n 30 vlnggen.log; rm -f mash11.so; exit 1; }
+	test -s $@ || { tail -n 30 $(COSIM_OUT)/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 pending:
 	@cat signoff/pending
