@@ -25,8 +25,12 @@ Design review of the first plan
        the text.
      - high
      - Implement C1 = CF0·CL1 + !CL0·(CF0 + CL1).
-     - The exhaustive equivalence in the Tcl model and the formal proof on the RTL, both
-       carried by the modulator. Not written yet.
+     - ``nascent-sizer modulator equivalence``: the Tcl enumeration at q = 1 ... 6 and the
+       Yosys proofs of the stage at q = 1 ... 6 and of the MASH by induction, all equal
+       (test command-equivalence). The printed decode differs in 2720 of 4096 cases at q = 4
+       (test enumeration-printed-decode) and fails both Yosys proofs (test
+       formal-printed-decode). The fault decode_cl1_equivalence is caught by sign-off's
+       faults check.
    * - R2
      - With the driver on VDDL the on switch's gate reaches 1.95 V in DC at ff and 2.04 to
        2.12 V in a full-scale step. The off switch's drain reached 2.04 V at ff_hot.
@@ -76,8 +80,12 @@ Design review of the first plan
        excursions into 15-LSB glitches.
      - medium
      - Clamp the input to 16 ... 223 ahead of the look-ahead adder in the RTL and the model.
-     - Inputs 0, 15, 16, 223, 224 and 255 and a full-scale sine through the RTL and the
-       model, carried by the modulator. Not written yet.
+     - The model clamps and a full-scale sine stays in 0 ... 15 (test
+       mash-full-scale-sine), and without the clamp the model stops on a code outside
+       0 ... 15 (test mash-unclamped). Under Icarus Verilog the RTL keeps the codes in
+       0 ... 15 and equals the model in every sample for the inputs 0, 15, 16, 223, 224 and
+       255 (test rtl-edge-inputs) and for a full-scale sine (test rtl-full-scale-sine).
+       The d_cosim run takes a tone that reaches past the clamp (test cosim-tone).
 
 Second review of the plan
 -------------------------
