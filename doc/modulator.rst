@@ -47,8 +47,8 @@ and CL1. CL0 is always C0, but CL1 is not always C1, and the post-decode restore
 
 The paper's equation (9) is printed as C1 = CF0·CL1 + CL0·(CF0 + CL1). The bar over CL0 was
 lost when the paper was turned into text. Written that way it disagrees with the
-loop-unrolled stage in 2720 of the 4096 cases at q = 4, and it gets the paper's own Appendix A
-example wrong (it gives C1 = 0). With CL0 inverted it agrees in every case, and it matches
+loop-unrolled stage in 2720 of the 4096 cases at q = 4 (test enumeration-printed-decode), and
+it gets the paper's own Appendix A example wrong, giving C1 = 0 (test appendix-a-printed-decode). With CL0 inverted it agrees in every case, and it matches
 Table II. We implement the inverted form (design review case R1).
 
 The MASH
@@ -85,8 +85,10 @@ loop-unrolled one in two independent ways.
 
 A proof counts only when Yosys exits 0 and its log holds the line that states the proof. The
 scripts and logs are left in ``build/formal``. Both methods report the printed decode as
-unequal, and the planted fault ``decode_cl1_equivalence``, which replaces the decode by CL1 in
-the model and the RTL, fails both (1360 of 4096 cases at q = 4).
+unequal (test formal-printed-decode). The planted fault ``decode_cl1_equivalence`` replaces the
+decode by CL1 in the model and the RTL. With the patch applied, ``nascent-sizer modulator
+equivalence`` fails both ways, with 1360 of 4096 cases differing at q = 4, and sign-off's faults
+check catches it.
 
 Table II and Appendix A
 -----------------------
@@ -95,8 +97,8 @@ Table II and Appendix A
 the loop-unrolled stage gives over the enumeration. A key with no case prints as X, and a key
 with both values would fail, because then no decode could exist. At q = 4 it gives the paper's
 table exactly, with cases 2 and 5 never occurring. At q = 1 case 7 cannot occur either,
-because CF0 needs both inputs at 1, which leaves xL at 0. For q = 2 ... 6 the table is the
-paper's. The paper's rows are read from ``tests/fixtures``, where they were copied from the
+because CF0 needs both inputs at 1, which leaves xL at 0 (test table2-one-bit). For q = 2 ... 6
+the table is the paper's (test table2-every-width). The paper's rows are read from ``tests/fixtures``, where they were copied from the
 paper's text by ``tests/fixtures/copy_from_paper.tcl``.
 
 ``nascent-sizer modulator appendix-a`` runs the paper's worked example (section "Numerical
