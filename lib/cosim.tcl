@@ -23,14 +23,10 @@ namespace eval cosim {
 }
 
 proc cosim::check_samples {samples} {
-    if {![llength $samples] || [llength $samples] % 2} {
-        return -code error "the modulator takes samples in pairs, and [llength $samples] were given"
+    if {![llength $samples]} {
+        return -code error "the bench needs at least one pair of samples"
     }
-    foreach x $samples {
-        if {![string is integer -strict $x] || $x < 0 || $x > 255} {
-            return -code error "input sample '$x' is not an 8-bit value"
-        }
-    }
+    modulator::check_samples $samples
 }
 
 # the time after which every sample has been recorded, in ps

@@ -119,23 +119,28 @@ proc modulator::thermometer {y} {
     return $bits
 }
 
+# SAMPLES must be 8-bit values in pairs
+proc modulator::check_samples {samples} {
+    if {[llength $samples] % 2} {
+        return -code error "the modulator takes samples in pairs, and [llength $samples] were given"
+    }
+    foreach x $samples {
+        if {![string is integer -strict $x] || $x < 0 || $x > 255} {
+            return -code error "input sample '$x' is not an 8-bit value"
+        }
+    }
+}
+
 # Runs the MASH 1-1 over SAMPLES (8-bit inputs in time order, an even count: channel 0 takes the
 # even ones) from reset and returns the output codes in the same order. Each code is x_MSB + C1 +
 # C2 - C2' of its clamped input, and a code outside 0 ... 15 is an error.
 proc modulator::mash {samples {decode modulator::decode}} {
-    if {[llength $samples] % 2} {
-        return -code error "the modulator takes samples in pairs, and [llength $samples] were given"
-    }
+    check_samples $samples
     set first 0
     set second 0
     set carry21_last 0
     set codes {}
     foreach {x0 x1} $samples {
-        foreach x [list $x0 $x1] {
-            if {![string is integer -strict $x] || $x < 0 || $x > 255} {
-                return -code error "input sample '$x' is not an 8-bit value"
-            }
-        }
         set x0 [clamp $x0]
         set x1 [clamp $x1]
         set stage1 [la_step 16 $first [expr {$x0 % 16}] [expr {$x1 % 16}] $decode]

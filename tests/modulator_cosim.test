@@ -118,4 +118,8 @@ test cosim-odd-samples "an odd number of samples fails" -body {
     cosim::write_stimulus [file join $cosimwork odd.txt] {16 17 18}
 } -returnCodes error -result {the modulator takes samples in pairs, and 3 were given}
 
+test cosim-no-samples "an empty sample list fails" -body {
+    cosim::write_stimulus [file join $cosimwork empty.txt] {}
+} -returnCodes error -result {the bench needs at least one pair of samples}
+
 cleanupTests
