@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref
 
-.PHONY: all netlist layout signoff test pending clean cosim
+.PHONY: all netlist layout signoff test pending clean cosim figures
 
 all: netlist layout cosim signoff
 
@@ -41,6 +41,17 @@ $(COSIM_OUT)/mash11.so: $(COSIM_RTL)
 	cd $(COSIM_OUT) && ngspice vlnggen -- --top-module mash11 $(abspath $(COSIM_RTL)) < /dev/null > vlnggen.log 2>&1 \
 		|| { tail -n 30 vlnggen.log; rm -f mash11.so; exit 1; }
 	test -s $@ || { tail -n 30 $(COSIM_OUT)/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# the tt spectrum in doc/: the sndr bench on the schematic at tt, its levels kept beside the picture
+FIGURES := doc/figures
+SNDR_TT := build/signoff/dac.sim.sndr/spec/sndr/tt
+
+figures: netlist
+	signoff sim signoff/dac.toml sndr --schematic --corner tt --samples 0
+	mkdir -p $(FIGURES)
+	cp $(SNDR_TT)/levels.txt $(FIGURES)/sndr_tt_levels.txt
+	tclsh bin/nascent-sizer loop sndr --levels $(FIGURES)/sndr_tt_levels.txt --plot $(FIGURES)/sndr_tt.png \
+		--title "Output spectrum at tt, dac schematic, from make figures (nascent-sizer loop sndr on the sndr bench's levels)"
 
 pending:
 	@cat signoff/pending

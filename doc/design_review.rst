@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 This is the project's own table of the design review of the first plan, with the cases of
-the second review and those found while sizing. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Where that
+the second review, of the review of the second-release plan and those found while sizing.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. Where that
 test belongs to a part not built yet, the row names the part and says that the test is not
 written yet. Figures name the run that made them.
 
@@ -108,9 +109,51 @@ Second review of the plan
      - The sndr and system benches use one fixed tone, coherent, near the full clamp range
        and below 3.3 MHz (a fifth of the 16.7 MHz band edge), so that harmonics 2 to 5 fall
        in band. The band-edge tone runs separately and only for spur_db.
-     - Both benches belong to the behavioural loop and the modulator and are not written
-       yet. The rule stands in the reasons of the sndr, sndr_mismatch and sndr_transient
-       rows of the pending list. Nothing was simulated for this case.
+     - The sndr bench takes a 3.27 MHz tone (67 cycles in 4096 samples) over input codes
+       17 ... 222, with harmonics 2 to 5 in band (test tone-in-band), and a 16.46 MHz tone
+       for spur_db alone ("The behavioural loop", The tones). The system bench is not written
+       yet, and the sndr_transient row's pending reason carries the rule. The cubic-INL case
+       itself was not simulated.
+
+Design review of the second-release plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The record has one ``m1`` role for all 15 units, both dummies and the reference copy,
+       so the unit_w_halved patch would halve M1 everywhere. The mirror ratio stays at 1 and
+       the fault goes uncaught. Halving one cell alone should give about -0.48 LSB.
+     - high
+     - The record carries a per-instance size. The netlister writes a separate subcircuit
+       for that instance and the array script places it in its slot.
+     - A netlist test that only the named instance differs, and the unit_w_halved fault
+       failing spec:dnl. Both belong to the array and the static bench, which are not built,
+       so neither is written yet.
+   * - R9
+     - VBN sees 9.6 to 15.2 kohm into about 1.2 pF of M1 gates (11 to 17 ns). With 15 fF of
+       coupling from the D lines a full-scale step at ff_cold is still 0.67 LSB off 2.5 ns
+       after the input's midpoint.
+     - high
+     - VBN decoupled on chip (4 pF), shielded by VSS, with the D lines crossing it only at
+       right angles.
+     - The settle bench on the extracted array at ff_cold and ss_hot, and the layout check
+       reporting the extracted D-to-VBN capacitance. Neither is written yet.
+   * - R10
+     - An off switch's drain floats up slowly, so a back step taken 20 ns after the forward
+       step peaked at 1.73 V against 2.21 V after a long hold, and one cell stepping alone
+       peaked 11 mV above all fifteen.
+     - high
+     - The settle and oxide benches start each direction from the DC operating point at its
+       starting code, and the oxide bench adds one cell stepping alone.
+     - Those benches at ff_hot on the extracted array. Not written yet.
 
 Found while sizing
 ------------------

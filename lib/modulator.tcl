@@ -135,10 +135,23 @@ proc modulator::check_samples {samples} {
 # even ones) from reset and returns the output codes in the same order. Each code is x_MSB + C1 +
 # C2 - C2' of its clamped input, and a code outside 0 ... 15 is an error.
 proc modulator::mash {samples {decode modulator::decode}} {
+    dict get [mash_from {0 0 0} $samples $decode] codes
+}
+
+# The same from STATE, a list of the first integrator, the second integrator and the second stage's
+# channel-1 carry of the step before (reset is {0 0 0}). Returns a dict: codes, and state after the
+# last sample in the same form.
+proc modulator::mash_from {state samples {decode modulator::decode}} {
     check_samples $samples
-    set first 0
-    set second 0
-    set carry21_last 0
+    if {[llength $state] != 3} {
+        return -code error "modulator state '$state' is not three values"
+    }
+    lassign $state first second carry21_last
+    foreach {value top} [list $first 15 $second 15 $carry21_last 1] {
+        if {![string is integer -strict $value] || $value < 0 || $value > $top} {
+            return -code error "modulator state '$state' holds '$value', outside 0 ... $top"
+        }
+    }
     set codes {}
     foreach {x0 x1} $samples {
         set x0 [clamp $x0]
@@ -157,7 +170,7 @@ proc modulator::mash {samples {decode modulator::decode}} {
             lappend codes $y
         }
     }
-    return $codes
+    dict create codes $codes state [list $first $second $carry21_last]
 }
 
 # A coherent tone of COUNT 8-bit samples, CYCLES periods of AMPLITUDE LSBs about CENTRE. The default

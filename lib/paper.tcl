@@ -92,3 +92,32 @@ proc paper::appendix_a {{file ""}} {
     dict set result decoded [dict create cf0 $cf0 cl0 $cl0 cl1 $cl1 c1 $c1]
     return $result
 }
+
+# Table I as a list of dicts: option order fs_ghz osr bits ideal_db loss_db effective_db filter_order
+proc paper::table1 {{file ""}} {
+    variable fixtures
+    if {$file eq ""} {
+        set file [file join $fixtures paper_table1.txt]
+    }
+    set lines [lines $file]
+    if {![string match "*TABLE I:*" [lindex $lines 0]] || ![string match "Option *" [lindex $lines 1]]} {
+        return -code error "paper fixture $file: no Table I caption and header"
+    }
+    set rows {}
+    set number {(\d+(?:\.\d+)?)}
+    foreach line [lrange $lines 4 end] {
+        if {![regexp "^\\s*(\\d+)\\s+(\\d)\\s+$number/(\\d+)\\s+(\\d)\\s+$number\\s+$number\\s+$number\\s+(\\d)\\s*\$" \
+                $line -> option order fs osr bits ideal loss effective filter]} {
+            return -code error "paper fixture $file: cannot read the row '$line'"
+        }
+        if {$option != [llength $rows] + 1} {
+            return -code error "paper fixture $file: row '$line' is out of order"
+        }
+        lappend rows [dict create option $option order $order fs_ghz $fs osr $osr bits $bits \
+            ideal_db $ideal loss_db $loss effective_db $effective filter_order $filter]
+    }
+    if {[llength $rows] != 7} {
+        return -code error "paper fixture $file: Table I has [llength $rows] rows, not 7"
+    }
+    return $rows
+}

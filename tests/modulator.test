@@ -143,6 +143,19 @@ test mash-unclamped "without the clamp a full-scale sine leaves 0 ... 15 and the
     rename saved_clamp modulator::clamp
 } -returnCodes error -match glob -result {output code * lies outside 0 ... 15}
 
+test mash-from-split "a record run in two halves with the state carried over equals the whole run" -body {
+    set samples [modulator::tone 1024 37 110]
+    set first [modulator::mash_from {0 0 0} [lrange $samples 0 511]]
+    set second [modulator::mash_from [dict get $first state] [lrange $samples 512 end]]
+    expr {[concat [dict get $first codes] [dict get $second codes]] eq [modulator::mash $samples]}
+} -result 1
+
+test mash-from-bad-state "a state outside the integrators' range or of the wrong length fails" -body {
+    list [catch {modulator::mash_from {16 0 0} {16 16}} one] [catch {modulator::mash_from {0 0} {16 16}} two] \
+        [catch {modulator::mash_from {0 0 2} {16 16}}] [string match "*outside 0 ... 15*" $one] \
+        [string match "*not three values*" $two]
+} -result {1 1 1 1 1}
+
 test mash-odd-count "an odd number of samples fails" -body {
     modulator::mash {100 100 100}
 } -returnCodes error -match glob -result {*in pairs*}

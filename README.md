@@ -13,14 +13,14 @@ Two commands, from the repository's root:
     make test   # runs the tests; the last line reads "N passed, N failed"
 
 `make netlist`, `make layout` and `make cosim` (the modulator's Verilator library for ngspice's
-d_cosim) build the parts alone into `build/`. `make pending` prints the
-open items of sign-off.
+d_cosim) build the parts alone into `build/`. `make figures` redraws the spectrum picture in
+`doc/figures/` from the sndr bench at tt. `make pending` prints the open items of sign-off.
 
 ## Tools
 
 The project needs these tools on PATH: tclsh with tcllib, python3 (3.11 or newer), ngspice,
-Magic, Netgen, KLayout, Yosys, Verilator with g++, Icarus Verilog and `signoff`, with the
-sky130A PDK under `$PDK_ROOT`.
+Magic, Netgen, KLayout, Yosys, Verilator with g++, Icarus Verilog, gnuplot (for the spectrum
+pictures) and `signoff`, with the sky130A PDK under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off command. `signoff run signoff/dac.toml` runs DRC, LVS,
 extraction and every bench of the specification, and its last line is the verdict. Only
@@ -32,11 +32,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is st
 | Folder | Holds |
 |---|---|
 | `bin/` | the `nascent-sizer` command (`--help` lists its commands) |
-| `lib/` | the Tcl package: record reader, netlister, corner runner, modulator model and proofs |
+| `lib/` | the Tcl package: record reader, netlister, corner runner, modulator model and proofs, behavioural loop |
 | `rtl/` | Verilog of the look-ahead MASH 1-1 modulator and its loop-unrolled reference |
 | `design/` | the sizing record that schematics and layouts are generated from |
 | `layout/` | Magic Tcl scripts for each cell |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | sizing notes, the modulator and the design review table |
+| `doc/` | sizing notes, the modulator, the behavioural loop and the design review table |
 | `tests/` | tcltest suites, our own `cases/`, `fixtures/` taken from elsewhere, planted `faults/` |
