@@ -33,7 +33,8 @@ Both tones are fixed. A record is 4096 samples at 200 MS/s, which is one period 
      - 119.5 ± 103 (17 ... 222)
      - spur_db
 
-The band at OSR 6 ends at 16.67 MHz, which is bin 341. The low tone sits below 3.3 MHz, so its
+The loop adds no dither, so a run is fully determined by its levels. The band at OSR 6 ends
+at 16.67 MHz, which is bin 341. The low tone sits below 3.3 MHz, so its
 harmonics 2 to 5 (up to bin 335) fall in band and any distortion of the levels counts against
 the SNDR (design review case S1). The amplitude nearly fills the modulator's clamp range of
 16 ... 223.

@@ -21,16 +21,24 @@ proc paper::lines {file} {
     return $lines
 }
 
-# Table II as {CASE CF0 CL0 CL1 C1}, C1 being 0, 1 or X
-proc paper::table2 {{file ""}} {
+# A table's lines, from the default fixture where FILE_NAME's variable is empty. The variable is
+# set to the file read, for the caller's messages.
+proc paper::table_lines {file_name default caption header title} {
     variable fixtures
+    upvar 1 $file_name file
     if {$file eq ""} {
-        set file [file join $fixtures paper_table2.txt]
+        set file [file join $fixtures $default]
     }
     set lines [lines $file]
-    if {![string match "*TABLE II:*" [lindex $lines 0]] || ![string match "Case No.*" [lindex $lines 1]]} {
-        return -code error "paper fixture $file: no Table II caption and header"
+    if {![string match "*$caption*" [lindex $lines 0]] || ![string match "$header*" [lindex $lines 1]]} {
+        return -code error "paper fixture $file: no $title caption and header"
     }
+    return $lines
+}
+
+# Table II as {CASE CF0 CL0 CL1 C1}, C1 being 0, 1 or X
+proc paper::table2 {{file ""}} {
+    set lines [table_lines file paper_table2.txt "TABLE II:" "Case No." "Table II"]
     set rows {}
     foreach line [lrange $lines 2 end] {
         if {![regexp {^\s*(\d+)\s+([01])\s+([01])\s+([01])\s+([01X])\s*$} $line -> case cf0 cl0 cl1 c1]} {
@@ -95,14 +103,7 @@ proc paper::appendix_a {{file ""}} {
 
 # Table I as a list of dicts: option order fs_ghz osr bits ideal_db loss_db effective_db filter_order
 proc paper::table1 {{file ""}} {
-    variable fixtures
-    if {$file eq ""} {
-        set file [file join $fixtures paper_table1.txt]
-    }
-    set lines [lines $file]
-    if {![string match "*TABLE I:*" [lindex $lines 0]] || ![string match "Option *" [lindex $lines 1]]} {
-        return -code error "paper fixture $file: no Table I caption and header"
-    }
+    set lines [table_lines file paper_table1.txt "TABLE I:" "Option " "Table I"]
     set rows {}
     set number {(\d+(?:\.\d+)?)}
     foreach line [lrange $lines 4 end] {

@@ -126,6 +126,11 @@ test command-levels-refused "loop sndr refuses a level file of 15 entries with a
         [string match "*holds 15 levels, not 16*" $message]
 } -result {1 1}
 
+test command-levels-not-number "loop sndr refuses a level that is not a number with a message and exit 1" -body {
+    list [catch {exec {*}$sizer loop sndr --levels [file join $cases levels_not_number.txt]} message] \
+        [string match "*'9 nine' is not a code and a number*" $message]
+} -result {1 1}
+
 test command-levels-missing "loop sndr refuses a missing level file and a missing option" -body {
     list [catch {exec {*}$sizer loop sndr --levels [file join $cases no_such_levels.txt]}] \
         [catch {exec {*}$sizer loop sndr}]
