@@ -110,10 +110,11 @@ Second review of the plan
        and below 3.3 MHz (a fifth of the 16.7 MHz band edge), so that harmonics 2 to 5 fall
        in band. The band-edge tone runs separately and only for spur_db.
      - The sndr bench takes a 3.27 MHz tone (67 cycles in 4096 samples) over input codes
-       17 ... 222, with harmonics 2 to 5 in band (test tone-in-band), and a 16.46 MHz tone
+       17 ... 222, with harmonics 2 to 5 in band (test tone-in-band), and a 16.65 MHz tone
        for spur_db alone ("The behavioural loop", The tones). The system bench is not written
-       yet, and the sndr_transient row's pending reason carries the rule. The cubic-INL case
-       itself was not simulated.
+       yet, and the sndr_transient row's pending reason carries the rule. In the loop a
+       cubic INL of 0.249 LSB gives 35.9 dB on the low tone and 47.6 dB on the band-edge tone
+       (test s1-cubic-inl).
 
 Design review of the second-release plan
 ----------------------------------------

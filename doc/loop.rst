@@ -28,15 +28,17 @@ Both tones are fixed. A record is 4096 samples at 200 MS/s, which is one period 
      - 119.5 ± 103 (17 ... 222)
      - sndr_db, sndr_dce_db
    * - band edge
-     - 337
-     - 16.46 MHz
+     - 341
+     - 16.65 MHz
      - 119.5 ± 103 (17 ... 222)
      - spur_db
 
 The loop adds no dither, so a run is fully determined by its levels. The band at OSR 6 ends
-at 16.67 MHz, which is bin 341. The low tone sits below 3.3 MHz, so its
+at 16.67 MHz, which is bin 341, so the band-edge tone sits in its last bin. The low tone sits below 3.3 MHz, so its
 harmonics 2 to 5 (up to bin 335) fall in band and any distortion of the levels counts against
-the SNDR (design review case S1). The amplitude nearly fills the modulator's clamp range of
+the SNDR (design review case S1). A DAC with a cubic INL of 0.249 LSB, which the static rows
+would pass, gives 35.9 dB on the low tone but 47.6 dB on the band-edge tone (test
+s1-cubic-inl). The amplitude nearly fills the modulator's clamp range of
 16 ... 223.
 
 Each tone is sampled half a sample off its zero crossings, about a half-integer centre. No
@@ -72,6 +74,12 @@ sndr_dce_db  the same with a 51% duty cycle
 spur_db      the band-edge tone over its image at fs/2 - fin with a 51% duty cycle (interleave_spur)
 ============ ===================================================================================
 
+The spur is the part of the bin at fs/2 - fin that the duty-cycle error adds, that is, the
+difference between that bin's coefficients with and without the error. In a 4096-point record
+the shaped noise in a bin near fs/2 lies only a few dB under the spur. On the ideal levels the
+bin's own power gives 44.22 dB, while the added part gives 45.46 dB against equation (11)'s
+45.63 dB (test spur-under-shaped-noise).
+
 Hand checks
 -----------
 
@@ -97,8 +105,8 @@ would catch a factor of 2 in the quantity each check compares.
      - 0.3 dB
      - hand-equation1
    * - spur of an unshaped 4-bit band-edge tone at a 51% duty cycle
-     - 45.70 dB
-     - 45.73 dB, equation (11)
+     - 45.61 dB
+     - 45.63 dB, equation (11)
      - 0.5 dB
      - hand-equation11
 
@@ -116,7 +124,7 @@ and a band-edge tone (the largest odd number of cycles in band) that fills each 
 range. Order 3 uses a MASH 1-1-1 of the same look-ahead stages, and 3 bits use q = 5. The
 paper's rows are read from ``tests/fixtures/paper_table1.txt``, copied from its text by
 ``tests/fixtures/copy_from_paper.tcl``. The figures below are that command's output on this
-design. They are comparisons, and no test holds the loop to the paper.
+design. At OSR 6 the band-edge tone is the sign-off's. They are comparisons, and no test holds the loop to the paper.
 
 ::
 
@@ -156,9 +164,9 @@ bench-tt-fullscale).
 
 Until the array is laid out the bench runs on the dac schematic. On it the sndr row gives
 49.04 dB at all seven corners and 48.02 to 49.03 dB over the 40 mismatch samples at tt (sigma
-0.21 dB), against the specification's 40 dB. The interleave_spur row gives 46.70 dB against
+0.21 dB), against the specification's 40 dB. The interleave_spur row gives 45.47 dB against
 40 dB. These figures are from ``signoff run signoff/dac.toml`` on this design. The ideal
-levels give 49.04, 46.70 and 47.74 dB, so the schematic's levels cost less than 0.01 dB at the
+levels give 49.04, 45.47 and 47.74 dB, so the schematic's levels cost less than 0.01 dB at the
 corners, and mismatch costs up to 1.0 dB. The planted fault decode_cl1_sndr, the decode
 replaced by CL1, brings the sndr row to 28.5 dB, and sign-off's faults check catches it.
 

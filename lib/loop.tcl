@@ -9,9 +9,8 @@ namespace eval loop {
     variable record 4096
     variable osr 6
     variable fs 200e6
-    # 3.27 MHz keeps harmonics 2 to 5 in band (review case S1), 16.46 MHz is the band edge
+    # 3.27 MHz keeps harmonics 2 to 5 in band (review case S1)
     variable tone_cycles 67
-    variable edge_cycles 337
     # clamp range 16 ... 223
     variable amplitude 103
     variable centre 119.5
@@ -136,12 +135,12 @@ proc loop::modulator_pass {decode state samples} {
     modulator::mash_from $state $samples $decode
 }
 
-# Power in bins 0 ... N/2 of the held output. A duty cycle of 50% + DUTY_ERROR holds channel 0
-# (even samples) for (1 + d) T and channel 1 for (1 - d) T, with d = 2 DUTY_ERROR. The waveform's
-# Fourier coefficient at m / NT is then exactly
+# Fourier coefficients {re im} at bins 0 ... N/2 of the held output. A duty cycle of
+# 50% + DUTY_ERROR holds channel 0 (even samples) for (1 + d) T and channel 1 for (1 - d) T, with
+# d = 2 DUTY_ERROR. The waveform's coefficient at m / NT is then exactly
 #   (H0 Y0 + H1 Y1) / N,  H0 = (1 - e^-j(1+d)w) / jw,  H1 = (e^-j(1+d)w - e^-j2w) / jw
 # where w = 2 pi m / N and Y0, Y1 are the channels' N/2-point DFTs at m mod N/2.
-proc loop::spectrum {values {duty_error 0}} {
+proc loop::coefficients {values {duty_error 0}} {
     variable pi
     set count [llength $values]
     if {$count < 8 || ($count & ($count - 1))} {
@@ -160,14 +159,13 @@ proc loop::spectrum {values {duty_error 0}} {
     set y0 [math::fourier::dft $even]
     set y1 [math::fourier::dft $odd]
     set d [expr {2.0 * $duty_error}]
-    set power {}
+    set result {}
     for {set m 0} {$m <= $half} {incr m} {
         lassign [lindex $y0 [expr {$m % $half}]] r0 i0
         lassign [lindex $y1 [expr {$m % $half}]] r1 i1
         if {$m == 0} {
-            set re [expr {((1 + $d) * $r0 + (1 - $d) * $r1) / $count}]
-            set im [expr {((1 + $d) * $i0 + (1 - $d) * $i1) / $count}]
-            lappend power [expr {$re * $re + $im * $im}]
+            lappend result [list [expr {((1 + $d) * $r0 + (1 - $d) * $r1) / $count}] \
+                [expr {((1 + $d) * $i0 + (1 - $d) * $i1) / $count}]]
             continue
         }
         set w [expr {2 * $pi * $m / $count}]
@@ -181,9 +179,21 @@ proc loop::spectrum {values {duty_error 0}} {
         set h0i [expr {-(1 - $ca) / $w}]
         set h1r [expr {($sa - $sb) / $w}]
         set h1i [expr {-($ca - $cb) / $w}]
-        set re [expr {($h0r * $r0 - $h0i * $i0 + $h1r * $r1 - $h1i * $i1) / $count}]
-        set im [expr {($h0r * $i0 + $h0i * $r0 + $h1r * $i1 + $h1i * $r1) / $count}]
-        lappend power [expr {($m == $half ? 1 : 2) * ($re * $re + $im * $im)}]
+        lappend result [list [expr {($h0r * $r0 - $h0i * $i0 + $h1r * $r1 - $h1i * $i1) / $count}] \
+            [expr {($h0r * $i0 + $h0i * $r0 + $h1r * $i1 + $h1i * $r1) / $count}]]
+    }
+    return $result
+}
+
+# Power in bins 0 ... N/2 of the held output, each bin as the real tone it stands for
+proc loop::spectrum {values {duty_error 0}} {
+    set half [expr {[llength $values] / 2}]
+    set power {}
+    set m 0
+    foreach bin [coefficients $values $duty_error] {
+        lassign $bin re im
+        lappend power [expr {($m == 0 || $m == $half ? 1 : 2) * ($re * $re + $im * $im)}]
+        incr m
     }
     return $power
 }
@@ -236,18 +246,26 @@ proc loop::sndr {power cycles osr} {
     expr {10 * log10($signal / $rest)}
 }
 
-# tone over its image at fs/2 - fin
-proc loop::spur {power cycles} {
-    set half [expr {[llength $power] - 1}]
+# The tone over its image at fs/2 - fin. The image is the part of that bin which DUTY_ERROR adds,
+# the difference of its coefficients with and without the error. Near fs/2 the shaped noise in a
+# bin of a 4096-point record lies only a few dB under the spur, so the bin's own power would not do.
+proc loop::spur {values cycles duty_error} {
+    set half [expr {[llength $values] / 2}]
     if {![string is integer -strict $cycles] || $cycles < 1 || $cycles >= $half} {
         return -code error "the tone's bin '$cycles' is not below half the rate"
     }
-    set signal [lindex $power $cycles]
-    set image [lindex $power [expr {$half - $cycles}]]
-    if {!($signal > 0) || !($image > 0)} {
-        return -code error "no spur figure: tone power $signal, power at fs/2 - fin $image"
+    set skewed [coefficients $values $duty_error]
+    set clean [coefficients $values 0]
+    set image [expr {$half - $cycles}]
+    lassign [lindex $skewed $cycles] re im
+    set signal [expr {$re * $re + $im * $im}]
+    lassign [lindex $skewed $image] re im
+    lassign [lindex $clean $image] re0 im0
+    set spur [expr {($re - $re0) ** 2 + ($im - $im0) ** 2}]
+    if {!($signal > 0) || !($spur > 0)} {
+        return -code error "no spur figure: tone power $signal, power added at fs/2 - fin $spur"
     }
-    expr {10 * log10($signal / $image)}
+    expr {10 * log10($signal / $spur)}
 }
 
 # the paper's equation (1), DUTY_ERROR 0.01 for 51%
@@ -346,15 +364,15 @@ proc loop::write_levels {file levels header} {
 # sndr_db and sndr_dce_db on the low tone, spur_db on the band-edge tone with the duty-cycle error
 proc loop::run {levels {decode modulator::decode}} {
     variable tone_cycles
-    variable edge_cycles
     variable osr
     variable duty_error
+    set edge_cycles [edge_cycles $osr]
     set values [map_levels [codes $tone_cycles $decode] $levels]
     set power [spectrum $values 0]
     set result [dict create sndr_db [sndr $power $tone_cycles $osr]]
     dict set result sndr_dce_db [sndr [spectrum $values $duty_error] $tone_cycles $osr]
     set edge [map_levels [codes $edge_cycles $decode] $levels]
-    dict set result spur_db [spur [spectrum $edge $duty_error] $edge_cycles]
+    dict set result spur_db [spur $edge $edge_cycles $duty_error]
     dict set result power $power
     return $result
 }
@@ -390,7 +408,7 @@ proc loop::table1_option {order bits osr {amplitude ""}} {
         theory_db $theory
 }
 
-# band-edge tone
+# band-edge tone, the largest odd count of cycles in band
 proc loop::edge_cycles {osr} {
     variable record
     set cycles [expr {int(floor($record / (2.0 * $osr)))}]

@@ -175,7 +175,7 @@ test command-loop-plot-no-gnuplot "without gnuplot the plot fails with a message
 # the record
 
 test record-periodic "the sign-off tones close the modulator's state after one period" -body {
-    list [llength [loop::codes 67]] [llength [loop::codes 337]]
+    list [llength [loop::codes 67]] [llength [loop::codes [loop::edge_cycles 6]]]
 } -result {4096 4096}
 
 test record-not-periodic "a tone sampled on its zero crossings does not close the state, and the loop says so" -body {
@@ -264,17 +264,45 @@ test hand-equation1 "the modulator's error gains within 0.3 dB of equation (1)'s
 
 test hand-equation11 "an unshaped 4-bit band-edge tone at a 51% duty cycle gives the spur of equation (11) within 0.5 dB" -body {
     # the edge moves by 2 x 1% of the 5 ns period; twice or half that moves the spur by 6 dB
-    set values [loop::tone 4096 337 7 7.5]
-    set spur [loop::spur [loop::spectrum $values 0.01] 337]
-    set expected [loop::equation11 [expr {337 * 200e6 / 4096}] [expr {2 * 0.01 / 200e6}]]
+    set values [loop::tone 4096 341 7 7.5]
+    set spur [loop::spur $values 341 0.01]
+    set expected [loop::equation11 [expr {341 * 200e6 / 4096}] [expr {2 * 0.01 / 200e6}]]
     puts [format "hand-equation11: loop %.2f dB, equation (11) %.2f dB" $spur $expected]
     list [format %.1f $expected] [expr {abs($spur - $expected) < 0.5 ? "ok" : $spur}]
-} -result {45.7 ok}
+} -result {45.6 ok}
 
-test spur-no-error "with no duty-cycle error there is no interleaving spur above the unshaped tone's own images" -body {
-    set values [loop::tone 4096 337 7 7.5]
-    expr {[loop::spur [loop::spectrum $values 0] 337] > [loop::spur [loop::spectrum $values 0.01] 337] + 20}
+test spur-under-shaped-noise "behind the modulator the band-edge spur still lies within 0.5 dB of equation (11)" -body {
+    # the bin at fs/2 - fin also holds shaped noise only a few dB under the spur
+    set values [loop::map_levels [loop::codes 341] [loop::ideal_levels 4]]
+    set spur [loop::spur $values 341 0.01]
+    set expected [loop::equation11 [expr {341 * 200e6 / 4096}] [expr {2 * 0.01 / 200e6}]]
+    set bin [expr {10 * log10([lindex [loop::spectrum $values 0.01] 341] / [lindex [loop::spectrum $values 0.01] [expr {2048 - 341}]])}]
+    puts [format "spur-under-shaped-noise: loop %.2f dB, the bin's own power %.2f dB, equation (11) %.2f dB" $spur $bin $expected]
+    expr {abs($spur - $expected) < 0.5 ? "ok" : $spur}
+} -result ok
+
+test spur-no-error "with no duty-cycle error there is no spur, and the loop says so" -body {
+    loop::spur [loop::tone 4096 341 7 7.5] 341 0
+} -returnCodes error -match glob -result {no spur figure*}
+
+test spur-sign "a duty cycle of 49% gives the same spur as 51%" -body {
+    set values [loop::tone 4096 341 7 7.5]
+    expr {abs([loop::spur $values 341 0.01] - [loop::spur $values 341 -0.01]) < 0.05}
 } -result 1
+
+test s1-cubic-inl "review case S1: a cubic INL of 0.25 LSB fails the sndr row on the low tone but not on a band-edge tone" -body {
+    # endpoint INL 0.25 LSB at its peaks, so the static rows would pass this DAC
+    set levels {}
+    for {set code 0} {$code < 16} {incr code} {
+        set u [expr {($code - 7.5) / 7.5}]
+        lappend levels [expr {$code + 0.25 * (3 * sqrt(3) / 2) * $u * (1 - $u * $u)}]
+    }
+    set inl [tcl::mathfunc::max {*}[lmap level $levels code [loop::ideal_levels 4] {expr {abs($level - $code)}}]]
+    set low [loop::sndr [loop::spectrum [loop::map_levels [loop::codes 67] $levels] 0] 67 6]
+    set edge [loop::sndr [loop::spectrum [loop::map_levels [loop::codes 341] $levels] 0] 341 6]
+    puts [format "s1-cubic-inl: INL %.3f LSB, SNDR %.1f dB on the low tone, %.1f dB on the band-edge tone" $inl $low $edge]
+    list [expr {$inl <= 0.25}] [expr {$low < 40}] [expr {$edge > 40}]
+} -result {1 1 1}
 
 test decode-cl1-sndr "with the decode replaced by CL1 the ideal levels' SNDR falls below the sndr row's 40 dB" -body {
     set result [loop::run [loop::ideal_levels 4] [list apply {{cf0 cl0 cl1} {return $cl1}}]]
