@@ -5,12 +5,28 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref
 
-.PHONY: all netlist layout signoff test pending clean cosim figures
+.PHONY: all size netlist layout signoff test pending clean cosim figures match bench-sizer
 
 all: netlist layout cosim signoff
 
-netlist:
+# A fresh sizing run must give the committed record, which the netlists and layouts are drawn from.
+SIZING := build/sizing/sizing.tcl
+
+size:
+	mkdir -p $(dir $(SIZING))
+	tclsh bin/nascent-sizer size --out $(SIZING) --work build/sizing/work
+	@cmp -s $(SIZING) design/sizing.tcl || { diff design/sizing.tcl $(SIZING); \
+		echo "design/sizing.tcl is not what the sizer writes (tclsh bin/nascent-sizer size updates it)"; exit 1; }
+
+netlist: size
 	tclsh bin/nascent-sizer netlist --out build/spice
+
+match:
+	tclsh bin/nascent-sizer match --work build/match
+
+# one session per corner against a fresh ngspice -b per analysis, on two cores
+bench-sizer:
+	taskset -c 0,1 tclsh bin/nascent-sizer size-benchmark --jobs 2 --work build/bench-sizer
 
 # the scripts are cheap, so every cell is redrawn each time
 layout: netlist

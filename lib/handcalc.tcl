@@ -2,10 +2,9 @@
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] rst.tcl]
 
 namespace eval handcalc {
-    # A_VT of nfet_g5v0d10v5 in the kit's model (sw_mm_vth0), mV um
-    variable avt 8.2
     variable m1 {@m.xdut.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -93,7 +92,7 @@ print ratio
 
 # one row per corner: the figures of the full-scale point, sigma(I)/I predicted from gm/I, and 15 x ratio x 20 uA
 proc handcalc::table {limitsfile recordfile spicedir workdir} {
-    variable avt
+    set avt [kit::avt nfet_g5v0d10v5]
     set sizing [record::read $recordfile]
     set m1 [record::device $sizing m1]
     set area [expr {[dict get $m1 w] * [dict get $m1 l]}]
@@ -155,34 +154,5 @@ proc handcalc::format_table {rows} {
         ifs_ua     "Full scale (uA)" %.1f
         iavdd_ua   "AVDD (uA)"      %.1f
     }
-    set header {}
-    set widths {}
-    foreach {key title format} $columns {
-        lappend header $title
-    }
-    set body {}
-    foreach row $rows {
-        set cells {}
-        foreach {key title format} $columns {
-            lappend cells [format $format [dict get $row $key]]
-        }
-        lappend body $cells
-    }
-    foreach title $header {
-        lappend widths [string length $title]
-    }
-    foreach cells $body {
-        set index 0
-        foreach cell $cells {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] " "]
-    set out [list $rule [join [lmap title $header width $widths {format %-*s $width $title}] " "] $rule]
-    foreach cells $body {
-        lappend out [join [lmap cell $cells width $widths {format %-*s $width $cell}] " "]
-    }
-    lappend out $rule
-    return [join $out \n]
+    return [rst::table $columns $rows]
 }

@@ -125,7 +125,7 @@ proc record::Device {file name kind args} {
     set w [dict get $sizes w]
     set l [dict get $sizes l]
     # each finger must sit on the manufacturing grid and above the kit's minimum
-    foreach {key value minimum} [list w [expr {$w / $nf}] $wmin l $l $lmin] {
+    foreach {key value minimum} [list w [expr {double($w) / $nf}] $wmin l $l $lmin] {
         set steps [expr {$value / $grid}]
         if {abs($steps - round($steps)) > 1e-6} {
             fail $file "device '$name' has $key = $value um per finger, off the kit's ${grid} um grid"

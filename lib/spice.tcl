@@ -1,10 +1,9 @@
 # ngspice runs at the specification's corners
 
 package require json
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
-namespace eval spice {
-    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-}
+namespace eval spice {}
 
 # the specification's corners, read from the limits file through Python's tomllib
 proc spice::corners {limitsfile} {
@@ -42,41 +41,9 @@ proc spice::corner {limitsfile name} {
     return -code error "limits file $limitsfile has no corner '$name'"
 }
 
-# The kit's corner section expanded into its includes, which ngspice reads far faster than .lib.
+# deck header of a corner on its plain section, for one-off runs
 proc spice::header {corner} {
-    variable kit
-    set process [dict get $corner process]
-    if {$process ni {tt ss ff sf fs}} {
-        return -code error "corner [dict get $corner name]: unknown process '$process'"
-    }
-    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
-    set rescap [dict get {nom typical high high low low} $res]
-    set text "* [dict get $corner name]: $process, [dict get $corner vdd] V, [dict get $corner temp] C\n"
-    foreach param {MC_MM_SWITCH MC_PR_SWITCH} {
-        append text ".param $param=0\n"
-    }
-    foreach param {corner_factor process_mc_factor mismatch_factor} {
-        append text ".param $param=1\n"
-    }
-    set files [list \
-        continuous/parameters_fet_$process.spice \
-        continuous/parameters_res_$res.spice \
-        continuous/parameters_cap_$cap.spice \
-        continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice \
-        continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice \
-        corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/res_${rescap}__cap_${rescap}.spice rescap/res_${rescap}__cap_${rescap}__lin.spice]
-    foreach file $files {
-        append text ".include [file join $kit $file]\n"
-    }
-    append text ".temp [dict get $corner temp]\n.param vdd=[dict get $corner vdd]\n"
-    if {[dict exists $corner params]} {
-        dict for {name value} [dict get $corner params] {
-            append text ".param $name=$value\n"
-        }
-    }
-    return $text
+    kit::header $corner 0
 }
 
 # Runs DECK in DIR with one thread and returns the figures it printed as "name = value".

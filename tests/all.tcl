@@ -46,7 +46,11 @@ proc ::test {name args} {
     }
 }
 
+# -file PATTERNS picks some of the files while working
 foreach file [lsort [glob -directory $here *.test]] {
+    if {![llength [lmap pattern [configure -file] {expr {[string match $pattern [file tail $file]] ? 1 : [continue]}}]]} {
+        continue
+    }
     puts "== [file tail $file]"
     if {[catch {source $file} message]} {
         puts "error in [file tail $file]: $message"

@@ -35,10 +35,6 @@ test corners-missing "a missing limits file fails" -body {
     spice::corners [file join $::root tests cases no_such_limits.toml]
 } -returnCodes error -match glob -result {*cannot be read}
 
-test header-unknown-process "an unknown process fails" -body {
-    spice::header {name odd process xx vdd 3.3 temp 27}
-} -returnCodes error -result {corner odd: unknown process 'xx'}
-
 test run-failed-simulation "a deck that ngspice cannot run fails" -body {
     spice::run [file join $work broken] "* broken\nX1 a b no_such_subckt\n.control\nop\n.endc\n.end"
 } -returnCodes error -match glob -result {*ngspice*}

@@ -9,8 +9,9 @@ proc case {name} {
 test record-design "the design's record reads with every device" -body {
     set sizing [record::read [file join $::root design sizing.tcl]]
     list [dict get $sizing kit] [llength [dict keys [dict get $sizing devices]]] \
-        [record::device $sizing m1] [dict keys [dict get $sizing predicted]]
-} -result {sky130A 15 {kind nfet_g5v0d10v5 w 8 l 4 nf 2} {tt ss_hot ss_cold ff_hot ff_cold sf fs}}
+        [dict get [record::device $sizing m1] kind] [dict get [record::device $sizing m1] nf] \
+        [dict keys [dict get $sizing predicted]]
+} -result {sky130A 15 nfet_g5v0d10v5 2 {tt ss_hot ss_cold ff_hot ff_cold sf fs}}
 
 test record-missing-size "a device without a length fails" -body {
     record::read [case record_missing_size.tcl]
@@ -23,6 +24,11 @@ test record-garbled "a record cut off mid-line fails" -body {
 test record-off-grid "a width off the 5 nm grid fails" -body {
     record::read [case record_off_grid.tcl]
 } -returnCodes error -match glob -result {*device 'switch' has w = 2.003 um per finger, off the kit's 0.005 um grid}
+
+# A whole width over whole fingers must not be divided as integers (1 / 2 would read as 0).
+test record-whole-width-fingers "a whole width over two fingers gives half-micron fingers" -body {
+    dict get [record::device [record::read [case record_whole_width_fingers.tcl]] m1] w
+} -result 1
 
 test record-finger-off-grid "a finger width off the grid fails" -body {
     record::read [case record_finger_off_grid.tcl]

@@ -1,0 +1,104 @@
+# The sizer's targets and margins from design/
+
+namespace eval design {
+    # key, number of values, and the test each value must pass
+    variable keys {
+        sigma_target_pct  1 positive
+        headroom_v        1 positive
+        ratio_pct         1 positive
+        m1_lengths        * positive
+        m1_widths         3 positive
+        m1_fingers        1 count
+        bias_fraction     1 positive
+        confirm_copies    1 count
+        confirm_band      2 positive
+        seed              1 count
+        fit_sizes         * pair
+        fit_copies        1 count
+        fit_tolerance_pct 1 positive
+    }
+}
+
+proc design::fail {file message} {
+    return -code error -errorcode {DESIGN INVALID} "design margins $file: $message"
+}
+
+proc design::valid {test value} {
+    switch -- $test {
+        positive {
+            return [expr {[string is double -strict $value] && $value > 0}]
+        }
+        count {
+            return [expr {[string is integer -strict $value] && $value > 0}]
+        }
+        pair {
+            if {[catch {llength $value} size] || $size != 2} {
+                return 0
+            }
+            foreach number $value {
+                if {![valid positive $number]} {
+                    return 0
+                }
+            }
+            return 1
+        }
+    }
+}
+
+# Lines "KEY VALUE", where VALUE is one number or a Tcl list; # starts a comment line.
+proc design::read {file} {
+    variable keys
+    set specs {}
+    foreach {key count test} $keys {
+        dict set specs $key [list $count $test]
+    }
+    if {![file readable $file]} {
+        fail $file "cannot be read"
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[catch {lrange $line 0 end} words] || [llength $words] != 2} {
+            fail $file "line $number, '$line', is not a key and one value"
+        }
+        lassign $words key value
+        if {![dict exists $specs $key]} {
+            fail $file "line $number: unknown key '$key'"
+        }
+        if {[dict exists $result $key]} {
+            fail $file "line $number: '$key' is given twice"
+        }
+        lassign [dict get $specs $key] count test
+        set values [expr {$count == 1 ? [list $value] : $value}]
+        if {[catch {llength $values} size] || ($count ne "*" && $size != $count) || $size == 0} {
+            fail $file "line $number: '$key' needs [expr {$count eq "*" ? "a list" : "$count value(s)"}], not '$value'"
+        }
+        foreach item $values {
+            if {![valid $test $item]} {
+                fail $file "line $number: '$key' has '$item', which is not a [dict get {positive "positive number" count "positive whole number" pair "pair of positive numbers"} $test]"
+            }
+        }
+        dict set result $key $value
+    }
+    foreach key [dict keys $specs] {
+        if {![dict exists $result $key]} {
+            fail $file "'$key' is missing"
+        }
+    }
+    lassign [dict get $result confirm_band] low high
+    if {$low >= 1 || $high <= 1} {
+        fail $file "confirm_band must hold 1 between its edges, not '$low $high'"
+    }
+    lassign [dict get $result m1_widths] first last step
+    if {$last < $first} {
+        fail $file "m1_widths runs from $first down to $last"
+    }
+    return $result
+}

@@ -1,0 +1,337 @@
+# ngspice sessions kept open over a pipe, one per corner, run side by side
+
+namespace eval ngspice {
+    # pipe: one ngspice -p per session, the models loaded once
+    # batch: a fresh ngspice -b for every analysis, for the benchmark
+    variable mode pipe
+    variable jobs 1
+    # a session that prints nothing over this many polls of 5 ms is silent
+    variable silent_polls 24000
+    # an answer longer than this is garbled
+    variable answer_lines 100000
+    variable loads 0
+    variable busy 0
+    variable count 0
+    variable sessions
+    array set sessions {}
+    variable errors {^\s*error|\merror:|no such command|fatal|singular|timestep too small|iteration limit|aborted|failed|cannot|unknown (subckt|model|parameter)}
+}
+
+proc ngspice::reset_counts {} {
+    variable loads 0
+    variable busy 0
+}
+
+proc ngspice::log {handle text} {
+    variable sessions
+    set channel [open [dict get $sessions($handle) log] a]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ngspice::fail {handle message} {
+    variable sessions
+    set session $sessions($handle)
+    return -code error -errorcode {NGSPICE FAILED} \
+        "ngspice for [dict get $session name]: $message (log [dict get $session log])"
+}
+
+# Starts a session NAME in DIR on DECK (a whole deck without .control and .end) and loads it.
+proc ngspice::open_session {name dir deck} {
+    variable mode
+    variable sessions
+    variable count
+    variable loads
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set handle session[incr count]
+    set log [file join $dir ngspice.log]
+    set sessions($handle) [dict create name $name dir $dir deck $deck log $log \
+        channel "" serial 0 lines {} idle 0 asked 0]
+    close [open $log w]
+    set channel [open [file join $dir deck.sp] w]
+    puts $channel $deck
+    puts $channel .end
+    close $channel
+    if {$mode eq "batch"} {
+        return $handle
+    }
+
+    # ngspice drops side files such as bsim4v5.out into its working folder
+    set here [pwd]
+    cd $dir
+    set code [catch {open |[list ngspice -p 2>@1] r+} channel]
+    cd $here
+    if {$code} {
+        unset sessions($handle)
+        return -code error "ngspice for $name cannot be started: $channel"
+    }
+    fconfigure $channel -blocking 0 -buffering line
+    dict set sessions($handle) channel $channel
+    ask $handle "set num_threads=1\nset numdgt=10\nsource deck.sp"
+    incr loads
+    return $handle
+}
+
+proc ngspice::close_session {handle} {
+    variable sessions
+    if {![info exists sessions($handle)]} {
+        return
+    }
+    set channel [dict get $sessions($handle) channel]
+    if {$channel ne ""} {
+        catch {
+            puts $channel quit
+            flush $channel
+        }
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+    }
+    unset sessions($handle)
+}
+
+proc ngspice::close_all {} {
+    variable sessions
+    foreach handle [array names sessions] {
+        close_session $handle
+    }
+}
+
+# Sends COMMANDS (control lines) and returns the lines that ngspice printed for them. Inside a
+# task of ngspice::parallel it waits for a free job slot and yields while ngspice works.
+proc ngspice::ask {handle commands} {
+    variable sessions
+    variable busy
+    variable jobs
+    variable mode
+    if {![info exists sessions($handle)]} {
+        return -code error "ngspice: no session $handle"
+    }
+    set cooperative [expr {[info coroutine] ne ""}]
+    # a session answers one task at a time
+    if {$cooperative} {
+        while {$busy >= $jobs || [dict get $sessions($handle) asked]} {
+            yield slot
+        }
+    } elseif {[dict get $sessions($handle) asked]} {
+        return -code error "ngspice: session $handle is still answering"
+    }
+    incr busy
+    dict set sessions($handle) asked 1
+    set code [catch {
+        if {$mode eq "batch"} {
+            start_batch $handle $commands
+        } else {
+            send $handle $commands
+        }
+        if {$cooperative} {
+            yield [list answer $handle]
+        } else {
+            wait $handle
+        }
+    } message options]
+    incr busy -1
+    if {[info exists sessions($handle)]} {
+        dict set sessions($handle) asked 0
+    }
+    if {$code} {
+        return -options $options $message
+    }
+    return [answer $handle]
+}
+
+proc ngspice::send {handle commands} {
+    variable sessions
+    set serial [dict get $sessions($handle) serial]
+    incr serial
+    dict set sessions($handle) serial $serial
+    dict set sessions($handle) lines {}
+    dict set sessions($handle) idle 0
+    dict set sessions($handle) done 0
+    set text "$commands\necho @@end $serial@@\n"
+    log $handle $text
+    set channel [dict get $sessions($handle) channel]
+    if {[catch {puts -nonewline $channel $text; flush $channel} message]} {
+        fail $handle "cannot take commands: $message"
+    }
+}
+
+# a fresh ngspice -b on the session's deck with COMMANDS as its control section
+proc ngspice::start_batch {handle commands} {
+    variable sessions
+    variable loads
+    set session $sessions($handle)
+    set serial [expr {[dict get $session serial] + 1}]
+    dict set sessions($handle) serial $serial
+    dict set sessions($handle) lines {}
+    dict set sessions($handle) idle 0
+    dict set sessions($handle) done 0
+    set deck [file join [dict get $session dir] batch$serial.sp]
+    set channel [open $deck w]
+    puts $channel [dict get $session deck]
+    puts $channel ".control\nset num_threads=1\nset numdgt=10\n$commands\necho @@end $serial@@\n.endc\n.end"
+    close $channel
+    log $handle "batch $deck\n"
+    set here [pwd]
+    cd [dict get $session dir]
+    set code [catch {open |[list ngspice -b [file tail $deck] 2>@1] r} channel]
+    cd $here
+    if {$code} {
+        fail $handle "cannot be started: $channel"
+    }
+    fconfigure $channel -blocking 0 -buffering line
+    dict set sessions($handle) channel $channel
+    incr loads
+}
+
+# Reads what the session has printed so far. Returns 1 once its answer is complete.
+proc ngspice::poll {handle} {
+    variable sessions
+    variable answer_lines
+    variable mode
+    set session $sessions($handle)
+    set channel [dict get $session channel]
+    set serial [dict get $session serial]
+    set read 0
+    while {[gets $channel line] >= 0} {
+        incr read
+        log $handle $line\n
+        if {$line eq "@@end $serial@@"} {
+            dict set sessions($handle) done 1
+            continue
+        }
+        dict lappend sessions($handle) lines $line
+        if {[llength [dict get $sessions($handle) lines]] > $answer_lines} {
+            fail $handle "printed more than $answer_lines lines for one answer"
+        }
+    }
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel} message
+        dict set sessions($handle) channel ""
+        if {$mode eq "batch" && [dict get $sessions($handle) done]} {
+            return 1
+        }
+        fail $handle "ended before it answered"
+    }
+    if {$mode eq "pipe" && [dict get $sessions($handle) done]} {
+        return 1
+    }
+    if {$read} {
+        dict set sessions($handle) idle 0
+    } else {
+        dict incr sessions($handle) idle
+        variable silent_polls
+        if {[dict get $sessions($handle) idle] > $silent_polls} {
+            fail $handle "printed nothing over $silent_polls polls"
+        }
+    }
+    return 0
+}
+
+# waits for one session's answer outside a task
+proc ngspice::wait {handle} {
+    while {![poll $handle]} {
+        after 5
+    }
+}
+
+# The answer's lines, or an error naming the first line that reports a failure.
+proc ngspice::answer {handle} {
+    variable sessions
+    variable errors
+    set lines [dict get $sessions($handle) lines]
+    foreach line $lines {
+        if {[regexp -nocase {^ngspice \d+ ->} $line]} {
+            continue
+        }
+        if {[regexp -nocase -- $errors $line]} {
+            fail $handle "reported '[string trim $line]'"
+        }
+    }
+    return [lsearch -all -inline -not -regexp $lines {^ngspice \d+ ->}]
+}
+
+# Runs TASKS (a dict of name and a command prefix) as coroutines, at most $jobs analyses at a time.
+# Returns a dict of each task's result. The first error stops every session and is raised.
+proc ngspice::parallel {tasks} {
+    variable jobs
+    variable busy
+    set waits {}
+    set names {}
+    set results {}
+    set index 0
+    dict for {name command} $tasks {
+        set coroutine ::ngspice::task[incr index]
+        dict set names $coroutine $name
+        if {[catch {coroutine $coroutine {*}$command} state options]} {
+            cleanup_tasks [dict keys $names]
+            return -options $options $state
+        }
+        if {[info commands $coroutine] eq ""} {
+            dict set results $name $state
+        } else {
+            dict set waits $coroutine $state
+        }
+    }
+
+    while {[dict size $waits]} {
+        set progress 0
+        dict for {coroutine state} $waits {
+            set resume 0
+            if {[lindex $state 0] eq "slot"} {
+                set resume [expr {$busy < $jobs}]
+            } elseif {[catch {poll [lindex $state 1]} done options]} {
+                cleanup_tasks [dict keys $waits]
+                return -options $options $done
+            } else {
+                set resume $done
+            }
+            if {!$resume} {
+                continue
+            }
+            set progress 1
+            if {[catch {$coroutine} state options]} {
+                dict unset waits $coroutine
+                cleanup_tasks [dict keys $waits]
+                return -options $options $state
+            }
+            if {[info commands $coroutine] eq ""} {
+                dict set results [dict get $names $coroutine] $state
+                dict unset waits $coroutine
+            } else {
+                dict set waits $coroutine $state
+            }
+        }
+        if {!$progress} {
+            after 5
+        }
+    }
+    return $results
+}
+
+proc ngspice::cleanup_tasks {coroutines} {
+    variable busy 0
+    foreach coroutine $coroutines {
+        if {[info commands $coroutine] ne ""} {
+            rename $coroutine {}
+        }
+    }
+    close_all
+}
+
+# the figures of "name = value" lines, as print writes them
+proc ngspice::figures {lines} {
+    set figures {}
+    foreach line $lines {
+        if {![regexp {^\s*([@A-Za-z_][\w.\[\]@()#:]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        # Tcl takes nan and inf for numbers
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            return -code error "ngspice printed $name = '$value', not a number"
+        }
+        dict set figures [string tolower $name] $value
+    }
+    return $figures
+}

@@ -1,0 +1,473 @@
+# The sizer: current source M1 at every corner, one ngspice session per corner
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here spice.tcl]
+source [file join $here netlist.tcl]
+source [file join $here design.tcl]
+source [file join $here match.tcl]
+source [file join $here rst.tcl]
+unset here
+
+namespace eval sizer {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable m1 {@m.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}
+    variable grid 0.005
+}
+
+proc sizer::progress {text} {
+    puts stderr "size: $text"
+}
+
+# The fixed devices (record syntax) read into a sizing dict, with M1 and bias_n as parameters.
+# bias_n is M1 at a fraction of its width, so the bias branches keep their share of IREF.
+proc sizer::parametric {devices margins} {
+    set text "record 1 kit sky130A\n"
+    append text "device m1 nfet_g5v0d10v5 w 1 l 1 nf [dict get $margins m1_fingers]\n"
+    append text "device bias_n nfet_g5v0d10v5 w 1 l 1 nf 1\n"
+    append text [devices_text $devices]
+    set sizing [record_from_text $text]
+    dict set sizing devices m1 w "{m1_w}"
+    dict set sizing devices m1 l "{m1_l}"
+    dict set sizing devices bias_n w "{m1_w*[dict get $margins bias_fraction]}"
+    dict set sizing devices bias_n l "{m1_l}"
+    return $sizing
+}
+
+proc sizer::devices_text {file} {
+    if {![file readable $file]} {
+        return -code error "device file $file cannot be read"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(record|predicted)\M} $line]} {
+            return -code error "device file $file: '$line' belongs to the record, not to the fixed devices"
+        }
+        if {[regexp {^\s*device\s+(m1|bias_n)\M} $line]} {
+            return -code error "device file $file: the sizer sizes [lindex $line 1] itself"
+        }
+    }
+    return $text
+}
+
+# a record's text checked by the record reader, through a temporary file
+proc sizer::record_from_text {text} {
+    set file [file join [file normalize [pwd]] .sizer-record-[pid].tmp]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    set code [catch {record::read $file} sizing options]
+    file delete $file
+    return -options $options $sizing
+}
+
+# Copies of M1 for the Monte Carlo check, each with its gate at VBN and its drain held by a
+# VCVS at the unit's own M1 drain voltage, so every copy sits at the unit's operating point.
+proc sizer::copies {sizing copies} {
+    set text ".subckt m1_copy D VBN VSS\n"
+    append text [netlist::device $sizing M1 m1 "D VBN VSS VSS"] \n
+    append text ".ends m1_copy\n"
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        append text "XC$copy dc$copy IREF 0 m1_copy\nEC$copy ec$copy 0 xu1.n1 0 1\nVC$copy ec$copy dc$copy 0\n"
+    }
+    return $text
+}
+
+# One corner's deck: the reference slot, the bias and one unit with OUTP at AVDD - 0.3 V, and
+# the Monte Carlo copies, on the corner's _mm section.
+proc sizer::deck {corner margins sizing {kitfile ""} {fit 0}} {
+    set deck "* nascent-sizer size, [dict get $corner name]\n"
+    append deck [kit::header $corner 1 [dict get $margins seed] $kitfile]
+    append deck ".param m1_w=4 m1_l=4\n"
+    append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
+    append deck {
+VAVDD AVDD 0 {vdd}
+VVDDL VDDL 0 {vddl}
+VHIGH DHIGH 0 {vddl}
+VOUT OUTP 0 {vdd - 0.3}
+VOUTN OUTN 0 {vdd}
+IREF AVDD IREF 20u
+XREF IREF VCASC VDRV 0 dac_ref
+XU1 DHIGH OUTP OUTN IREF VCASC VDRV VDDL 0 dac_unit
+XBIAS IREF VCASC VDRV AVDD 0 dac_bias
+}
+    append deck [copies $sizing [dict get $margins confirm_copies]]
+    if {$fit} {
+        append deck [match::circuit [dict get $margins fit_sizes] [dict get $margins fit_copies]]
+    }
+    return $deck
+}
+
+# the corner that carries the matching fit: the first of process tt
+proc sizer::typical {corners} {
+    foreach corner $corners {
+        if {[dict get $corner process] eq "tt"} {
+            return [dict get $corner name]
+        }
+    }
+    return [dict get [lindex $corners 0] name]
+}
+
+# the matching fit on the typical corner's session, from the draws of its one operating point
+proc sizer::fit {handle margins} {
+    set sizes [dict get $margins fit_sizes]
+    set copies [dict get $margins fit_copies]
+    set lines [ngspice::ask $handle "alterparam mc_mm_switch=1\nreset\nop\n[match::commands $sizes $copies]"]
+    match::fit [match::draws $lines $sizes $copies]
+}
+
+# operating point of M1 in the unit at W and L, mismatch off
+proc sizer::evaluate {handle w l} {
+    variable m1
+    set lines [ngspice::ask $handle [join [list \
+        "alterparam m1_w=$w" "alterparam m1_l=$l" "alterparam mc_mm_switch=0" reset op \
+        "let gm_id = $m1\[gm\] / $m1\[id\]" "let vds = $m1\[vds\]" "let vdsat = $m1\[vdsat\]" \
+        "let ratio = -i(VOUT) / 20u" "print gm_id vds vdsat ratio"] \n]]
+    set figures [ngspice::figures $lines]
+    foreach name {gm_id vds vdsat ratio} {
+        if {![dict exists $figures $name]} {
+            return -code error "the operating point at $w/$l um printed no $name"
+        }
+    }
+    return [dict filter $figures key gm_id vds vdsat ratio]
+}
+
+# the current of every copy at W and L with mismatch on
+proc sizer::sample {handle w l copies} {
+    set commands [list "alterparam m1_w=$w" "alterparam m1_l=$l" "alterparam mc_mm_switch=1" reset op]
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        lappend commands "print i(VC$copy)"
+    }
+    set figures [ngspice::figures [ngspice::ask $handle [join $commands \n]]]
+    set currents {}
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        if {![dict exists $figures i(vc$copy)]} {
+            return -code error "the Monte Carlo run printed no current for copy $copy"
+        }
+        lappend currents [dict get $figures i(vc$copy)]
+    }
+    return $currents
+}
+
+proc sizer::predicted_sigma {gm_id avt w l} {
+    expr {100.0 * $gm_id * $avt * 1e-3 / sqrt($w * $l)}
+}
+
+# Reasons that M1 at W and L fails at one corner, empty when it holds there.
+proc sizer::failures {figures margins avt w l} {
+    set reasons {}
+    set sigma [predicted_sigma [dict get $figures gm_id] $avt $w $l]
+    if {$sigma > [dict get $margins sigma_target_pct]} {
+        lappend reasons [format "sigma %.3f%% above %s%%" $sigma [dict get $margins sigma_target_pct]]
+    }
+    set headroom [expr {[dict get $figures vds] - [dict get $figures vdsat]}]
+    if {$headroom < [dict get $margins headroom_v]} {
+        lappend reasons [format "VDS %.3f V only %.4f V above VDSAT, under %s V" \
+            [dict get $figures vds] $headroom [dict get $margins headroom_v]]
+    }
+    set ratio [expr {100.0 * ([dict get $figures ratio] - 1)}]
+    if {abs($ratio) > [dict get $margins ratio_pct]} {
+        lappend reasons [format "unit %+.2f%% from IREF, outside %s%%" $ratio [dict get $margins ratio_pct]]
+    }
+    return $reasons
+}
+
+# every (W L) of the design's grid, smallest area first and the longer of two equal areas first
+proc sizer::candidates {margins} {
+    variable grid
+    lassign [dict get $margins m1_widths] first last step
+    set fingers [dict get $margins m1_fingers]
+    set list {}
+    foreach l [dict get $margins m1_lengths] {
+        for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
+            set w [expr {$first + $index * $step}]
+            foreach {value name} [list [expr {$w / $fingers}] "finger of W = $w" $l "L = $l" \
+                    [expr {$w * [dict get $margins bias_fraction]}] "bias_n width at W = $w"] {
+                if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+                    return -code error "the design grid puts a $name um off the kit's $grid um grid"
+                }
+            }
+            lappend list [list [format %g $w] [format %g $l]]
+        }
+    }
+    return [lsort -command [list apply {{a b} {
+        set difference [expr {[lindex $a 0] * [lindex $a 1] - [lindex $b 0] * [lindex $b 1]}]
+        if {abs($difference) > 1e-9} {
+            return [expr {$difference < 0 ? -1 : 1}]
+        }
+        return [expr {[lindex $b 1] < [lindex $a 1] ? -1 : ([lindex $b 1] > [lindex $a 1])}]
+    }}] $list]
+}
+
+# Whether a measured sigma confirms its prediction: their ratio inside BAND (low high).
+proc sizer::confirmed {predicted measured band} {
+    lassign $band low high
+    if {$predicted <= 0} {
+        return -code error "predicted sigma $predicted is not positive"
+    }
+    set ratio [expr {$measured / $predicted}]
+    expr {$ratio >= $low && $ratio <= $high}
+}
+
+# least gate area that gives the target at GM_ID, in um2
+proc sizer::least_area {gm_id avt sigma_pct} {
+    expr {($gm_id * $avt * 1e-3 * 100.0 / $sigma_pct) ** 2}
+}
+
+# Evaluates CANDIDATE at CORNERS, at most jobs at a time, and returns a dict of the figures.
+proc sizer::round {sessions corners candidate} {
+    lassign $candidate w l
+    set tasks {}
+    foreach name $corners {
+        dict set tasks $name [list sizer::evaluate [dict get $sessions $name] $w $l]
+    }
+    return [ngspice::parallel $tasks]
+}
+
+# The smallest candidate that holds at every corner. Corners that failed last are tried first,
+# so a candidate that fails usually costs one analysis per job.
+proc sizer::search {sessions margins avt typical} {
+    # the typical session also carries the fit's devices, so it is the slowest to reset
+    set order [concat [lsearch -all -inline -not -exact [dict keys $sessions] $typical] [list $typical]]
+    set list [candidates $margins]
+
+    # the largest device bounds the spread that any candidate can reach
+    set largest [lindex [lsort -real -index 2 [lmap candidate $list {concat $candidate [expr [join $candidate *]]}]] end]
+    set largest [lrange $largest 0 1]
+    progress "largest candidate [join $largest /] um at every corner"
+    set figures [round $sessions $order $largest]
+    dict for {name values} $figures {
+        set sigma [predicted_sigma [dict get $values gm_id] $avt {*}$largest]
+        if {$sigma > [dict get $margins sigma_target_pct]} {
+            return -code error [format "infeasible: even the largest M1 of the design grid, %s um, predicts sigma %.3f%% at %s, above the target of %s%%" \
+                [join $largest /] $sigma $name [dict get $margins sigma_target_pct]]
+        }
+    }
+
+    set evaluated 0
+    set tried 0
+    foreach candidate $list {
+        incr tried
+        lassign $candidate w l
+        set table {}
+        set remaining $order
+        set failed {}
+        while {[llength $remaining] && ![llength $failed]} {
+            set batch [lrange $remaining 0 [expr {$ngspice::jobs - 1}]]
+            set remaining [lrange $remaining [llength $batch] end]
+            set figures [round $sessions $batch $candidate]
+            incr evaluated [llength $batch]
+            foreach name $batch {
+                set values [dict get $figures $name]
+                dict set table $name $values
+                set reasons [failures $values $margins $avt $w $l]
+                if {[llength $reasons]} {
+                    lappend failed $name [join $reasons {, }]
+                }
+            }
+        }
+        if {[llength $failed]} {
+            progress "$w/$l um fails at [join $failed {: }]"
+            set names [dict keys $failed]
+            set order [concat $names [lmap name $order {expr {$name in $names ? [continue] : $name}}]]
+            continue
+        }
+        progress "$w/$l um holds at every corner"
+        return [dict create w $w l $l table $table evaluated $evaluated tried $tried]
+    }
+    return -code error "infeasible: none of the [llength $list] candidates of the design grid holds at every corner"
+}
+
+# Monte Carlo of the copies at every corner, against each corner's prediction.
+proc sizer::confirm {sessions margins chosen avt} {
+    set tasks {}
+    set copies [dict get $margins confirm_copies]
+    dict for {name handle} $sessions {
+        dict set tasks $name [list sizer::sample $handle [dict get $chosen w] [dict get $chosen l] $copies]
+    }
+    set samples [ngspice::parallel $tasks]
+    set result {}
+    set outside {}
+    dict for {name currents} $samples {
+        set measured [expr {100.0 * [match::deviation $currents] / [match::mean $currents]}]
+        set predicted [predicted_sigma [dict get $chosen table $name gm_id] $avt [dict get $chosen w] [dict get $chosen l]]
+        dict set result $name $measured
+        if {![confirmed $predicted $measured [dict get $margins confirm_band]]} {
+            lappend outside [format "%s measured %.3f%% against %.3f%% predicted" $name $measured $predicted]
+        }
+    }
+    if {[llength $outside]} {
+        return -code error "the Monte Carlo spread lies outside [join [dict get $margins confirm_band] { ... }] of the prediction at [join $outside {; }]"
+    }
+    return $result
+}
+
+# Runs the whole sizing and returns its result; writes nothing.
+proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
+    set corners [spice::corners $limits]
+    set margins [design::read $margins_file]
+    set sizing [parametric $devices_file $margins]
+    set fit [dict create avt_mv_um 0]
+    set model [kit::avt nfet_g5v0d10v5]
+    ngspice::reset_counts
+
+    set sessions {}
+    set code [catch {
+        set typical [typical $corners]
+        set tasks {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            dict set tasks $name [list apply {{name dir deck} {
+                ngspice::open_session $name $dir $deck
+            }} $name [file join $work $name] [deck $corner $margins $sizing $kitfile [expr {$name eq $typical}]]]
+        }
+        progress "loading [llength $corners] corners, $ngspice::jobs at a time"
+        set sessions [ngspice::parallel $tasks]
+
+        progress "matching fit at $typical"
+        set fit [fit [dict get $sessions $typical] $margins]
+        match::judge $fit $model [dict get $margins fit_tolerance_pct]
+        set avt [dict get $fit avt_mv_um]
+
+        set chosen [search $sessions $margins $avt $typical]
+        progress "Monte Carlo of [dict get $margins confirm_copies] copies at every corner"
+        dict set chosen measured [confirm $sessions $margins $chosen $avt]
+    } message options]
+    ngspice::close_all
+    if {$code} {
+        return -options $options $message
+    }
+    dict set chosen fit $fit
+    dict set chosen model_avt $model
+    dict set chosen loads $ngspice::loads
+    dict set chosen corners [lmap corner $corners {dict get $corner name}]
+    dict set chosen margins $margins
+    dict set chosen typical $typical
+    if {$ngspice::mode eq "pipe" && $ngspice::loads != [llength $corners]} {
+        return -code error "the sessions loaded the models $ngspice::loads times for [llength $corners] corners"
+    }
+    return [summary $chosen]
+}
+
+# a path as the record's first line names it: relative to the project when inside it
+proc sizer::shown {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# The sizing record: M1 and bias_n as sized, the fixed devices as they stand, the figures per corner.
+proc sizer::record_text {result limits margins_file devices_file} {
+    set margins [dict get $result margins]
+    set w [dict get $result w]
+    set l [dict get $result l]
+    set fit [dict get $result fit]
+    set bias_w [format %g [expr {$w * [dict get $margins bias_fraction]}]]
+    set text "# Written by nascent-sizer size from [shown $limits], [shown $margins_file] and [shown $devices_file]; do not edit\n"
+    append text "record 1 kit sky130A\n\n"
+    append text "# current source, and the bias branch that copies it at [dict get $margins bias_fraction] of its width\n"
+    append text "device m1     nfet_g5v0d10v5 w $w l $l nf [dict get $margins m1_fingers]\n"
+    append text "device bias_n nfet_g5v0d10v5 w $bias_w l $l nf 1\n\n"
+    append text "# devices the sizer does not size yet, as [shown $devices_file] gives them\n"
+    set channel [open $devices_file r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set start [lsearch -exact $lines ""]
+    append text [join [lrange $lines [expr {$start + 1}] end] \n] \n\n
+    append text [format "# matching fit at %s: A_VT %.3f mV um from %d draws (the kit's model: %.3f mV um)\n" \
+        [dict get $result typical] [dict get $fit avt_mv_um] \
+        [expr {[llength [dict get $margins fit_sizes]] * [dict get $margins fit_copies]}] [dict get $result model_avt]]
+    append text "# per corner: gm/I of M1 (1/V), sigma(I)/I predicted and from [dict get $margins confirm_copies] Monte Carlo copies (%),\n"
+    append text "# M1's VDS and VDSAT (V), one unit's current over IREF with OUTP at AVDD - 0.3 V\n"
+    foreach name [dict get $result corners] {
+        set row [dict get $result rows $name]
+        append text [format "predicted %-7s gm_id %.3f sigma_pct %.3f mc_sigma_pct %.3f vds %.3f vdsat %.3f ratio %.4f\n" \
+            $name [dict get $row gm_id] [dict get $row sigma_pct] [dict get $row mc_sigma_pct] \
+            [dict get $row vds] [dict get $row vdsat] [dict get $row ratio]]
+    }
+    return $text
+}
+
+# rows of figures per corner, the binding corner and the area over the least area at its gm/I
+proc sizer::summary {result} {
+    set margins [dict get $result margins]
+    set w [dict get $result w]
+    set l [dict get $result l]
+    set avt [dict get $result fit avt_mv_um]
+    set rows {}
+    set binding ""
+    set worst -1
+    foreach name [dict get $result corners] {
+        set figures [dict get $result table $name]
+        set sigma [predicted_sigma [dict get $figures gm_id] $avt $w $l]
+        dict set rows $name [dict create gm_id [dict get $figures gm_id] sigma_pct $sigma \
+            mc_sigma_pct [dict get $result measured $name] vds [dict get $figures vds] \
+            vdsat [dict get $figures vdsat] ratio [dict get $figures ratio]]
+        if {$sigma > $worst} {
+            set worst $sigma
+            set binding $name
+        }
+    }
+    set least [least_area [dict get $rows $binding gm_id] $avt [dict get $margins sigma_target_pct]]
+    dict set result rows $rows
+    dict set result binding $binding
+    dict set result least_area $least
+    dict set result area_ratio [expr {$w * $l / $least}]
+    return $result
+}
+
+proc sizer::report {result} {
+    set margins [dict get $result margins]
+    set w [dict get $result w]
+    set l [dict get $result l]
+    set lines [list [format "M1 %s/%s um, %g um2 in %d fingers" $w $l [expr {$w * $l}] [dict get $margins m1_fingers]]]
+    set columns {
+        corner    Corner               %s
+        gm_id     "gm/I (1/V)"         %.3f
+        sigma_pct "Predicted sigma (%)" %.3f
+        mc_sigma_pct "Monte Carlo sigma (%)" %.3f
+        vds       "VDS (V)"            %.3f
+        vdsat     "VDSAT (V)"          %.3f
+        headroom  "VDS - VDSAT (V)"    %.3f
+        ratio     "Unit / IREF"        %.4f
+    }
+    set table {}
+    foreach name [dict get $result corners] {
+        set row [dict get $result rows $name]
+        dict set row corner $name
+        dict set row headroom [expr {[dict get $row vds] - [dict get $row vdsat]}]
+        lappend table $row
+    }
+    lappend lines [rst::table $columns $table]
+    set binding [dict get $result binding]
+    lappend lines [format "Binding corner for sigma: %s, %.3f%% predicted against the target of %s%%" \
+        $binding [dict get $result rows $binding sigma_pct] [dict get $margins sigma_target_pct]]
+    lappend lines [format "Least area for %s%% at %s's gm/I: %.2f um2, so the chosen area is %.2f times the Pelgrom bound" \
+        [dict get $margins sigma_target_pct] $binding [dict get $result least_area] [dict get $result area_ratio]]
+    set fit [dict get $result fit]
+    lappend lines [format "A_VT %.3f mV um fitted at %s, %.1f%% from the kit's model (%.3f mV um)" \
+        [dict get $fit avt_mv_um] [dict get $result typical] \
+        [expr {100.0 * ([dict get $fit avt_mv_um] - [dict get $result model_avt]) / [dict get $result model_avt]}] \
+        [dict get $result model_avt]]
+    lappend lines "Candidates tried: [dict get $result tried], analyses: [dict get $result evaluated]"
+    lappend lines "Model loads: [dict get $result loads] for [llength [dict get $result corners]] corners"
+    return [join $lines \n]
+}
+
+# writes TEXT to PATH through a temporary file, after the record reader has taken it
+proc sizer::write_record {text path} {
+    set temporary $path.tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    if {[catch {record::read $temporary} message options]} {
+        file delete $temporary
+        return -options $options $message
+    }
+    file rename -force $temporary $path
+    return $path
+}

@@ -1,0 +1,218 @@
+# The sizer: design margins, the checks of a candidate, the search and the generated record
+
+source [file join $::root lib sizer.tcl]
+
+set limits [file join $::root signoff dac.limits.toml]
+set margins_file [file join $::root design margins.tcl]
+set devices_file [file join $::root design devices.tcl]
+set margins [design::read $margins_file]
+set work [makeDirectory sizer_work]
+set command [file join $::root bin nascent-sizer]
+
+proc case {name} {
+    file join $::root tests cases $name
+}
+
+# runs the size command and returns its exit code, its output and whether OUT kept its old text
+proc size_fails {out args} {
+    set channel [open $out w]
+    puts -nonewline $channel "earlier record\n"
+    close $channel
+    set code [catch {exec tclsh $::command size --out $out --work [file join $::work [file rootname [file tail $out]]] {*}$args 2>@1} output]
+    set channel [open $out r]
+    set kept [expr {[read $channel] eq "earlier record\n"}]
+    close $channel
+    list $code $output $kept
+}
+
+# figures of one corner that meet every margin of design/margins.tcl with a little room
+set good {gm_id 4.0 vds 0.60 vdsat 0.45 ratio 1.005}
+
+# design margins
+
+test margins-read "the design's margins read" -body {
+    list [dict get $margins sigma_target_pct] [dict get $margins confirm_band] [llength [dict get $margins fit_sizes]]
+} -result {0.9 {0.75 1.3} 3}
+
+test margins-garbled "a key with two values fails" -body {
+    design::read [case margins_garbled.tcl]
+} -returnCodes error -match glob -result {*line *, 'headroom_v        0.1 0.2', is not a key and one value}
+
+test margins-unknown-key "an unknown key fails" -body {
+    design::read [case margins_unknown_key.tcl]
+} -returnCodes error -match glob -result {*unknown key 'sigma_goal'}
+
+test margins-missing-key "a missing key fails" -body {
+    design::read [case margins_missing_key.tcl]
+} -returnCodes error -match glob -result {*'ratio_pct' is missing}
+
+test margins-band "a confirmation band that does not hold 1 fails" -body {
+    design::read [case margins_band_without_one.tcl]
+} -returnCodes error -match glob -result {*confirm_band must hold 1*}
+
+test margins-missing-file "a missing margins file fails" -body {
+    design::read [case no_such_margins.tcl]
+} -returnCodes error -match glob -result {*cannot be read}
+
+# candidates
+
+test candidates-order "candidates run from the smallest area, the longer first at equal area" -body {
+    set list [sizer::candidates [dict merge $margins {m1_lengths {3 4} m1_widths {3 4 0.5}}]]
+} -result {{3 3} {3.5 3} {3 4} {4 3} {3.5 4} {4 4}}
+
+test candidates-off-grid "a design grid off the kit's grid fails" -body {
+    sizer::candidates [design::read [case margins_off_grid.tcl]]
+} -returnCodes error -match glob -result {*off the kit's 0.005 um grid}
+
+# the checks of one corner, each just past its margin and just inside it
+
+proc sigma_figures {sigma w l} {
+    # gm/I that predicts SIGMA percent at W and L with A_VT 8 mV um
+    dict replace $::good gm_id [expr {$sigma / 100.0 * sqrt($w * $l) / 8e-3}]
+}
+
+test failures-none "figures inside every margin pass" -body {
+    sizer::failures $good $margins 8 7.5 3.5
+} -result {}
+
+test failures-sigma "a predicted sigma just above the target fails and just under passes" -body {
+    list [sizer::failures [sigma_figures 0.901 7.5 3.5] $margins 8 7.5 3.5] \
+        [sizer::failures [sigma_figures 0.899 7.5 3.5] $margins 8 7.5 3.5]
+} -result {{{sigma 0.901% above 0.9%}} {}}
+
+test failures-headroom "VDS just under VDSAT plus the margin fails and just over passes" -body {
+    list [sizer::failures [dict replace $good vds 0.5499] $margins 8 7.5 3.5] \
+        [sizer::failures [dict replace $good vds 0.5501] $margins 8 7.5 3.5]
+} -result {{{VDS 0.550 V only 0.0999 V above VDSAT, under 0.1 V}} {}}
+
+test failures-ratio "a unit just past 1% from IREF fails on either side" -body {
+    list [sizer::failures [dict replace $good ratio 1.0101] $margins 8 7.5 3.5] \
+        [sizer::failures [dict replace $good ratio 0.9899] $margins 8 7.5 3.5] \
+        [sizer::failures [dict replace $good ratio 1.0099] $margins 8 7.5 3.5] \
+        [sizer::failures [dict replace $good ratio 0.9901] $margins 8 7.5 3.5]
+} -result {{{unit +1.01% from IREF, outside 1.0%}} {{unit -1.01% from IREF, outside 1.0%}} {} {}}
+
+# the Monte Carlo confirmation, both edges of the band with the spread above and below the prediction
+
+test confirmed-upper-edge "a measured spread just above the band fails and just inside passes" -body {
+    list [sizer::confirmed 0.600 0.7806 {0.75 1.3}] [sizer::confirmed 0.600 0.7794 {0.75 1.3}]
+} -result {0 1}
+
+test confirmed-lower-edge "a measured spread far below the prediction fails as well" -body {
+    list [sizer::confirmed 0.800 0.5992 {0.75 1.3}] [sizer::confirmed 0.800 0.6008 {0.75 1.3}]
+} -result {0 1}
+
+test confirmed-zero-prediction "a prediction of zero spread is an error" -body {
+    sizer::confirmed 0 0.5 {0.75 1.3}
+} -returnCodes error -match glob -result {*not positive}
+
+# the binding corner and the Pelgrom bound
+
+proc result_of {corners} {
+    set table {}
+    set measured {}
+    dict for {name gm_id} $corners {
+        dict set table $name [dict replace $::good gm_id $gm_id]
+        dict set measured $name 0.5
+    }
+    dict create w 7.5 l 3.5 table $table measured $measured corners [dict keys $corners] \
+        margins $::margins fit {avt_mv_um 8.0}
+}
+
+test binding-either-order "the corner of higher gm/I binds, whichever comes first" -body {
+    list [dict get [sizer::summary [result_of {a 4.0 b 5.0}]] binding] \
+        [dict get [sizer::summary [result_of {a 5.0 b 4.0}]] binding]
+} -result {b a}
+
+# (5 /V x 8 mV um / 0.9%)^2 = 19.753 um2, and 7.5 x 3.5 um over it is 1.329
+test least-area-hand "the least area at the binding gm/I by hand" -body {
+    set summary [sizer::summary [result_of {a 5.0 b 4.0}]]
+    list [format %.3f [dict get $summary least_area]] [format %.3f [dict get $summary area_ratio]]
+} -result {19.753 1.329}
+
+# the whole sizing
+
+test size-regenerates-record "a fresh run writes the committed record, one model load per corner" -body {
+    set out [file join $work sizing.tcl]
+    set report [exec tclsh $command size --out $out --work [file join $work size] 2>@1]
+    set channel [open $out r]
+    set fresh [read $channel]
+    close $channel
+    set channel [open [file join $::root design sizing.tcl] r]
+    set committed [read $channel]
+    close $channel
+    set ::size_report $report
+    list [expr {$fresh eq $committed}] [regexp -line {^Model loads: 7 for 7 corners$} $report]
+} -result {1 1}
+
+test size-avt "the sizer's A_VT lies within 10% of the kit's coefficient" -body {
+    regexp -line {^A_VT (\S+) mV um fitted} $::size_report -> avt
+    expr {abs($avt - [kit::avt nfet_g5v0d10v5]) / [kit::avt nfet_g5v0d10v5] <= 0.10}
+} -result 1
+
+# The prediction at tt against the Monte Carlo of the M1 copies at tt. A prediction off by a factor
+# of 2, or one taken with the wrong gate area, falls far outside.
+test size-prediction-tt "the predicted sigma at tt agrees with the Monte Carlo sigma within 30%" -body {
+    regexp -line {^tt\s+\S+\s+(\S+)\s+(\S+)} $::size_report -> predicted measured
+    puts "    tt: predicted $predicted%, Monte Carlo $measured%"
+    expr {$measured / $predicted > 0.77 && $measured / $predicted < 1.3}
+} -result 1
+
+test size-garbled-limits "a garbled limits file fails and leaves the record" -body {
+    lassign [size_fails [file join $work garbled.tcl] --limits [case limits_garbled.toml]] code output kept
+    list $code [string match "*TOMLDecodeError*" $output] $kept
+} -result {1 1 1}
+
+test size-unknown-process "a corner of an unknown process fails and leaves the record" -body {
+    lassign [size_fails [file join $work process.tcl] --limits [case limits_unknown_process.toml]] code output kept
+    list $code [string match "*corner odd: unknown process 'nokit'*" $output] $kept
+} -result {1 1 1}
+
+test size-missing-mm "a kit file without the _mm section fails and leaves the record" -body {
+    lassign [size_fails [file join $work no_mm.tcl] --kit [case kit_without_mm.lib.spice]] code output kept
+    list $code [string match "*has no section 'tt_mm'*" $output] $kept
+} -result {1 1 1}
+
+test size-infeasible "a sigma target of 0.05% is infeasible and leaves the record" -body {
+    lassign [size_fails [file join $work infeasible.tcl] --design [case margins_infeasible.tcl]] code output kept
+    list $code [string match "*infeasible: even the largest M1 of the design grid*above the target of 0.05%*" $output] $kept
+} -result {1 1 1}
+
+test size-help "the command answers --help" -body {
+    exec tclsh $command size --help
+} -match glob -result {usage: nascent-sizer size*}
+
+test size-bad-jobs "a job count that is not a positive number fails" -body {
+    set code [catch {exec tclsh $command size --jobs 0 --out [file join $work jobs.tcl]} message]
+    list $code [string match "*--jobs needs a positive whole number*" $message]
+} -result {1 1}
+
+# review case R3: the sizer's reference replaced by a plain diode copy of M1
+
+proc diode_figures {corner w l} {
+    set margins [dict replace $::margins confirm_copies 1]
+    set sizing [sizer::parametric $::devices_file $margins]
+    set deck [sizer::deck [spice::corner $::limits $corner] $margins $sizing]
+    regsub -line {^XREF IREF VCASC VDRV 0 dac_ref$} $deck \
+        "XREFD IREF IREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={m1_w} l={m1_l}" deck
+    set handle [ngspice::open_session $corner [file join $::work diode_$corner] $deck]
+    set code [catch {sizer::evaluate $handle $w $l} figures options]
+    ngspice::close_session $handle
+    return -options $options $figures
+}
+
+# 5.5/4 um puts M1 at its VDSAT at ss_hot
+test r3-diode-rejected "at the VDSAT edge the sizer rejects a plain diode reference at ss_hot" -body {
+    set ::diode [diode_figures ss_hot 5.5 4]
+    set headroom [expr {[dict get $::diode vds] - [dict get $::diode vdsat]}]
+    puts [format "    plain diode at ss_hot, 5.5/4 um: VDS - VDSAT %.3f V, unit over IREF %.4f, full scale %.1f uA" \
+        $headroom [dict get $::diode ratio] [expr {300 * [dict get $::diode ratio]}]]
+    list [expr {abs($headroom) < 0.01}] [string match "*from IREF, outside*" [sizer::failures $::diode $margins 8 5.5 4]]
+} -result {1 1}
+
+test r3-diode-full-scale "at the VDSAT edge a plain diode puts full scale below 285 uA at ss_hot" -body {
+    set full_scale [expr {300 * [dict get $::diode ratio]}]
+    expr {$full_scale < 285 || $full_scale > 315 ? "outside" : [format "%.1f uA" $full_scale]}
+} -result outside
+
+cleanupTests
