@@ -38,7 +38,7 @@ Design review of the first plan
      - high
      - The driver runs from VDRV, made by a follower from AVDD. The drivers in dac_unit are
        on VDRV, and the dac schematic has the follower with 200 um2 of thin-oxide gate as decoupling. VDRV is
-       1.48 to 1.58 V and the off switch's drain at most 1.69 V in DC (``nascent-sizer
+       1.48 to 1.59 V and the off switch's drain at most 1.69 V in DC (``nascent-sizer
        hand-calc``, "Sizing of the output stage", Operating points).
      - The oxide bench at ff_hot and ff_cold through both full-scale steps, with a negative
        case of a driver on VDDL. Not written yet, so the switch_oxide rows stay pending.
@@ -48,19 +48,28 @@ Design review of the first plan
      - high
      - The copy of M1 in dac_ref sits under an always-on replica switch and a replica
        cascode, with its gate from the top of the stack.
-     - The fullscale bench on the schematic passes at all seven corners, 302.20 uA at
-       ss_hot and 302.67 uA at ss_cold (``signoff sim signoff/dac.toml fullscale
-       --schematic``). The sizer case with a plain diode at the VDSAT edge belongs to the
-       sizer and is not written yet.
+     - The fullscale bench on the schematic passes at all seven corners, 301.97 uA at
+       ss_hot and 302.45 uA at ss_cold (``signoff sim signoff/dac.toml fullscale
+       --schematic`` on commit 6c81cc7). The sizer holds every unit within 1% of IREF at every
+       corner. With a plain diode copy of M1 in place of the reference slot and M1 at its
+       VDSAT at ss_hot (5.5/4 um), the unit carries 0.9508 of IREF and the sizer's ratio check
+       rejects it (test r3-diode-rejected). Full scale is then 285.2 uA, 0.2 uA inside the
+       row, so the test r3-diode-full-scale, which asks for a figure outside it, is a listed
+       miss.
    * - R4
      - The plain corner sections set MC_MM_SWITCH to 0, so a Monte Carlo run shows no
        mismatch and the A_VT fit comes out zero. ``set rndseed`` did not repeat.
      - high
      - Mismatch runs load the ``_mm`` sections and set the seed with ``.option seed`` or
        ``setseed``. The confirmation is two-sided.
-     - The A_VT fit within 10% of 8.2 mV um, a failing fit on a plain section and two
-       identical fresh runs, all carried by the matching fit. Not written yet. The hand
-       calculation takes A_VT from the model parameter and runs no Monte Carlo.
+     - ``nascent-sizer match`` fits A_VT = 8.615 mV um at tt, within 10% of the 8.2 mV um
+       that the test reads from the kit's model file (test match-avt-model), and the sizer's
+       own fit gives 7.878 mV um (test size-avt). A fit on the plain section stops with its
+       reason (test match-plain-fails). Two fresh runs with one seed give the same draws and
+       another seed gives other draws (tests match-same-seed, match-other-seed). The Monte
+       Carlo check fails on either side of its band (tests confirmed-upper-edge,
+       confirmed-lower-edge), and at tt the prediction of 0.651% meets a Monte Carlo sigma of
+       0.753% (test size-prediction-tt).
    * - R5
      - An 8/2 cascode settled in 2.3 to 3.0 ns and failed at five corners; with an
        undecoupled VCASC it took 7.3 to 9.3 ns.
@@ -178,13 +187,15 @@ Found while sizing
        raise VDRV.
      - The fullscale bench at ss_cold and fs, 302.67 and 303.27 uA.
    * - N2
-     - The unit current is 1.09% above IREF at fs with OUTP at AVDD - 0.3 V, just outside
-       the plan's 1% rule for VBN. The unit's cascode drain sits near 3 V and the
-       reference's at VBN, so M1 in the unit sees about 40 mV more VDS.
+     - The unit current was 1.09% above IREF at fs with OUTP at AVDD - 0.3 V, just outside
+       the plan's 1% rule for VBN, with the hand-chosen 8/4 um M1. The unit's cascode drain
+       sits near 3 V and the reference's at VBN, so M1 in the unit sees about 40 mV more VDS.
      - low
-     - None yet. The full_scale row holds with 11.7 uA to spare, and the sizer will take
-       the rule up.
-     - The test unit-ratio-corners, a listed miss.
+     - The sizer holds the rule at every corner as one of its checks. The chosen 7.5/3.5 um
+       M1 gives at most 0.98%, at fs (``nascent-sizer size``, "Sizing of the output stage",
+       Unit ratio).
+     - The test unit-ratio-corners on the netlist of the record, and the sizer's check just
+       past 1% on either side (test failures-ratio).
    * - N3
      - A first transient of the dac schematic at ff_hot (all 15 inputs stepped together,
        1 kohm and 200 fF per side) shows the drain of an off switch at 1.69 V after a long

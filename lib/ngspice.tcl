@@ -10,6 +10,7 @@ namespace eval ngspice {
     # an answer longer than this is garbled
     variable answer_lines 100000
     variable loads 0
+    variable analyses 0
     variable busy 0
     variable count 0
     variable sessions
@@ -19,6 +20,7 @@ namespace eval ngspice {
 
 proc ngspice::reset_counts {} {
     variable loads 0
+    variable analyses 0
     variable busy 0
 }
 
@@ -68,7 +70,7 @@ proc ngspice::open_session {name dir deck} {
     }
     fconfigure $channel -blocking 0 -buffering line
     dict set sessions($handle) channel $channel
-    ask $handle "set num_threads=1\nset numdgt=10\nsource deck.sp"
+    request $handle "set num_threads=1\nset numdgt=10\nsource deck.sp"
     incr loads
     return $handle
 }
@@ -100,6 +102,12 @@ proc ngspice::close_all {} {
 # Sends COMMANDS (control lines) and returns the lines that ngspice printed for them. Inside a
 # task of ngspice::parallel it waits for a free job slot and yields while ngspice works.
 proc ngspice::ask {handle commands} {
+    variable analyses
+    incr analyses
+    request $handle $commands
+}
+
+proc ngspice::request {handle commands} {
     variable sessions
     variable busy
     variable jobs

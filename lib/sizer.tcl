@@ -341,6 +341,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
     dict set chosen fit $fit
     dict set chosen model_avt $model
     dict set chosen loads $ngspice::loads
+    dict set chosen analyses $ngspice::analyses
     dict set chosen corners [lmap corner $corners {dict get $corner name}]
     dict set chosen margins $margins
     dict set chosen typical $typical
@@ -453,7 +454,7 @@ proc sizer::report {result} {
         [dict get $fit avt_mv_um] [dict get $result typical] \
         [expr {100.0 * ([dict get $fit avt_mv_um] - [dict get $result model_avt]) / [dict get $result model_avt]}] \
         [dict get $result model_avt]]
-    lappend lines "Candidates tried: [dict get $result tried], analyses: [dict get $result evaluated]"
+    lappend lines "Candidates tried: [dict get $result tried], in [dict get $result evaluated] analyses; [dict get $result analyses] analyses in all"
     lappend lines "Model loads: [dict get $result loads] for [llength [dict get $result corners]] corners"
     return [join $lines \n]
 }
