@@ -65,11 +65,9 @@ print gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua
     return $deck
 }
 
-# reference slot and one unit with OUTP at AVDD - 0.3 V, which gives the mirror ratio
-proc handcalc::ratio_deck {corner spicedir} {
-    set deck "* hand calculation, mirror ratio of one unit to the reference slot\n"
-    append deck [spice::header $corner] [cells $spicedir]
-    append deck {
+# reference slot, bias and one unit with OUTP at AVDD - 0.3 V; VOUT carries the unit's current
+proc handcalc::ratio_circuit {} {
+    return {
 VAVDD AVDD 0 {vdd}
 VVDDL VDDL 0 {vddl}
 VHIGH DHIGH 0 {vddl}
@@ -79,7 +77,14 @@ IREF AVDD IREF 20u
 XREF IREF VCASC VDRV 0 dac_ref
 XU1 DHIGH OUTP OUTN IREF VCASC VDRV VDDL 0 dac_unit
 XBIAS IREF VCASC VDRV AVDD 0 dac_bias
-.control
+}
+}
+
+# the mirror ratio of one unit to the reference slot
+proc handcalc::ratio_deck {corner spicedir} {
+    set deck "* hand calculation, mirror ratio of one unit to the reference slot\n"
+    append deck [spice::header $corner] [cells $spicedir] [ratio_circuit]
+    append deck {.control
 set num_threads=1
 op
 let ratio = -i(VOUT) / 20u

@@ -7,6 +7,16 @@ namespace eval kit {
     variable rescap {nom typical high high low low}
 }
 
+proc kit::text {file} {
+    if {![file readable $file]} {
+        return -code error "kit file $file cannot be read"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc kit::library {} {
     variable combined
     file join $combined sky130.lib.spice
@@ -14,12 +24,7 @@ proc kit::library {} {
 
 # the lines between ".lib NAME" and ".endl NAME" of FILE
 proc kit::section_lines {file name} {
-    if {![file readable $file]} {
-        return -code error "kit file $file cannot be read"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [text $file]
     set lines {}
     set inside 0
     foreach line [split $text \n] {
@@ -124,12 +129,7 @@ proc kit::header {corner {mismatch 0} {seed ""} {file ""}} {
 proc kit::avt {device} {
     variable combined
     set file [file join $combined continuous models_global.spice]
-    if {![file readable $file]} {
-        return -code error "kit file $file cannot be read"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [text $file]
     set name sw_mm_vth0_sky130_fd_pr__$device
     if {![regexp -line "^\\+?\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
         return -code error "kit file $file sets no $name"
@@ -144,12 +144,7 @@ proc kit::avt {device} {
 proc kit::mismatch_terms {device} {
     variable combined
     set file [file join $combined continuous models_fet.spice]
-    if {![file readable $file]} {
-        return -code error "kit file $file cannot be read"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [text $file]
     set start [string first ".subckt  sky130_fd_pr__$device " $text]
     if {$start < 0} {
         set start [string first ".subckt sky130_fd_pr__$device " $text]

@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
+source [file join $here handcalc.tcl]
 source [file join $here netlist.tcl]
 source [file join $here design.tcl]
 source [file join $here match.tcl]
@@ -81,17 +82,7 @@ proc sizer::deck {corner margins sizing {kitfile ""} {fit 0}} {
     append deck [kit::header $corner 1 [dict get $margins seed] $kitfile]
     append deck ".param m1_w=4 m1_l=4\n"
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
-    append deck {
-VAVDD AVDD 0 {vdd}
-VVDDL VDDL 0 {vddl}
-VHIGH DHIGH 0 {vddl}
-VOUT OUTP 0 {vdd - 0.3}
-VOUTN OUTN 0 {vdd}
-IREF AVDD IREF 20u
-XREF IREF VCASC VDRV 0 dac_ref
-XU1 DHIGH OUTP OUTN IREF VCASC VDRV VDDL 0 dac_unit
-XBIAS IREF VCASC VDRV AVDD 0 dac_bias
-}
+    append deck [handcalc::ratio_circuit]
     append deck [copies $sizing [dict get $margins confirm_copies]]
     if {$fit} {
         append deck [match::circuit [dict get $margins fit_sizes] [dict get $margins fit_copies]]

@@ -158,6 +158,21 @@ test size-prediction-tt "the predicted sigma at tt agrees with the Monte Carlo s
     expr {$measured / $predicted > 0.77 && $measured / $predicted < 1.3}
 } -result 1
 
+# The record's figures at tt against the hand calculation's own decks on the plain section, built
+# from the netlist of the record: a swapped VDS and VDSAT, or another M1, would be far off.
+test record-figures-second-simulation "the record's tt figures agree with a second simulation" -body {
+    set spicedir [file join $work spice]
+    netlist::write [file join $::root design sizing.tcl] $spicedir
+    set corner [spice::corner $limits tt]
+    set point [spice::run [file join $work second_dac] [handcalc::dac_deck $corner $spicedir]]
+    set ratio [spice::run [file join $work second_ratio] [handcalc::ratio_deck $corner $spicedir]]
+    set record [dict get [record::read [file join $::root design sizing.tcl]] predicted tt]
+    list [expr {abs([dict get $ratio ratio] - [dict get $record ratio]) < 2e-4}] \
+        [expr {abs([dict get $point gm_id] / [dict get $record gm_id] - 1) < 0.01}] \
+        [expr {abs([dict get $point vdsat] - [dict get $record vdsat]) < 0.005}] \
+        [expr {abs([dict get $point vds_m1] - [dict get $record vds]) < 0.005}]
+} -result {1 1 1 1}
+
 test size-garbled-limits "a garbled limits file fails and leaves the record" -body {
     lassign [size_fails [file join $work garbled.tcl] --limits [case limits_garbled.toml]] code output kept
     list $code [string match "*TOMLDecodeError*" $output] $kept
