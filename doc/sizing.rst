@@ -17,9 +17,10 @@ How the sizer runs
 The sizer starts one ngspice for each corner of the limits file and keeps it open over a
 pipe (``ngspice -p``). Each session reads the corner's ``_mm`` section of the kit's
 ``sky130.lib.spice``, expanded by the sizer into its include lines with the corner's
-resistor and capacitor files in place of the nominal ones, and loads it once. ngspice's own
-``.lib`` needs about 8 s for that file, while the expanded includes load in about 0.5 s. A
-test shows that both give the same operating point at tt.
+resistor and capacitor files in place of the nominal ones, and loads it once. The test
+section-same-as-lib shows that both give the same operating point at tt, and prints the time
+of each load: 8.4 s through ngspice's own ``.lib`` and 0.4 s for the expanded includes, on
+this machine.
 
 Sizes are parameters. Every later analysis sets them with ``alterparam``, switches mismatch
 off or on with ``alterparam mc_mm_switch`` and re-reads the circuit with ``reset``, so one

@@ -27,14 +27,18 @@ proc record::fail {file message} {
 # Reads FILE in a safe interpreter and returns a dict:
 #   kit KIT devices {NAME {kind K w W l L nf NF}} predicted {CORNER {FIGURE VALUE}}
 proc record::read {file} {
-    variable required
     if {![file readable $file]} {
         fail $file "cannot be read"
     }
     set channel [open $file r]
     set text [::read $channel]
     close $channel
+    parse $text $file
+}
 
+# the same from TEXT, with NAME standing for the file in messages
+proc record::parse {text file} {
+    variable required
     set interp [interp create -safe]
     foreach command [$interp eval {info commands}] {
         if {$command ni {set list lindex llength expr if foreach incr}} {

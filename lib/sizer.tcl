@@ -26,7 +26,7 @@ proc sizer::parametric {devices margins} {
     append text "device m1 nfet_g5v0d10v5 w 1 l 1 nf [dict get $margins m1_fingers]\n"
     append text "device bias_n nfet_g5v0d10v5 w 1 l 1 nf 1\n"
     append text [devices_text $devices]
-    set sizing [record_from_text $text]
+    set sizing [record::parse $text "assembled with $devices"]
     dict set sizing devices m1 w "{m1_w}"
     dict set sizing devices m1 l "{m1_l}"
     dict set sizing devices bias_n w "{m1_w*[dict get $margins bias_fraction]}"
@@ -50,17 +50,6 @@ proc sizer::devices_text {file} {
         }
     }
     return $text
-}
-
-# a record's text checked by the record reader, through a temporary file
-proc sizer::record_from_text {text} {
-    set file [file join [file normalize [pwd]] .sizer-record-[pid].tmp]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    set code [catch {record::read $file} sizing options]
-    file delete $file
-    return -options $options $sizing
 }
 
 # Copies of M1 for the Monte Carlo check, each with its gate at VBN and its drain held by a
@@ -169,14 +158,19 @@ proc sizer::candidates {margins} {
     variable grid
     lassign [dict get $margins m1_widths] first last step
     set fingers [dict get $margins m1_fingers]
+    lassign [dict get $record::kinds nfet_g5v0d10v5] wmin lmin
     set list {}
     foreach l [dict get $margins m1_lengths] {
         for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
             set w [expr {$first + $index * $step}]
-            foreach {value name} [list [expr {$w / $fingers}] "finger of W = $w" $l "L = $l" \
-                    [expr {$w * [dict get $margins bias_fraction]}] "bias_n width at W = $w"] {
+            foreach {value name minimum} [list [expr {double($w) / $fingers}] "M1 fingers" $wmin \
+                    $l "M1" $lmin [expr {$w * [dict get $margins bias_fraction]}] "bias_n" $wmin] {
+                set where [format "%s of %g um at W = %g, L = %g um" $name $value $w $l]
                 if {abs($value / $grid - round($value / $grid)) > 1e-6} {
-                    return -code error "the design grid puts a $name um off the kit's $grid um grid"
+                    return -code error "the design grid gives $where, off the kit's $grid um grid"
+                }
+                if {$value < $minimum - 1e-9} {
+                    return -code error "the design grid gives $where, below the kit's minimum of $minimum um"
                 }
             }
             lappend list [list [format %g $w] [format %g $l]]

@@ -22,6 +22,10 @@ test section-no-endl "a section without .endl fails" -body {
     kit::section_lines [file join $::root tests cases kit_no_endl.lib.spice] tt
 } -returnCodes error -result "kit file [file join $::root tests cases kit_no_endl.lib.spice]: section 'tt' has no .endl"
 
+test section-nested "a section that calls another section fails" -body {
+    kit::section [spice::corner $limits tt] 0 [file join $::root tests cases kit_nested_lib.lib.spice]
+} -returnCodes error -match glob -result {kit section tt calls another section*}
+
 test section-missing-file "a kit file that cannot be read fails" -body {
     kit::section_lines [file join $::root tests cases no_such_kit.lib.spice] tt
 } -returnCodes error -match glob -result {*cannot be read}
@@ -63,12 +67,18 @@ test section-same-as-lib "the expanded tt section and ngspice's .lib give the sa
     append circuit "VDD vdd 0 3.3\nVG g 0 1.2\nVD d 0 0.6\nVGP gp 0 2.2\nVDP dp 0 2.9\n"
     set control "op\nlet i_n = i(VD)\nlet i_p = i(VDP)\nprint i_n i_p"
     set corner [spice::corner $limits tt]
+    set start [clock milliseconds]
     set expanded [ngspice::open_session expanded [file join $work expanded] "* expanded\n[kit::header $corner]$circuit"]
+    set expanded_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set a [ngspice::figures [ngspice::ask $expanded $control]]
     ngspice::close_session $expanded
+    set start [clock milliseconds]
     set library [ngspice::open_session library [file join $work library] "* lib\n.lib [kit::library] tt\n.temp 27\n$circuit"]
+    set library_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set b [ngspice::figures [ngspice::ask $library $control]]
     ngspice::close_session $library
+    puts [format "    model load at tt: %.1f s expanded, %.1f s through .lib (printed, not judged)" \
+        $expanded_seconds $library_seconds]
     set same {}
     foreach name {i_n i_p} {
         lappend same [expr {abs([dict get $a $name] - [dict get $b $name]) <= 1e-9 * abs([dict get $b $name])}]

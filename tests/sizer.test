@@ -50,6 +50,14 @@ test margins-band "a confirmation band that does not hold 1 fails" -body {
     design::read [case margins_band_without_one.tcl]
 } -returnCodes error -match glob -result {*confirm_band must hold 1*}
 
+test margins-duplicate-key "a key given twice fails" -body {
+    design::read [case margins_duplicate_key.tcl]
+} -returnCodes error -match glob -result {*'seed' is given twice}
+
+test margins-widths-reversed "widths that run downwards fail" -body {
+    design::read [case margins_widths_reversed.tcl]
+} -returnCodes error -match glob -result {*m1_widths runs from 12 down to 2}
+
 test margins-missing-file "a missing margins file fails" -body {
     design::read [case no_such_margins.tcl]
 } -returnCodes error -match glob -result {*cannot be read}
@@ -62,7 +70,11 @@ test candidates-order "candidates run from the smallest area, the longer first a
 
 test candidates-off-grid "a design grid off the kit's grid fails" -body {
     sizer::candidates [design::read [case margins_off_grid.tcl]]
-} -returnCodes error -match glob -result {*off the kit's 0.005 um grid}
+} -returnCodes error -result {the design grid gives M1 fingers of 1.1665 um at W = 2.333, L = 3 um, off the kit's 0.005 um grid}
+
+test candidates-below-minimum "a design grid below the kit's minimum width fails" -body {
+    sizer::candidates [design::read [case margins_below_minimum.tcl]]
+} -returnCodes error -result {the design grid gives bias_n of 0.25 um at W = 1, L = 3 um, below the kit's minimum of 0.42 um}
 
 # the checks of one corner, each just past its margin and just inside it
 
