@@ -92,15 +92,17 @@ For each corner the sizer predicts
 
     sigma(I)/I = (gm/I) A_VT / sqrt(WL)
 
-from gm/I of M1 in the unit. It tries the candidates of the grid from the smallest gate
-area up, the longer device first at equal area, and takes the first that holds at every
-corner the sigma target, the headroom margin and the unit ratio. The corner that failed last
-is tried first, so most candidates cost one analysis for each job. The largest candidate is
-tried before the search. If even it misses the sigma target, the target is reported as
-infeasible at once.
+from gm/I of M1 in the unit. It takes the first candidate of the grid, from the smallest gate
+area up and the longer device first at equal area, that holds the sigma target, the headroom
+margin and the unit ratio at every corner. A candidate is tried first at the corner that
+failed last, and the next candidates run while the first is still undecided, so both jobs
+stay busy and most candidates cost one analysis. The order in which the analyses end does
+not change the choice. The largest candidate runs at every corner beside the matching fit,
+before the search. If even it misses the sigma target, the target is reported as infeasible
+at once.
 
-The run tried 62 candidates in 129 analyses and chose M1 = 7.5/3.5 um (26.25 um2, two
-fingers), with bias_n at 1.875/3.5 um.
+The run tried 62 candidates and chose M1 = 7.5/3.5 um (26.25 um2, two fingers), with bias_n at
+1.875/3.5 um.
 
 ======= ========== =================== ===================== ======= ========= =============== ===========
 Corner  gm/I (1/V) Predicted sigma (%) Monte Carlo sigma (%) VDS (V) VDSAT (V) VDS - VDSAT (V) Unit / IREF

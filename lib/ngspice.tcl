@@ -263,59 +263,101 @@ proc ngspice::answer {handle} {
 # Runs TASKS (a dict of name and a command prefix) as coroutines, at most $jobs analyses at a time.
 # Returns a dict of each task's result. The first error stops every session and is raised.
 proc ngspice::parallel {tasks} {
+    variable Queue $tasks
+    variable Results {}
+    pool ngspice::next_task ngspice::keep_result
+    return $Results
+}
+
+proc ngspice::next_task {} {
+    variable Queue
+    if {![dict size $Queue]} {
+        return {}
+    }
+    set name [lindex [dict keys $Queue] 0]
+    set job [list $name [dict get $Queue $name]]
+    dict unset Queue $name
+    return $job
+}
+
+proc ngspice::keep_result {name result} {
+    variable Results
+    dict set Results $name $result
+}
+
+# Runs jobs as coroutines, at most $jobs at a time. NEXT returns the next job as {name command}, or
+# nothing while none can start; DONE takes each job's name and result. The pool ends once nothing
+# runs and NEXT has nothing to start. The first error stops every session and is raised.
+proc ngspice::pool {next done} {
     variable jobs
     variable busy
-    set waits {}
-    set names {}
-    set results {}
-    set index 0
-    dict for {name command} $tasks {
-        set coroutine ::ngspice::task[incr index]
-        dict set names $coroutine $name
-        if {[catch {coroutine $coroutine {*}$command} state options]} {
-            cleanup_tasks [dict keys $names]
-            return -options $options $state
+    variable count
+    set running {}
+    while 1 {
+        while {[dict size $running] < $jobs} {
+            if {[catch {{*}$next} job options]} {
+                cleanup_tasks [dict keys $running]
+                return -options $options $job
+            }
+            if {![llength $job]} {
+                break
+            }
+            lassign $job name command
+            set coroutine ::ngspice::job[incr count]
+            if {[catch {coroutine $coroutine {*}$command} state options]} {
+                cleanup_tasks [dict keys $running]
+                return -options $options $state
+            }
+            if {[info commands $coroutine] eq ""} {
+                finish $done $name $state [dict keys $running]
+            } else {
+                dict set running $coroutine [list $name $state]
+            }
         }
-        if {[info commands $coroutine] eq ""} {
-            dict set results $name $state
-        } else {
-            dict set waits $coroutine $state
+        if {![dict size $running]} {
+            return
         }
-    }
 
-    while {[dict size $waits]} {
         set progress 0
-        dict for {coroutine state} $waits {
-            set resume 0
+        dict for {coroutine entry} $running {
+            lassign $entry name state
             if {[lindex $state 0] eq "slot"} {
                 set resume [expr {$busy < $jobs}]
-            } elseif {[catch {poll [lindex $state 1]} done options]} {
-                cleanup_tasks [dict keys $waits]
-                return -options $options $done
-            } else {
-                set resume $done
+            } elseif {[catch {poll [lindex $state 1]} resume options]} {
+                cleanup_tasks [dict keys $running]
+                return -options $options $resume
             }
             if {!$resume} {
                 continue
             }
-            set progress 1
-            if {[catch {$coroutine} state options]} {
-                dict unset waits $coroutine
-                cleanup_tasks [dict keys $waits]
-                return -options $options $state
+            if {[catch {$coroutine} next_state options]} {
+                dict unset running $coroutine
+                cleanup_tasks [dict keys $running]
+                return -options $options $next_state
             }
             if {[info commands $coroutine] eq ""} {
-                dict set results [dict get $names $coroutine] $state
-                dict unset waits $coroutine
+                dict unset running $coroutine
+                finish $done $name $next_state [dict keys $running]
+                set progress 1
             } else {
-                dict set waits $coroutine $state
+                dict set running $coroutine [list $name $next_state]
+                # a job that only waits for its slot again has not moved
+                if {[lindex $next_state 0] ne "slot" || [lindex $state 0] ne "slot"} {
+                    set progress 1
+                }
             }
         }
         if {!$progress} {
             after 5
         }
     }
-    return $results
+}
+
+proc ngspice::finish {done name result running} {
+    if {[catch {{*}$done $name $result} message options]} {
+        cleanup_tasks $running
+        return -options $options $message
+    }
 }
 
 proc ngspice::cleanup_tasks {coroutines} {

@@ -89,11 +89,12 @@ proc sizer::typical {corners} {
     return [dict get [lindex $corners 0] name]
 }
 
-# the matching fit on the typical corner's session, from the draws of its one operating point
+# The matching fit from the draws of one operating point. It must be the session's first analysis,
+# so that the _mm section's own MC_MM_SWITCH=1 holds without a reset.
 proc sizer::fit {handle margins} {
     set sizes [dict get $margins fit_sizes]
     set copies [dict get $margins fit_copies]
-    set lines [ngspice::ask $handle "alterparam mc_mm_switch=1\nreset\nop\n[match::commands $sizes $copies]"]
+    set lines [ngspice::ask $handle "op\n[match::commands $sizes $copies]"]
     match::fit [match::draws $lines $sizes $copies]
 }
 
@@ -200,28 +201,15 @@ proc sizer::least_area {gm_id avt sigma_pct} {
     expr {($gm_id * $avt * 1e-3 * 100.0 / $sigma_pct) ** 2}
 }
 
-# Evaluates CANDIDATE at CORNERS, at most jobs at a time, and returns a dict of the figures.
-proc sizer::round {sessions corners candidate} {
-    lassign $candidate w l
-    set tasks {}
-    foreach name $corners {
-        dict set tasks $name [list sizer::evaluate [dict get $sessions $name] $w $l]
-    }
-    return [ngspice::parallel $tasks]
+# the largest candidate of the design grid
+proc sizer::largest {margins} {
+    set list [lmap candidate [candidates $margins] {concat $candidate [expr [join $candidate *]]}]
+    lrange [lindex [lsort -real -index 2 $list] end] 0 1
 }
 
-# The smallest candidate that holds at every corner. Corners that failed last are tried first,
-# so a candidate that fails usually costs one analysis per job.
-proc sizer::search {sessions margins avt typical} {
-    # the typical session also carries the fit's devices, so it is the slowest to reset
-    set order [concat [lsearch -all -inline -not -exact [dict keys $sessions] $typical] [list $typical]]
-    set list [candidates $margins]
-
-    # the largest device bounds the spread that any candidate can reach
-    set largest [lindex [lsort -real -index 2 [lmap candidate $list {concat $candidate [expr [join $candidate *]]}]] end]
-    set largest [lrange $largest 0 1]
-    progress "largest candidate [join $largest /] um at every corner"
-    set figures [round $sessions $order $largest]
+# Fails if even the largest candidate misses the sigma target at some corner: a wider or longer
+# device than any of the grid would be needed.
+proc sizer::feasible {figures margins avt largest} {
     dict for {name values} $figures {
         set sigma [predicted_sigma [dict get $values gm_id] $avt {*}$largest]
         if {$sigma > [dict get $margins sigma_target_pct]} {
@@ -229,39 +217,103 @@ proc sizer::search {sessions margins avt typical} {
                 [join $largest /] $sigma $name [dict get $margins sigma_target_pct]]
         }
     }
+}
 
-    set evaluated 0
-    set tried 0
-    foreach candidate $list {
-        incr tried
-        lassign $candidate w l
-        set table {}
-        set remaining $order
-        set failed {}
-        while {[llength $remaining] && ![llength $failed]} {
-            set batch [lrange $remaining 0 [expr {$ngspice::jobs - 1}]]
-            set remaining [lrange $remaining [llength $batch] end]
-            set figures [round $sessions $batch $candidate]
-            incr evaluated [llength $batch]
-            foreach name $batch {
-                set values [dict get $figures $name]
-                dict set table $name $values
-                set reasons [failures $values $margins $avt $w $l]
-                if {[llength $reasons]} {
-                    lappend failed $name [join $reasons {, }]
+# The smallest candidate of the design grid that holds at every corner. EVALUATE is called with a
+# session, W and L and returns the figures of that corner.
+#
+# Each analysis takes the next corner of a candidate that has not run there, in an order that puts
+# the corners that failed last first, and the candidates run ahead of the first undecided one, so
+# that a candidate that fails usually costs one analysis and both jobs stay busy. A candidate fails
+# at its first failing corner and holds once it has run at every corner, so the choice does not
+# depend on the order in which the analyses end.
+proc sizer::search {sessions margins avt typical {evaluate sizer::evaluate}} {
+    variable Search
+    # the typical session also carries the fit's devices, so it is the slowest to reset
+    set order [concat [lsearch -all -inline -not -exact [dict keys $sessions] $typical] [list $typical]]
+    set list [candidates $margins]
+    set status {}
+    set running {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        dict set status $index open
+        dict set running $index {}
+    }
+    set Search [dict create list $list order $order sessions $sessions margins $margins avt $avt \
+        evaluate $evaluate first 0 status $status figures {} running $running \
+        ahead [expr {2 * $ngspice::jobs}] evaluated 0]
+    ngspice::pool sizer::next_analysis sizer::analysed
+
+    set first [dict get $Search first]
+    set list [dict get $Search list]
+    if {$first >= [llength $list]} {
+        return -code error "infeasible: none of the [llength $list] candidates of the design grid holds at every corner"
+    }
+    lassign [lindex $list $first] w l
+    progress "$w/$l um holds at every corner"
+    dict create w $w l $l table [dict get $Search figures $first] \
+        evaluated [dict get $Search evaluated] tried [expr {$first + 1}]
+}
+
+# the next analysis of the search, or nothing while every useful one waits for a session
+proc sizer::next_analysis {} {
+    variable Search
+    set first [dict get $Search first]
+    set list [dict get $Search list]
+    if {$first >= [llength $list] || [dict get $Search status $first] eq "holds"} {
+        return {}
+    }
+    set busy [concat {*}[dict values [dict get $Search running]]]
+    set last [expr {min([llength $list], $first + [dict get $Search ahead]) - 1}]
+
+    # candidates with nothing running first, then those that could run at one more corner
+    foreach idle {1 0} {
+        for {set index $first} {$index <= $last} {incr index} {
+            if {[dict get $Search status $index] ne "open"} {
+                continue
+            }
+            set running [dict get $Search running $index]
+            if {$idle && [llength $running]} {
+                continue
+            }
+            foreach corner [dict get $Search order] {
+                if {[dict exists $Search figures $index $corner] || $corner in $busy} {
+                    continue
                 }
+                dict lappend Search running $index $corner
+                lassign [lindex $list $index] w l
+                set command [list {*}[dict get $Search evaluate] [dict get $Search sessions $corner] $w $l]
+                return [list [list $index $corner] $command]
             }
         }
-        if {[llength $failed]} {
-            progress "$w/$l um fails at [join $failed {: }]"
-            set names [dict keys $failed]
-            set order [concat $names [lmap name $order {expr {$name in $names ? [continue] : $name}}]]
-            continue
-        }
-        progress "$w/$l um holds at every corner"
-        return [dict create w $w l $l table $table evaluated $evaluated tried $tried]
     }
-    return -code error "infeasible: none of the [llength $list] candidates of the design grid holds at every corner"
+    return {}
+}
+
+proc sizer::analysed {job figures} {
+    variable Search
+    lassign $job index corner
+    dict incr Search evaluated
+    set running [dict get $Search running $index]
+    dict set Search running $index [lsearch -all -inline -not -exact $running $corner]
+    dict set Search figures $index $corner $figures
+    if {[dict get $Search status $index] ne "open"} {
+        return
+    }
+    lassign [lindex [dict get $Search list] $index] w l
+    set reasons [failures $figures [dict get $Search margins] [dict get $Search avt] $w $l]
+    if {[llength $reasons]} {
+        dict set Search status $index fails
+        progress "$w/$l um fails at $corner: [join $reasons {, }]"
+        set order [dict get $Search order]
+        dict set Search order [concat [list $corner] [lsearch -all -inline -not -exact $order $corner]]
+    } elseif {[dict size [dict get $Search figures $index]] == [dict size [dict get $Search sessions]]} {
+        dict set Search status $index holds
+    }
+    set first [dict get $Search first]
+    while {$first < [llength [dict get $Search list]] && [dict get $Search status $first] eq "fails"} {
+        incr first
+    }
+    dict set Search first $first
 }
 
 # Monte Carlo of the copies at every corner, against each corner's prediction.
@@ -310,10 +362,25 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         progress "loading [llength $corners] corners, $ngspice::jobs at a time"
         set sessions [ngspice::parallel $tasks]
 
-        progress "matching fit at $typical"
-        set fit [fit [dict get $sessions $typical] $margins]
+        # the fit runs beside the largest candidate's analyses of the other corners
+        set largest [largest $margins]
+        progress "matching fit at $typical, and the largest candidate [join $largest /] um at every corner"
+        set tasks {}
+        dict for {name handle} $sessions {
+            if {$name eq $typical} {
+                dict set tasks $name [list apply {{handle margins w l} {
+                    list [sizer::fit $handle $margins] [sizer::evaluate $handle $w $l]
+                }} $handle $margins {*}$largest]
+            } else {
+                dict set tasks $name [list sizer::evaluate $handle {*}$largest]
+            }
+        }
+        set figures [ngspice::parallel $tasks]
+        lassign [dict get $figures $typical] fit typical_figures
+        dict set figures $typical $typical_figures
         match::judge $fit $model [dict get $margins fit_tolerance_pct]
         set avt [dict get $fit avt_mv_um]
+        feasible $figures $margins $avt $largest
 
         set chosen [search $sessions $margins $avt $typical]
         progress "Monte Carlo of [dict get $margins confirm_copies] copies at every corner"

@@ -118,6 +118,66 @@ test confirmed-zero-prediction "a prediction of zero spread is an error" -body {
     sizer::confirmed 0 0.5 {0.75 1.3}
 } -returnCodes error -match glob -result {*not positive}
 
+# the search with a stand-in for ngspice: a candidate fails at a corner where FAILS lists it
+
+proc fake_figures {fails corner w l} {
+    if {[yield slot] ne ""} {
+        error "resumed with a value"
+    }
+    lappend ::fake_runs [list $corner $w $l]
+    # gm/I of 2 /V keeps every candidate under the sigma target, so only the ratio decides
+    set figures [dict replace $::good gm_id 2.0]
+    if {"$w/$l" in [dict get $fails $corner]} {
+        dict set figures ratio 1.05
+    }
+    return $figures
+}
+
+proc fake_search {fails jobs} {
+    set saved $ngspice::jobs
+    set ngspice::jobs $jobs
+    set ::fake_runs {}
+    set sessions {}
+    foreach corner [dict keys $fails] {
+        dict set sessions $corner $corner
+    }
+    set code [catch {
+        sizer::search $sessions [dict merge $::margins {m1_lengths {3 4} m1_widths {3 4 0.5}}] 8 tt \
+            [list apply {{fails session w l} {fake_figures $fails $session $w $l}} $fails]
+    } result options]
+    set ngspice::jobs $saved
+    return -options $options $result
+}
+
+# candidates in order: 3/3 3.5/3 3/4 4/3 3.5/4 4/4
+set fake_fails {
+    ss_hot {3/3 3/4 4/3}
+    ss_cold {3.5/3 3/4}
+    tt {}
+}
+
+test search-first-that-holds "the search takes the first candidate that holds at every corner" -body {
+    foreach jobs {1 2 3} {
+        set result [fake_search $fake_fails $jobs]
+        lappend chosen [dict get $result w]/[dict get $result l] [lsort [dict keys [dict get $result table]]]
+    }
+    set chosen
+} -result {3.5/4 {ss_cold ss_hot tt} 3.5/4 {ss_cold ss_hot tt} 3.5/4 {ss_cold ss_hot tt}}
+
+test search-later-corner "a candidate that fails only at the last corner tried is not taken" -body {
+    set result [fake_search {ss_hot {3/3} ss_cold {} tt {3.5/3 3/4 4/3}} 2]
+    list [dict get $result w] [dict get $result l]
+} -result {3.5 4}
+
+test search-none "a grid in which nothing holds is infeasible" -body {
+    fake_search {ss_hot {3/3 3.5/3 3/4 4/3 3.5/4 4/4} tt {}} 2
+} -returnCodes error -result {infeasible: none of the 6 candidates of the design grid holds at every corner}
+
+test search-failed-first "a corner that failed is tried first on the next candidate" -body {
+    fake_search {ss_hot {} ss_cold {3/3 3.5/3} tt {}} 1
+    lrange $::fake_runs 0 3
+} -result {{ss_hot 3 3} {ss_cold 3 3} {ss_cold 3.5 3} {ss_cold 3 4}}
+
 # the binding corner and the Pelgrom bound
 
 proc result_of {corners} {
