@@ -160,7 +160,7 @@ proc ngspice::send {handle commands} {
     log $handle $text
     set channel [dict get $sessions($handle) channel]
     if {[catch {puts -nonewline $channel $text; flush $channel} message]} {
-        fail $handle "cannot take commands: $message"
+        fail $handle "ended before it answered ($message)"
     }
 }
 

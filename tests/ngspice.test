@@ -44,7 +44,7 @@ test session-dead "an ngspice that ends before answering is an error naming its 
     with_fake dead {
         ngspice::open_session gone [file join $work dead] [small_deck dead]
     }
-} -returnCodes error -match glob -result {ngspice for gone: ended before it answered (log *)}
+} -returnCodes error -match glob -result {ngspice for gone: ended before it answered* (log *)}
 
 test session-silent "an ngspice that never answers is an error after a count of polls" -body {
     set polls $ngspice::silent_polls
