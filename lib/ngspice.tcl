@@ -70,7 +70,10 @@ proc ngspice::open_session {name dir deck} {
     }
     fconfigure $channel -blocking 0 -buffering line
     dict set sessions($handle) channel $channel
-    request $handle "set num_threads=1\nset numdgt=10\nsource deck.sp"
+    if {[catch {request $handle "set num_threads=1\nset numdgt=10\nsource deck.sp"} message options]} {
+        close_session $handle
+        return -options $options $message
+    }
     incr loads
     return $handle
 }
