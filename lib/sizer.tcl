@@ -345,7 +345,6 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
     set corners [spice::corners $limits]
     set margins [design::read $margins_file]
     set sizing [parametric $devices_file $margins]
-    set fit [dict create avt_mv_um 0]
     set model [kit::avt nfet_g5v0d10v5]
     ngspice::reset_counts
 
