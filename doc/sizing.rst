@@ -236,8 +236,26 @@ Mismatch bench
 
 ``benches/mismatch.sp`` sweeps the code from 0 to 15 in one DC analysis with both outputs
 held at AVDD - 0.15 V. The current of cell k is the step of OUTP's current from code k - 1 to
-code k, and dev_pct compares cell 1 with the mean of the 15 steps. On the schematic,
-``signoff sim signoff/dac.toml mismatch --schematic`` gave a sigma of 0.648% over the 40
-samples at tt, against the specification's 1.1%. With sigma(I)/I of 0.65 to 0.75% per unit,
-the spread of one cell about the mean of 15 should be about 0.97 times that, which the bench
-figure agrees with.
+code k, and dev_pct compares cell 1 with the mean of the 15 steps. Sign-off runs its 40
+samples at tt. To see the other corners, the same 40 samples were run at each corner with
+``signoff sim signoff/dac.toml mismatch --schematic --corner C --samples 40`` on the tree of
+commit 3633e06:
+
+======= ============================ ===============================
+Corner  Sigma of dev_pct (%)         0.966 x predicted sigma (%)
+======= ============================ ===============================
+tt      0.648                        0.629
+ss_hot  0.513                        0.485
+ss_cold 0.765                        0.754
+ff_hot  0.533                        0.502
+ff_cold 0.798                        0.784
+sf      0.658                        0.637
+fs      0.634                        0.617
+======= ============================ ===============================
+
+The worst, 0.798% at ff_cold, leaves 0.30 points to the specification's 1.1%. One cell
+against the mean of 15 spreads sqrt(14/15) = 0.966 times as much as one cell alone, and the
+last column applies that to the sizer's prediction for M1. The bench reads 2 to 6% more,
+well inside what 40 samples can resolve (a 40-sample sigma has a standard error of about
+11%). This is the Monte Carlo of whole unit cells, with their switches and cascodes, while
+the sizer's own check runs copies of M1 alone, which is what its prediction describes.
