@@ -76,7 +76,7 @@ test match-too-few "a fit on fewer than three copies fails" -body {
 
 # Sample deviations of the seven offsets are 1.0801 sigma, so sizes 1/1 and 2/2 with sigma 8 and
 # 4 mV give a slope of exactly 8 x 1.0801 mV um through the origin.
-test match-fit-hand "the fit of known spreads gives the slope by hand" -body {
+test match-fit-hand "the fit of known spreads gives the hand-calculated slope" -body {
     set fit [match::fit [synthetic {{1 1} {2 2}} {0.008 0.004}]]
     set hand [expr {8 * sqrt(7.0 / 6.0)}]
     list [expr {abs([dict get $fit avt_mv_um] - $hand) < 1e-9}] [expr {abs([dict get $fit abeta_pct_um]) < 1e-6}]

@@ -1,4 +1,4 @@
-# The mismatch bench on the schematic, against cells made unequal by hand
+# The mismatch bench on the schematic, with one cell's M1 widened in a copy
 
 source [file join $::root lib handcalc.tcl]
 source [file join $::root lib netlist.tcl]

@@ -197,7 +197,7 @@ test binding-either-order "the corner of higher gm/I binds, whichever comes firs
 } -result {b a}
 
 # (5 /V x 8 mV um / 0.9%)^2 = 19.753 um2, and 7.5 x 3.5 um over it is 1.329
-test least-area-hand "the least area at the binding gm/I by hand" -body {
+test least-area-hand "the least area at the binding gm/I against a hand calculation" -body {
     set summary [sizer::summary [result_of {a 5.0 b 4.0}]]
     list [format %.3f [dict get $summary least_area]] [format %.3f [dict get $summary area_ratio]]
 } -result {19.753 1.329}
