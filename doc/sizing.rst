@@ -18,9 +18,9 @@ The sizer starts one ngspice for each corner of the limits file and keeps it ope
 pipe (``ngspice -p``). Each session reads the corner's ``_mm`` section of the kit's
 ``sky130.lib.spice``, expanded by the sizer into its include lines with the corner's
 resistor and capacitor files in place of the nominal ones, and loads it once. The test
-section-same-as-lib shows that both give the same operating point at tt, and prints the time
-of each load: 8.4 s through ngspice's own ``.lib`` and 0.4 s for the expanded includes, on
-this machine.
+section-same-as-lib shows that the expanded section and ngspice's own ``.lib`` of it give the
+same operating point at tt, and prints the time of each load: 0.4 s for the expanded
+includes and 8.4 s through ``.lib``, on this machine.
 
 Sizes are parameters. Every later analysis sets them with ``alterparam``, switches mismatch
 off or on with ``alterparam mc_mm_switch`` and re-reads the circuit with ``reset``, so one
@@ -28,6 +28,14 @@ load serves the nominal points and the Monte Carlo run of a corner. The corners 
 side, two at a time by default (``--jobs``), each with one thread in its own folder under
 ``build/``. The sizer counts the model loads and stops unless there is exactly one per
 corner.
+
+``make bench-sizer`` runs the whole sizing on two cores (``taskset -c 0,1``) once with these
+sessions and once with a fresh ``ngspice -b`` for every analysis. On commit e5ab767 the
+sessions took 32.8 s with 7 model loads for 89 analyses and the fresh runs 85.6 s with 93
+loads, 2.6 times as long. Most of each analysis is ngspice re-reading the circuit on
+``reset`` (about 0.5 s with the 40 copies of M1 in the deck), so a model load saved is worth
+less than the ratio of load times suggests. The two runs choose the same M1, and their
+counts of analyses differ because the search runs ahead while a candidate is undecided.
 
 Each corner's deck holds the reference slot, the bias and one unit cell whose OUTP is held
 at AVDD - 0.3 V, so one operating point gives gm/I, VDS and VDSAT of M1 inside the unit's
