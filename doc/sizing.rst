@@ -32,9 +32,10 @@ corner.
 ``make bench-sizer`` runs the whole sizing on two cores (``taskset -c 0,1``) once with these
 sessions and once with a fresh ``ngspice -b`` for every analysis. On commit e5ab767 the
 sessions took 32.8 s with 7 model loads for 89 analyses and the fresh runs 85.6 s with 93
-loads, 2.6 times as long. Most of each analysis is ngspice re-reading the circuit on
-``reset`` (about 0.5 s with the 40 copies of M1 in the deck), so a model load saved is worth
-less than the ratio of load times suggests. The two runs choose the same M1, and their
+loads, 2.6 times as long (0.37 s against 0.92 s of wall time per analysis). Much of an
+analysis in a session is ngspice re-reading the circuit on ``reset``, which grows with the
+40 copies of M1 in the deck, so a model load saved is worth less than the ratio of load
+times suggests. The two runs choose the same M1, and their
 counts of analyses differ because the search runs ahead while a candidate is undecided.
 
 Each corner's deck holds the reference slot, the bias and one unit cell whose OUTP is held
