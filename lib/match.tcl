@@ -27,7 +27,7 @@ proc match::circuit {sizes copies} {
     return $text
 }
 
-# control lines that print VT, current and gm/I of every copy
+# control lines that print VT, current and gm of every copy
 proc match::commands {sizes copies} {
     variable model
     set lines {}
@@ -96,8 +96,8 @@ proc match::fit {draws} {
         set id [lmap sample $samples {lindex $sample 1}]
         set vt_mean [mean $vth]
         set id_mean [mean $id]
-        if {$id_mean == 0} {
-            return -code error "the copies of [join [list $w $l] /] um carry no current"
+        if {[llength [lmap value $id {expr {$value == 0 ? 1 : [continue]}}]]} {
+            return -code error "a copy of [join [list $w $l] /] um carries no current"
         }
         set residuals [lmap sample $samples {
             lassign $sample v i gm

@@ -70,6 +70,10 @@ test match-garbled "a garbled value fails" -body {
     match::draws {{@m.xfit1_1.msky130_fd_pr__nfet_g5v0d10v5[vth] = 0.8.1}} {{1 1}} 1
 } -returnCodes error -match glob -result {*not a number}
 
+test match-no-current "a copy without current fails" -body {
+    match::fit [list [list 1 1 {{0.8 1e-5 5e-5} {0.81 0.0000000000e+00 5e-5} {0.79 1e-5 5e-5}}]]
+} -returnCodes error -result {a copy of 1/1 um carries no current}
+
 test match-too-few "a fit on fewer than three copies fails" -body {
     match::fit [list [list 1 1 {{0.8 1e-5 5e-5} {0.81 1e-5 5e-5}}]]
 } -returnCodes error -match glob -result {*at least 3 copies*}
