@@ -247,45 +247,75 @@ proc ngspice::wait {handle} {
     }
 }
 
-# The answer's lines, or an error naming the first line that reports a failure.
-proc ngspice::answer {handle} {
-    variable sessions
+# the first of LINES that reports a failure, or nothing
+proc ngspice::failure {lines} {
     variable errors
-    set lines [dict get $sessions($handle) lines]
     foreach line $lines {
-        if {[regexp -nocase {^ngspice \d+ ->} $line]} {
-            continue
-        }
         if {[regexp -nocase -- $errors $line]} {
-            fail $handle "reported '[string trim $line]'"
+            return [string trim $line]
         }
     }
-    return [lsearch -all -inline -not -regexp $lines {^ngspice \d+ ->}]
+    return ""
+}
+
+# The answer's lines without ngspice's prompts, or an error naming the first that reports a failure.
+proc ngspice::answer {handle} {
+    variable sessions
+    set lines [lsearch -all -inline -not -regexp [dict get $sessions($handle) lines] {^ngspice \d+ ->}]
+    set failure [failure $lines]
+    if {$failure ne ""} {
+        fail $handle "reported '$failure'"
+    }
+    return $lines
+}
+
+# Runs ngspice -b on DECK (a file in DIR) with one thread, its output in LOG, and returns the lines
+# of LOG. ngspice drops side files such as bsim4v5.out into its working folder, so it runs in DIR.
+proc ngspice::batch {dir deck log} {
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b $deck >& $log < /dev/null} message]
+    cd $here
+    set path [file join $dir $log]
+    if {$code} {
+        return -code error "ngspice failed in $dir: $message (see $path)"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set failure [failure $lines]
+    if {$failure ne ""} {
+        return -code error "ngspice reported an error in $dir: $failure (see $path)"
+    }
+    return $lines
 }
 
 # Runs TASKS (a dict of name and a command prefix) as coroutines, at most $jobs analyses at a time.
 # Returns a dict of each task's result. The first error stops every session and is raised.
 proc ngspice::parallel {tasks} {
-    variable Queue $tasks
-    variable Results {}
-    pool ngspice::next_task ngspice::keep_result
-    return $Results
+    variable count
+    set state ::ngspice::parallel[incr count]
+    set $state [dict create queue $tasks results {}]
+    try {
+        pool [list ngspice::next_task $state] [list ngspice::keep_result $state]
+        return [dict get [set $state] results]
+    } finally {
+        unset $state
+    }
 }
 
-proc ngspice::next_task {} {
-    variable Queue
-    if {![dict size $Queue]} {
+proc ngspice::next_task {state} {
+    set queue [dict get [set $state] queue]
+    if {![dict size $queue]} {
         return {}
     }
-    set name [lindex [dict keys $Queue] 0]
-    set job [list $name [dict get $Queue $name]]
-    dict unset Queue $name
-    return $job
+    set name [lindex [dict keys $queue] 0]
+    dict unset $state queue $name
+    return [list $name [dict get $queue $name]]
 }
 
-proc ngspice::keep_result {name result} {
-    variable Results
-    dict set Results $name $result
+proc ngspice::keep_result {state name result} {
+    dict set $state results $name $result
 }
 
 # Runs jobs as coroutines, at most $jobs at a time. NEXT returns the next job as {name command}, or

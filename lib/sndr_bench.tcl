@@ -1,6 +1,7 @@
 # sndr bench: the DAC's 16 levels in ngspice, then the behavioural loop
 
 source [file join [file dirname [file normalize [info script]]] loop.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval sndr_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -68,20 +69,7 @@ proc sndr_bench::levels {header netlist dir {progress {}}} {
     if {[llength $progress]} {
         {*}$progress "ngspice: 16 codes in DC in $dir"
     }
-    set here [pwd]
-    cd $dir
-    set code [catch {exec ngspice -b sndr_levels.sp >& sndr_levels.log < /dev/null} message]
-    cd $here
-    set log [file join $dir sndr_levels.log]
-    if {$code} {
-        return -code error "ngspice failed in $dir: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|failed|Fatal|singular|Timestep too small|iteration limit).*$} $text line]} {
-        return -code error "ngspice reported an error in $dir: [string trim $line] (see $log)"
-    }
+    ngspice::batch $dir sndr_levels.sp sndr_levels.log
     read_data [file join $dir levels.data]
 }
 

@@ -2,6 +2,7 @@
 
 package require json
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval spice {}
 
@@ -49,32 +50,8 @@ proc spice::header {corner} {
 # Runs DECK in DIR with one thread and returns the figures it printed as "name = value".
 proc spice::run {dir deck} {
     file mkdir $dir
-    set path [file join $dir run.sp]
-    set channel [open $path w]
+    set channel [open [file join $dir run.sp] w]
     puts $channel $deck
     close $channel
-    # ngspice drops side files such as bsim4v5.out into its working folder, so it runs in DIR
-    set here [pwd]
-    cd $dir
-    set code [catch {exec ngspice -b run.sp >& run.log < /dev/null} message]
-    cd $here
-    if {$code} {
-        return -code error "ngspice failed in $dir: $message (see run.log)"
-    }
-    set channel [open [file join $dir run.log] r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|failed|Fatal).*$} $log line]} {
-        return -code error "ngspice reported an error in $dir: $line"
-    }
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_][\w.\[\]@()]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                return -code error "ngspice printed $name = $value in $dir, not a number"
-            }
-            dict set figures [string tolower $name] $value
-        }
-    }
-    return $figures
+    ngspice::figures [ngspice::batch $dir run.sp run.log]
 }
