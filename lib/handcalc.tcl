@@ -65,7 +65,7 @@ print gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua
     return $deck
 }
 
-# reference slot, bias and one unit with OUTP at AVDD - 0.3 V; VOUT carries the unit's current
+# reference slot, bias and one unit with OUTP at AVDD - 0.3 V
 proc handcalc::ratio_circuit {} {
     return {
 VAVDD AVDD 0 {vdd}
@@ -87,7 +87,7 @@ proc handcalc::ratio_deck {corner spicedir} {
     append deck {.control
 set num_threads=1
 op
-let ratio = -i(VOUT) / 20u
+let ratio = @m.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / 20u
 print ratio
 .endc
 .end

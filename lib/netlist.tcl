@@ -39,6 +39,8 @@ proc netlist::dac_unit {sizing} {
         [device $sizing M3 switch  "n2n gn n1 VSS"] \
         [device $sizing M4 cascode "OUTP VCASC n2p VSS"] \
         [device $sizing M5 cascode "OUTN VCASC n2n VSS"] \
+        [device $sizing M6 keepalive "n2p VBN VSS VSS"] \
+        [device $sizing M7 keepalive "n2n VBN VSS VSS"] \
         [device $sizing MB1N buf_n "db D VSS VSS"] \
         [device $sizing MB1P buf_p "db D VDDL VDDL"] \
         [device $sizing MB2N buf_n "dd db VSS VSS"] \

@@ -13,7 +13,7 @@ namespace eval record {
 
     # every device the netlister and the layouts draw on
     variable required {
-        m1 switch cascode buf_n buf_p drv_n drv_p
+        m1 switch cascode keepalive buf_n buf_p drv_n drv_p
         bias_n bias_p vcasc_n vcasc_cap
         vdrv_level vdrv_follow vdrv_load vdrv_cap
     }

@@ -104,7 +104,7 @@ proc sizer::evaluate {handle w l} {
     set lines [ngspice::ask $handle [join [list \
         "alterparam m1_w=$w" "alterparam m1_l=$l" "alterparam mc_mm_switch=0" reset op \
         "let gm_id = $m1\[gm\] / $m1\[id\]" "let vds = $m1\[vds\]" "let vdsat = $m1\[vdsat\]" \
-        "let ratio = -i(VOUT) / 20u" "print gm_id vds vdsat ratio"] \n]]
+        "let ratio = $m1\[id\] / 20u" "print gm_id vds vdsat ratio"] \n]]
     set figures [ngspice::figures $lines]
     foreach name {gm_id vds vdsat ratio} {
         if {![dict exists $figures $name]} {

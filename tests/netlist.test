@@ -4,7 +4,7 @@ source [file join $::root lib netlist.tcl]
 
 # instance, record role and terminal count of every kit device in each cell
 set devices {
-    dac_unit {M1 m1 M2 switch M3 switch M4 cascode M5 cascode MB1N buf_n MB1P buf_p MB2N buf_n
+    dac_unit {M1 m1 M2 switch M3 switch M4 cascode M5 cascode M6 keepalive M7 keepalive MB1N buf_n MB1P buf_p MB2N buf_n
               MB2P buf_p MD1N drv_n MD1P drv_p MD2N drv_n MD2P drv_p}
     dac_ref  {M1 m1 M2 switch M4 cascode}
     dac      {MN1 bias_n MP1 bias_p MP2 bias_p MC1 vcasc_n MC2 vcasc_cap MP3 bias_p

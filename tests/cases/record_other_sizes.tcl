@@ -3,6 +3,7 @@ record 1 kit sky130A
 device m1      nfet_g5v0d10v5 w 9.1  l 4.35 nf 1
 device switch  nfet_01v8      w 1.23 l 0.18 nf 1
 device cascode nfet_g5v0d10v5 w 2.45 l 0.6  nf 1
+device keepalive nfet_g5v0d10v5 w 0.5 l 8 nf 1
 device buf_n   nfet_01v8      w 0.52 l 0.16 nf 1
 device buf_p   pfet_01v8      w 0.93 l 0.17 nf 1
 device drv_n   nfet_01v8      w 0.61 l 0.19 nf 1

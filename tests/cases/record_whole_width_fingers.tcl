@@ -4,6 +4,7 @@ device m1     nfet_g5v0d10v5 w 1 l 4 nf 2
 device bias_n nfet_g5v0d10v5 w 1 l 4 nf 1
 device switch  nfet_01v8      w 2    l 0.15 nf 1
 device cascode nfet_g5v0d10v5 w 2    l 0.5  nf 1
+device keepalive nfet_g5v0d10v5 w 0.5 l 8 nf 1
 device buf_n   nfet_01v8      w 0.42 l 0.15 nf 1
 device buf_p   pfet_01v8      w 0.84 l 0.15 nf 1
 device drv_n   nfet_01v8      w 0.42 l 0.15 nf 1
