@@ -20,6 +20,14 @@ layout::run {
     set m1 [layout::device $sizing m1 M1 0 0 topc 1 botc 0 viagb 100]
     set centre [layout::stripe $m1 1]
 
+    # keep-alive pair in rows under M1, in the same thick-oxide region
+    # M7 is placed over the south ring of M6 so that the two share it. This is clean only
+    # because both come from the same record entry and their ring contacts coincide.
+    set m6 [layout::device $sizing keepalive M6 0 0 topc 1 botc 0 viagb 100]
+    set m6 [layout::shift $m6 0 [expr {[layout::outline $m1 south] - [layout::outline $m6 north]}]]
+    set m7 [layout::device $sizing keepalive M7 0 0 topc 1 botc 0 viagb 100]
+    set m7 [layout::shift $m7 0 [expr {[layout::ring $m6 south] - [layout::ring $m7 north]}]]
+
     # switches, either side of the M1 drain
     set row [expr {[layout::outline $m1 north] + $oxide_gap}]
     set m2 [layout::device $sizing switch M2 0 $row topc 0 botc 1]
@@ -46,6 +54,10 @@ layout::run {
         layout::wire li $x [layout::ring $m1 north] $x [layout::ring $cascode south]
     }
 
+    # the keep-alive rings reach VSS through the M1 ring
+    set x [layout::ring $m1 west]
+    layout::wire li $x [layout::ring $m1 south] $x [layout::ring $m7 north]
+
     # M1 gate bar
     set bias_y [dict get $m1 top]
     layout::wire m1 [layout::finger $m1 0] $bias_y [layout::finger $m1 1] $bias_y
@@ -70,6 +82,34 @@ layout::run {
         layout::wire m1 $x [layout::high $switch] $x [layout::low $cascode]
     }
 
+    # keep-alive sources to the VSS side of their rings
+    foreach {device k} [list $m6 1 $m7 0] {
+        set x [layout::stripe $device $k]
+        layout::wire m1 $x [layout::low $device] $x [layout::ring $device south]
+    }
+
+    # VBN down from the M1 gate bar to both keep-alive gates
+    lassign [dict get $m1 gate] m1_left
+    lassign [dict get $m6 gate] keep_left - keep_right
+    set vbn_x [expr {(max($m1_left, $keep_left) + min($m1_left + [dict get $m1 l], $keep_right)) / 2.0}]
+    layout::via1 $vbn_x $bias_y h v
+    foreach device [list $m6 $m7] {
+        layout::via1 $vbn_x [dict get $device top] h v
+    }
+    layout::wire m2 $vbn_x $bias_y $vbn_x [dict get $m7 top]
+
+    # n2p and n2n down over the M1 source stripes to the keep-alive drains
+    set tap_y [expr {([layout::outline $m2 north] + [layout::outline $m4 south]) / 2.0}]
+    foreach {switch k strap device drain} [list $m2 0 0 $m6 0 $m3 1 2 $m7 1] {
+        set x [layout::stripe $switch $k]
+        set down_x [layout::stripe $m1 $strap]
+        set drain_x [layout::stripe $device $drain]
+        set drain_y [layout::middle $device]
+        layout::via1 $x $tap_y
+        layout::via1 $drain_x $drain_y
+        layout::path m2 [list $x $tap_y $down_x $tap_y $down_x $drain_y $drain_x $drain_y]
+    }
+
     # VCASC bar across both cascode gates
     set cascode_y [dict get $m4 top]
     layout::wire m1 [layout::finger $m4 0] $cascode_y [layout::finger $m5 0] $cascode_y
@@ -82,7 +122,9 @@ layout::run {
     layout::via1 $outn_x $output_y v v
 
     # driver column, east of the analog devices, leaving room for the gp and gn drops
-    set logic_x [expr {[layout::outline $m1 east] + $column_gap}]
+    # The keep-alive rows only meet the lowest driver row corner to corner, so the
+    # thin-oxide gap is enough where they reach past M1.
+    set logic_x [expr {max([layout::outline $m1 east] + $column_gap, [layout::outline $m6 east] + $thin_gap)}]
     set rows {}
     set n_north ""
     set p_north [expr {-$well_gap}]

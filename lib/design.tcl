@@ -16,6 +16,15 @@ namespace eval design {
         fit_sizes         * pair
         fit_copies        1 count
         fit_tolerance_pct 1 positive
+        vdrv_lengths       * positive
+        switch_widths      3 positive
+        switch_von_v       1 positive
+        switch_overdrive_v 1 positive
+        cascode_sizes      * pair
+        settle_target_ns   1 positive
+        rout_factor        1 positive
+        vcasc_lengths      * positive
+        oxide_margin_v     1 positive
     }
 }
 
@@ -96,9 +105,14 @@ proc design::read {file} {
     if {$low >= 1 || $high <= 1} {
         fail $file "confirm_band must hold 1 between its edges, not '$low $high'"
     }
-    lassign [dict get $result m1_widths] first last step
-    if {$last < $first} {
-        fail $file "m1_widths runs from $first down to $last"
+    foreach key {m1_widths switch_widths} {
+        lassign [dict get $result $key] first last step
+        if {$last < $first} {
+            fail $file "$key runs from $first down to $last"
+        }
+    }
+    if {[llength [dict get $result cascode_sizes]] < 2} {
+        fail $file "cascode_sizes needs at least two sizes, to cap the gate area from their settling"
     }
     return $result
 }

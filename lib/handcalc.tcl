@@ -88,14 +88,21 @@ proc handcalc::ratio_deck {corner spicedir} {
 set num_threads=1
 op
 let ratio = @m.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / 20u
-print ratio
+let keepalive_ua = @m.xu1.xm6.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+print ratio keepalive_ua
 .endc
 .end
 }
     return $deck
 }
 
-# one row per corner: the figures of the full-scale point, sigma(I)/I predicted from gm/I, and 15 x ratio x 20 uA
+# OUTP's current at full scale from one unit: 15 units at ratio x IREF, and the keep-alive current
+# that each unit's OUTP cascode carries as well
+proc handcalc::hand_full_scale {ratio} {
+    expr {15 * (20.0 * [dict get $ratio ratio] + [dict get $ratio keepalive_ua])}
+}
+
+# one row per corner: the figures of the full-scale point, sigma(I)/I predicted from gm/I, and the hand full scale
 proc handcalc::table {limitsfile recordfile spicedir workdir} {
     set avt [kit::avt nfet_g5v0d10v5]
     set sizing [record::read $recordfile]
@@ -112,8 +119,10 @@ proc handcalc::table {limitsfile recordfile spicedir workdir} {
                 return -code error "corner $name: the operating point printed no $key"
             }
         }
-        if {![dict exists $ratio ratio]} {
-            return -code error "corner $name: the mirror-ratio run printed no ratio"
+        foreach key {ratio keepalive_ua} {
+            if {![dict exists $ratio $key]} {
+                return -code error "corner $name: the mirror-ratio run printed no $key"
+            }
         }
         set row [dict create corner $name]
         foreach key {gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua} {
@@ -121,7 +130,8 @@ proc handcalc::table {limitsfile recordfile spicedir workdir} {
         }
         dict set row sigma_pct [expr {100.0 * [dict get $point gm_id] * $avt * 1e-3 / sqrt($area)}]
         dict set row ratio [dict get $ratio ratio]
-        dict set row hand_ifs_ua [expr {15 * 20.0 * [dict get $ratio ratio]}]
+        dict set row keepalive_ua [dict get $ratio keepalive_ua]
+        dict set row hand_ifs_ua [hand_full_scale $ratio]
         lappend rows $row
     }
     return $rows
@@ -155,7 +165,8 @@ proc handcalc::format_table {rows} {
         vdrv       "VDRV (V)"       %.3f
         off_drain  "Off drain (V)"  %.3f
         ratio      "Ratio"          %.4f
-        hand_ifs_ua "15 x ratio x 20 uA" %.1f
+        keepalive_ua "Keep-alive (uA)" %.3f
+        hand_ifs_ua "15 x (ratio x 20 uA + keep-alive)" %.1f
         ifs_ua     "Full scale (uA)" %.1f
         iavdd_ua   "AVDD (uA)"      %.1f
     }

@@ -15,6 +15,8 @@ namespace eval ngspice {
     variable count 0
     variable sessions
     array set sessions {}
+    # ngspice asks this on a deck with undefined parameters and then takes the next commands as answers
+    variable questions {Run Spice anyway\?}
     variable errors {^\s*error|\merror:|no such command|fatal|singular|timestep too small|iteration limit|aborted|failed|cannot|unknown (subckt|model|parameter)}
 }
 
@@ -212,6 +214,15 @@ proc ngspice::poll {handle} {
             continue
         }
         dict lappend sessions($handle) lines $line
+        variable questions
+        if {[regexp -- $questions $line]} {
+            set lines [dict get $sessions($handle) lines]
+            set reason [lsearch -inline -regexp $lines {^\s*Undefined parameter}]
+            if {$reason eq ""} {
+                set reason [failure $lines]
+            }
+            fail $handle "stopped at '[string trim $line]' ([string trim $reason])"
+        }
         if {[llength [dict get $sessions($handle) lines]] > $answer_lines} {
             fail $handle "printed more than $answer_lines lines for one answer"
         }

@@ -7,6 +7,7 @@ source [file join $here netlist.tcl]
 source [file join $here design.tcl]
 source [file join $here match.tcl]
 source [file join $here rst.tcl]
+source [file join $here stage.tcl]
 unset here
 
 namespace eval sizer {
@@ -31,6 +32,8 @@ proc sizer::parametric {devices margins} {
     dict set sizing devices m1 l "{m1_l}"
     dict set sizing devices bias_n w "{m1_w*[dict get $margins bias_fraction]}"
     dict set sizing devices bias_n l "{m1_l}"
+    lassign [staged_parameters $sizing] parameters sizing
+    dict set sizing parameters $parameters
     return $sizing
 }
 
@@ -69,7 +72,7 @@ proc sizer::copies {sizing copies} {
 proc sizer::deck {corner margins sizing {kitfile ""} {fit 0}} {
     set deck "* nascent-sizer size, [dict get $corner name]\n"
     append deck [kit::header $corner 1 [dict get $margins seed] $kitfile]
-    append deck ".param m1_w=4 m1_l=4\n"
+    append deck ".param m1_w=4 m1_l=4\n" [dict get $sizing parameters]
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
     append deck [handcalc::ratio_circuit]
     append deck [copies $sizing [dict get $margins confirm_copies]]
@@ -346,6 +349,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
     set margins [design::read $margins_file]
     set sizing [parametric $devices_file $margins]
     set model [kit::avt nfet_g5v0d10v5]
+    set limit_figures [stage_limits $limits $margins]
     ngspice::reset_counts
 
     set sessions {}
@@ -384,6 +388,20 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         set chosen [search $sessions $margins $avt $typical]
         progress "Monte Carlo of [dict get $margins confirm_copies] copies at every corner"
         dict set chosen measured [confirm $sessions $margins $chosen $avt]
+
+        # the later steps load each corner once more, without the copies and the fit's devices
+        ngspice::close_all
+        set tasks {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            dict set tasks $name [list apply {{name dir deck} {
+                ngspice::open_session $name $dir $deck
+            }} "$name, later steps" [file join $work $name stage] [stage_deck $corner $sizing $kitfile]]
+        }
+        progress "loading [llength $corners] corners for the switches, cascode and bias"
+        set stage_sessions [ngspice::parallel $tasks]
+        dict set chosen stage [stage $stage_sessions $margins $limit_figures $sizing \
+            [list [dict get $chosen w] [dict get $chosen l]]]
     } message options]
     ngspice::close_all
     if {$code} {
@@ -396,8 +414,9 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
     dict set chosen corners [lmap corner $corners {dict get $corner name}]
     dict set chosen margins $margins
     dict set chosen typical $typical
-    if {$ngspice::mode eq "pipe" && $ngspice::loads != [llength $corners]} {
-        return -code error "the sessions loaded the models $ngspice::loads times for [llength $corners] corners"
+    dict set chosen limits $limit_figures
+    if {$ngspice::mode eq "pipe" && $ngspice::loads != 2 * [llength $corners]} {
+        return -code error "the sessions loaded the models $ngspice::loads times for [llength $corners] corners and two decks"
     }
     return [summary $chosen]
 }
@@ -424,12 +443,23 @@ proc sizer::record_text {result limits margins_file devices_file} {
     append text "# current source, and the bias branch that copies it at [dict get $margins bias_fraction] of its width\n"
     append text "device m1     nfet_g5v0d10v5 w $w l $l nf [dict get $margins m1_fingers]\n"
     append text "device bias_n nfet_g5v0d10v5 w $bias_w l $l nf 1\n\n"
-    append text "# devices the sizer does not size yet, as [shown $devices_file] gives them\n"
+    append text "# the other devices as [shown $devices_file] gives them, with the switch, the cascode and the\n"
+    append text "# diodes that set VCASC and VDRV as sized\n"
     set channel [open $devices_file r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set start [lsearch -exact $lines ""]
-    append text [join [lrange $lines [expr {$start + 1}] end] \n] \n\n
+    set sizes [dict get $result stage sizes]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[regexp {^\s*device\s+(\S+)\s+(\S+)} $line -> role kind] && [dict exists $sizes $role]} {
+            lassign [dict get $sizes $role] w l
+            set nf 1
+            regexp {\mnf\s+(\S+)} $line -> nf
+            set line [format "device %-11s %-14s w %-4s l %-4s nf %s" $role $kind $w $l $nf]
+        }
+        append text $line \n
+    }
+    append text \n
     append text [format "# matching fit at %s: A_VT %.3f mV um from %d draws (the kit's model: %.3f mV um)\n" \
         [dict get $result typical] [dict get $fit avt_mv_um] \
         [expr {[llength [dict get $margins fit_sizes]] * [dict get $margins fit_copies]}] [dict get $result model_avt]]
@@ -440,6 +470,16 @@ proc sizer::record_text {result limits margins_file devices_file} {
         append text [format "predicted %-7s gm_id %.3f sigma_pct %.3f mc_sigma_pct %.3f vds %.3f vdsat %.3f ratio %.4f\n" \
             $name [dict get $row gm_id] [dict get $row sigma_pct] [dict get $row mc_sigma_pct] \
             [dict get $row vds] [dict get $row vdsat] [dict get $row ratio]]
+    }
+    append text "# with the switches, cascode and bias as sized: M1's VDS over VDSAT, VBN, VCASC and VDRV (V), the on\n"
+    append text "# switch's drop and overdrive (V), one unit stepping into a fifteenth of the load: settling (ns) and\n"
+    append text "# the largest switch pair in DC and through both steps (V), and a unit's rout at AVDD - 0.3 V (Mohm)\n"
+    foreach name [dict get $result corners] {
+        set row [dict get $result stage figures $name]
+        append text [format "predicted %-7s headroom %.3f vbn %.3f vcasc %.3f vdrv %.3f von %.3f overdrive %.3f settle_ns %.3f vmax_v %.3f rout_mohm %.1f\n" \
+            $name [expr {[dict get $row vds] - [dict get $row vdsat]}] [dict get $row vbn] [dict get $row vcasc] \
+            [dict get $row vdrv] [dict get $row von] [dict get $row overdrive] [dict get $row settle_ns] \
+            [dict get $row vmax_v] [dict get $row rout_mohm]]
     }
     return $text
 }
@@ -506,6 +546,7 @@ proc sizer::report {result} {
         [expr {100.0 * ([dict get $fit avt_mv_um] - [dict get $result model_avt]) / [dict get $result model_avt]}] \
         [dict get $result model_avt]]
     lappend lines "Candidates tried: [dict get $result tried], in [dict get $result evaluated] analyses; [dict get $result analyses] analyses in all"
+    lappend lines {*}[stage_report $result]
     lappend lines "Model loads: [dict get $result loads] for [llength [dict get $result corners]] corners"
     return [join $lines \n]
 }

@@ -32,6 +32,25 @@ with open(sys.argv[1], "rb") as f:
     return $result
 }
 
+# one [[spec]] row of the limits file by name, as a dict of its keys
+proc spice::spec {limitsfile name} {
+    if {![file readable $limitsfile]} {
+        return -code error "limits file $limitsfile cannot be read"
+    }
+    set script {import json, sys, tomllib
+with open(sys.argv[1], "rb") as f:
+    print(json.dumps(tomllib.load(f).get("spec", [])))}
+    if {[catch {exec python3 -c $script $limitsfile 2>@1} text]} {
+        return -code error "limits file $limitsfile: $text"
+    }
+    foreach row [json::json2dict $text] {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    return -code error "limits file $limitsfile has no row '$name'"
+}
+
 # one corner of the limits file by name
 proc spice::corner {limitsfile name} {
     foreach corner [corners $limitsfile] {

@@ -204,7 +204,7 @@ test least-area-hand "the least area at the binding gm/I against a hand calculat
 
 # the whole sizing
 
-test size-regenerates-record "a fresh run writes the committed record, one model load per corner" -body {
+test size-regenerates-record "a fresh run writes the committed record, one model load per corner and deck" -body {
     set out [file join $work sizing.tcl]
     set report [exec tclsh $command size --out $out --work [file join $work size] 2>@1]
     set channel [open $out r]
@@ -214,7 +214,7 @@ test size-regenerates-record "a fresh run writes the committed record, one model
     set committed [read $channel]
     close $channel
     set ::size_report $report
-    list [expr {$fresh eq $committed}] [regexp -line {^Model loads: 7 for 7 corners$} $report]
+    list [expr {$fresh eq $committed}] [regexp -line {^Model loads: 14 for 7 corners$} $report]
 } -result {1 1}
 
 test size-avt "the sizer's A_VT lies within 10% of the kit's coefficient" -body {
@@ -231,7 +231,8 @@ test size-prediction-tt "the predicted sigma at tt agrees with the Monte Carlo s
 } -result 1
 
 # The record's figures at tt against the hand calculation's own decks on the plain section, built
-# from the netlist of the record: a swapped VDS and VDSAT, or another M1, would be far off.
+# from the netlist of the record: a swapped VDS and VDSAT, another M1 or a bias node read from the
+# wrong net would be far off. The bias nodes come from the whole DAC at full scale.
 test record-figures-second-simulation "the record's tt figures agree with a second simulation" -body {
     set spicedir [file join $work spice]
     netlist::write [file join $::root design sizing.tcl] $spicedir
@@ -242,8 +243,11 @@ test record-figures-second-simulation "the record's tt figures agree with a seco
     list [expr {abs([dict get $ratio ratio] - [dict get $record ratio]) < 2e-4}] \
         [expr {abs([dict get $point gm_id] / [dict get $record gm_id] - 1) < 0.01}] \
         [expr {abs([dict get $point vdsat] - [dict get $record vdsat]) < 0.005}] \
-        [expr {abs([dict get $point vds_m1] - [dict get $record vds]) < 0.005}]
-} -result {1 1 1 1}
+        [expr {abs([dict get $point vds_m1] - [dict get $point vdsat] - [dict get $record headroom]) < 0.005}] \
+        [expr {abs([dict get $point vbn] - [dict get $record vbn]) < 0.01}] \
+        [expr {abs([dict get $point vcasc] - [dict get $record vcasc]) < 0.01}] \
+        [expr {abs([dict get $point vdrv] - [dict get $record vdrv]) < 0.01}]
+} -result {1 1 1 1 1 1 1}
 
 test size-garbled-limits "a garbled limits file fails and leaves the record" -body {
     lassign [size_fails [file join $work garbled.tcl] --limits [case limits_garbled.toml]] code output kept

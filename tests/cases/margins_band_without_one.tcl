@@ -18,3 +18,20 @@ seed              1
 fit_sizes         {{1 1} {2 2} {4 4}}
 fit_copies        100
 fit_tolerance_pct 10
+
+# VDRV, from the length of its level diode (um), between the switches' overdrive and their peaks
+vdrv_lengths       {3 4 5 6 8}
+switch_overdrive_v 0.1
+
+# switches, nfet_01v8 at the kit's least length: widths tried (um) and the largest on-voltage (V)
+switch_widths      {0.5 3 0.25}
+switch_von_v       0.05
+
+# cascode: W/L pairs (um), the settling target (ns) and rout over the specification's minimum
+cascode_sizes      {{2 0.5} {3 0.5} {4 0.5} {2 1} {3 1} {4 1} {4 2} {8 2}}
+settle_target_ns   1.8
+rout_factor        2
+
+# VCASC, from the length of its diode (um), between M1's headroom and the switch peaks
+vcasc_lengths      {3 4 5 6 8 10}
+oxide_margin_v     0.15
