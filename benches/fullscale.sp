@@ -1,4 +1,4 @@
-* fullscale: all 15 cells steered to OUTP, 1 kohm per side to AVDD, ideal 20 uA into IREF
+* fullscale: differential current with all 15 cells steered to OUTP, 1 kohm per side to AVDD, ideal 20 uA into IREF
 
 * supplies
 VAVDD AVDD 0 {vdd}
@@ -16,8 +16,10 @@ XDUT DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHI
 .control
 set num_threads=1
 op
-let ifs_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
+* every unit's keep-alive current flows on both sides, so it leaves the differential current
+let ioutp_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
 let ioutn_ua = (v(AVDD) - v(OUTN)) / 1k * 1e6
-print ifs_ua ioutn_ua
+let ifs_ua = ioutp_ua - ioutn_ua
+print ifs_ua ioutp_ua ioutn_ua
 .endc
 .end

@@ -27,23 +27,23 @@ device vdrv_follow nfet_g5v0d10v5 w 4    l 0.5  nf 1
 device vdrv_load   res_xhigh_po_0p35 w 0.35 l 25   nf 1
 device vdrv_cap    nfet_01v8      w 20   l 10   nf 2
 
-# matching fit at tt: A_VT 8.100 mV um from 300 draws (the kit's model: 8.200 mV um)
+# matching fit at tt: A_VT 8.509 mV um from 300 draws (the kit's model: 8.200 mV um)
 # per corner: gm/I of M1 (1/V), sigma(I)/I predicted and from 40 Monte Carlo copies (%),
 # M1's VDS and VDSAT (V), one unit's current over IREF with OUTP at AVDD - 0.3 V
-predicted tt      gm_id 4.234 sigma_pct 0.669 mc_sigma_pct 0.776 vds 0.516 vdsat 0.347 ratio 1.0061
-predicted ss_hot  gm_id 3.261 sigma_pct 0.516 mc_sigma_pct 0.613 vds 0.569 vdsat 0.443 ratio 1.0067
-predicted ss_cold gm_id 5.069 sigma_pct 0.801 mc_sigma_pct 0.919 vds 0.388 vdsat 0.285 ratio 1.0084
-predicted ff_hot  gm_id 3.384 sigma_pct 0.535 mc_sigma_pct 0.634 vds 0.677 vdsat 0.435 ratio 1.0047
-predicted ff_cold gm_id 5.273 sigma_pct 0.834 mc_sigma_pct 0.953 vds 0.486 vdsat 0.279 ratio 1.0056
-predicted sf      gm_id 4.285 sigma_pct 0.677 mc_sigma_pct 0.783 vds 0.561 vdsat 0.345 ratio 1.0041
-predicted fs      gm_id 4.155 sigma_pct 0.657 mc_sigma_pct 0.763 vds 0.468 vdsat 0.349 ratio 1.0094
+predicted tt      gm_id 4.234 sigma_pct 0.703 mc_sigma_pct 0.664 vds 0.516 vdsat 0.347 ratio 1.0061
+predicted ss_hot  gm_id 3.261 sigma_pct 0.542 mc_sigma_pct 0.523 vds 0.569 vdsat 0.443 ratio 1.0067
+predicted ss_cold gm_id 5.069 sigma_pct 0.842 mc_sigma_pct 0.781 vds 0.388 vdsat 0.285 ratio 1.0084
+predicted ff_hot  gm_id 3.384 sigma_pct 0.562 mc_sigma_pct 0.544 vds 0.677 vdsat 0.435 ratio 1.0047
+predicted ff_cold gm_id 5.273 sigma_pct 0.876 mc_sigma_pct 0.818 vds 0.486 vdsat 0.279 ratio 1.0056
+predicted sf      gm_id 4.285 sigma_pct 0.712 mc_sigma_pct 0.673 vds 0.561 vdsat 0.345 ratio 1.0041
+predicted fs      gm_id 4.155 sigma_pct 0.690 mc_sigma_pct 0.649 vds 0.468 vdsat 0.349 ratio 1.0094
 # with the switches, cascode and bias as sized: M1's VDS over VDSAT, VBN, VCASC and VDRV (V), the on
 # switch's drop and overdrive (V), one unit stepping into a fifteenth of the load: settling (ns) and
 # the largest switch pair in DC and through both steps (V), and a unit's rout at AVDD - 0.3 V (Mohm)
 predicted tt      headroom 0.173 vbn 1.231 vcasc 1.660 vdrv 1.529 von 0.030 overdrive 0.188 settle_ns 0.914 vmax_v 1.675 rout_mohm 20.5
-predicted ss_hot  headroom 0.131 vbn 1.243 vcasc 1.772 vdrv 1.570 von 0.045 overdrive 0.208 settle_ns 0.974 vmax_v 1.712 rout_mohm 15.8
-predicted ss_cold headroom 0.107 vbn 1.266 vcasc 1.612 vdrv 1.480 von 0.022 overdrive 0.201 settle_ns 0.950 vmax_v 1.621 rout_mohm 11.2
-predicted ff_hot  headroom 0.248 vbn 1.187 vcasc 1.739 vdrv 1.586 von 0.048 overdrive 0.174 settle_ns 0.905 vmax_v 1.724 rout_mohm 34.5
+predicted ss_hot  headroom 0.132 vbn 1.243 vcasc 1.772 vdrv 1.571 von 0.045 overdrive 0.209 settle_ns 0.974 vmax_v 1.712 rout_mohm 16.6
+predicted ss_cold headroom 0.107 vbn 1.266 vcasc 1.612 vdrv 1.480 von 0.022 overdrive 0.201 settle_ns 0.950 vmax_v 1.622 rout_mohm 11.2
+predicted ff_hot  headroom 0.248 vbn 1.187 vcasc 1.738 vdrv 1.586 von 0.048 overdrive 0.174 settle_ns 0.905 vmax_v 1.724 rout_mohm 35.1
 predicted ff_cold headroom 0.210 vbn 1.213 vcasc 1.576 vdrv 1.480 von 0.023 overdrive 0.159 settle_ns 0.875 vmax_v 1.624 rout_mohm 20.3
 predicted sf      headroom 0.221 vbn 1.178 vcasc 1.606 vdrv 1.488 von 0.039 overdrive 0.143 settle_ns 0.892 vmax_v 1.622 rout_mohm 32.2
 predicted fs      headroom 0.122 vbn 1.285 vcasc 1.717 vdrv 1.569 von 0.024 overdrive 0.236 settle_ns 0.941 vmax_v 1.729 rout_mohm 12.8

@@ -50,7 +50,7 @@ op
 }
     append deck "let gm_id = $m1\[gm\] / $m1\[id\]\n"
     append deck "let vdsat = $m1\[vdsat\]\n"
-    append deck {let ifs_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
+    append deck {let ifs_ua = (v(OUTN) - v(OUTP)) / 1k * 1e6
 let vbn = v(IREF)
 let vcasc = v(XDUT.VCASC)
 let vdrv = v(XDUT.VDRV)
@@ -96,10 +96,9 @@ print ratio keepalive_ua
     return $deck
 }
 
-# OUTP's current at full scale from one unit: 15 units at ratio x IREF, and the keep-alive current
-# that each unit's OUTP cascode carries as well
+# the differential current at full scale from one unit: 15 units at ratio x IREF
 proc handcalc::hand_full_scale {ratio} {
-    expr {15 * (20.0 * [dict get $ratio ratio] + [dict get $ratio keepalive_ua])}
+    expr {15 * 20.0 * [dict get $ratio ratio]}
 }
 
 # one row per corner: the figures of the full-scale point, sigma(I)/I predicted from gm/I, and the hand full scale
@@ -166,7 +165,7 @@ proc handcalc::format_table {rows} {
         off_drain  "Off drain (V)"  %.3f
         ratio      "Ratio"          %.4f
         keepalive_ua "Keep-alive (uA)" %.3f
-        hand_ifs_ua "15 x (ratio x 20 uA + keep-alive)" %.1f
+        hand_ifs_ua "15 x ratio x 20 uA" %.1f
         ifs_ua     "Full scale (uA)" %.1f
         iavdd_ua   "AVDD (uA)"      %.1f
     }

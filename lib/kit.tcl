@@ -161,3 +161,8 @@ proc kit::mismatch_terms {device} {
     }
     return $terms
 }
+
+# The kit's own ngspice start-up file sets ngbehavior=hsa, the compatibility mode its models are
+# written for. Sign-off's runs use it, so every run of ours starts with it as well.
+namespace eval ngspice {}
+set ngspice::init [kit::text [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]]

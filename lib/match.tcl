@@ -109,13 +109,14 @@ proc match::fit {draws} {
         set vt_products [expr {$vt_products + $x * $sigma_vt}]
         set beta_products [expr {$beta_products + $x * $sigma_beta}]
         set squares [expr {$squares + $x * $x}]
-        lappend rows [dict create w $w l $l copies [llength $samples] \
+        # identical thresholds are told by their printed values, because their mean can carry a rounding error
+        lappend rows [dict create w $w l $l copies [llength $samples] same [expr {[llength [lsort -unique -real $vth]] == 1}] \
             sigma_vt_mv [expr {$sigma_vt * 1e3}] sigma_beta_pct [expr {$sigma_beta * 100}]]
     }
     set avt [expr {$vt_products / $squares * 1e3}]
     set abeta [expr {$beta_products / $squares * 100}]
     foreach row $rows {
-        if {[dict get $row sigma_vt_mv] == 0} {
+        if {[dict get $row same]} {
             return -code error "the [dict get $row copies] copies of [dict get $row w]/[dict get $row l] um all have the same VT, so the run drew no mismatch (the plain sections set MC_MM_SWITCH to 0; load the _mm section)"
         }
     }

@@ -15,6 +15,11 @@ namespace eval ngspice {
     variable count 0
     variable sessions
     array set sessions {}
+    # the kit's start-up lines, written as .spiceinit into every run folder (kit.tcl sets them)
+    variable init
+    if {![info exists init]} {
+        set init ""
+    }
     # ngspice asks this on a deck with undefined parameters and then takes the next commands as answers
     variable questions {Run Spice anyway\?}
     variable errors {^\s*error|\merror:|no such command|fatal|singular|timestep too small|iteration limit|aborted|failed|cannot|unknown (subckt|model|parameter)}
@@ -62,6 +67,7 @@ proc ngspice::open_session {name dir deck} {
     }
 
     # ngspice drops side files such as bsim4v5.out into its working folder
+    prepare $dir
     set here [pwd]
     cd $dir
     set code [catch {open |[list ngspice -p 2>@1] r+} channel]
@@ -280,9 +286,20 @@ proc ngspice::answer {handle} {
     return $lines
 }
 
+# Writes the kit's start-up lines into DIR, where ngspice reads them as .spiceinit before the deck.
+proc ngspice::prepare {dir} {
+    variable init
+    set path [file join $dir .spiceinit]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $init
+    close $channel
+    file rename -force $path.tmp $path
+}
+
 # Runs ngspice -b on DECK (a file in DIR) with one thread, its output in LOG, and returns the lines
 # of LOG. ngspice drops side files such as bsim4v5.out into its working folder, so it runs in DIR.
 proc ngspice::batch {dir deck log} {
+    prepare $dir
     set here [pwd]
     cd $dir
     set code [catch {exec ngspice -b $deck >& $log < /dev/null} message]

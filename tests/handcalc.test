@@ -40,9 +40,8 @@ test run-failed-simulation "a deck that ngspice cannot run fails" -body {
 } -returnCodes error -match glob -result {*ngspice*}
 
 # The bench at tt on the schematic against 15 units times the mirror ratio of one unit to the
-# reference slot, with each unit's keep-alive current on OUTP. A factor of 2 or a swapped load
-# would be far outside 1%.
-test fullscale-hand-tt "fullscale bench at tt within 1% of 15 x (ratio x 20 uA + keep-alive)" -body {
+# reference slot. A factor of 2 or a swapped load would be far outside 1%.
+test fullscale-hand-tt "fullscale bench at tt within 1% of 15 x ratio x 20 uA" -body {
     set corner [corner tt]
     set ::fullscale_tt [handcalc::bench [file join $::root benches fullscale.sp] $corner $spicedir [file join $work bench]]
     set ::ratio_tt [spice::run [file join $work ratio] [handcalc::ratio_deck $corner $spicedir]]
@@ -51,7 +50,8 @@ test fullscale-hand-tt "fullscale bench at tt within 1% of 15 x (ratio x 20 uA +
     list [expr {$error < 0.01}] [expr {abs([dict get $::ratio_tt ratio] - 1) < 0.05}]
 } -result {1 1}
 
-# At full scale every unit's OUTN side carries its keep-alive current alone.
+# At full scale every unit's OUTN side carries its keep-alive current alone, and OUTP the units'
+# currents and their keep-alive currents.
 test fullscale-bench-outn "OUTN carries 15 keep-alive currents at full scale, within 2%" -body {
     set hand [expr {15 * [dict get $::ratio_tt keepalive_ua]}]
     puts [format "    OUTN at full scale %.3f uA, 15 keep-alive currents %.3f uA" [dict get $::fullscale_tt ioutn_ua] $hand]

@@ -74,6 +74,11 @@ test match-no-current "a copy without current fails" -body {
     match::fit [list [list 1 1 {{0.8 1e-5 5e-5} {0.81 0.0000000000e+00 5e-5} {0.79 1e-5 5e-5}}]]
 } -returnCodes error -result {a copy of 1/1 um carries no current}
 
+# 20 equal thresholds of 0.81961034801 V have a computed deviation of about 1e-16 V, not zero
+test match-equal-rounding "equal thresholds whose mean rounds still fail as no mismatch" -body {
+    match::fit [list [list 1 1 [lrepeat 20 {8.1961034801e-01 3.75e-06 1.18e-05}]]]
+} -returnCodes error -match glob -result {*all have the same VT, so the run drew no mismatch*}
+
 test match-too-few "a fit on fewer than three copies fails" -body {
     match::fit [list [list 1 1 {{0.8 1e-5 5e-5} {0.81 1e-5 5e-5}}]]
 } -returnCodes error -match glob -result {*at least 3 copies*}

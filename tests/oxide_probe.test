@@ -33,10 +33,15 @@ print drain_before drain_peak
     return $deck
 }
 
-test oxide-probe-sense "the probe reads the floating drain before the step" -body {
-    set figures [spice::run [file join $work tt] [step_deck [spice::corner $limits tt]]]
-    # at tt the off drain floats to about 1.3 V in DC, and the step only adds to it
-    list [expr {[dict get $figures drain_before] > 1.0 && [dict get $figures drain_before] < 1.6}] \
+# The off drain before the step against the hand calculation's full-scale point, where the same
+# drain sits on the OUTN side; the step only adds to it.
+test oxide-probe-sense "the probe reads the off switch's drain before the step" -body {
+    set corner [spice::corner $limits tt]
+    set figures [spice::run [file join $work tt] [step_deck $corner]]
+    set point [spice::run [file join $work tt_point] [handcalc::dac_deck $corner $spicedir]]
+    puts [format "    tt: off drain %.3f V before the step, %.3f V in the full-scale point" \
+        [dict get $figures drain_before] [dict get $point off_drain]]
+    list [expr {abs([dict get $figures drain_before] - [dict get $point off_drain]) < 0.02}] \
         [expr {[dict get $figures drain_peak] >= [dict get $figures drain_before]}]
 } -result {1 1}
 
