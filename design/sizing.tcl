@@ -41,9 +41,9 @@ predicted fs      gm_id 4.155 sigma_pct 0.690 mc_sigma_pct 0.649 vds 0.468 vdsat
 # switch's drop and overdrive (V), one unit stepping into a fifteenth of the load: settling (ns) and
 # the largest switch pair in DC and through both steps (V), and a unit's rout at AVDD - 0.3 V (Mohm)
 predicted tt      headroom 0.173 vbn 1.231 vcasc 1.660 vdrv 1.529 von 0.030 overdrive 0.188 settle_ns 0.914 vmax_v 1.675 rout_mohm 20.5
-predicted ss_hot  headroom 0.132 vbn 1.243 vcasc 1.772 vdrv 1.571 von 0.045 overdrive 0.209 settle_ns 0.974 vmax_v 1.712 rout_mohm 16.6
-predicted ss_cold headroom 0.107 vbn 1.266 vcasc 1.612 vdrv 1.480 von 0.022 overdrive 0.201 settle_ns 0.950 vmax_v 1.622 rout_mohm 11.2
-predicted ff_hot  headroom 0.248 vbn 1.187 vcasc 1.738 vdrv 1.586 von 0.048 overdrive 0.174 settle_ns 0.905 vmax_v 1.724 rout_mohm 35.1
-predicted ff_cold headroom 0.210 vbn 1.213 vcasc 1.576 vdrv 1.480 von 0.023 overdrive 0.159 settle_ns 0.875 vmax_v 1.624 rout_mohm 20.3
+predicted ss_hot  headroom 0.140 vbn 1.243 vcasc 1.783 vdrv 1.577 von 0.046 overdrive 0.206 settle_ns 0.973 vmax_v 1.720 rout_mohm 17.9
+predicted ss_cold headroom 0.114 vbn 1.265 vcasc 1.621 vdrv 1.486 von 0.022 overdrive 0.199 settle_ns 0.949 vmax_v 1.629 rout_mohm 12.1
+predicted ff_hot  headroom 0.239 vbn 1.187 vcasc 1.728 vdrv 1.578 von 0.047 overdrive 0.176 settle_ns 0.905 vmax_v 1.716 rout_mohm 33.3
+predicted ff_cold headroom 0.202 vbn 1.214 vcasc 1.567 vdrv 1.473 von 0.022 overdrive 0.160 settle_ns 0.875 vmax_v 1.615 rout_mohm 19.3
 predicted sf      headroom 0.221 vbn 1.178 vcasc 1.606 vdrv 1.488 von 0.039 overdrive 0.143 settle_ns 0.892 vmax_v 1.622 rout_mohm 32.2
 predicted fs      headroom 0.122 vbn 1.285 vcasc 1.717 vdrv 1.569 von 0.024 overdrive 0.236 settle_ns 0.941 vmax_v 1.729 rout_mohm 12.8

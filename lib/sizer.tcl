@@ -400,8 +400,20 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         }
         progress "loading [llength $corners] corners for the switches, cascode and bias"
         set stage_sessions [ngspice::parallel $tasks]
-        dict set chosen stage [stage $stage_sessions $margins $limit_figures $sizing \
-            [list [dict get $chosen w] [dict get $chosen l]]]
+        set m1 [list [dict get $chosen w] [dict get $chosen l]]
+        dict set chosen stage [stage $stage_sessions $margins $limit_figures $sizing $m1]
+
+        ngspice::close_all
+        set tasks {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            dict set tasks $name [list apply {{name dir deck} {
+                ngspice::open_session $name $dir $deck
+            }} "$name, check" [file join $work $name check] \
+                [literal_deck $corner $sizing $m1 [dict get $chosen stage sizes] [dict get $margins bias_fraction] $kitfile]]
+        }
+        progress "checking the chosen sizes at every corner"
+        dict set chosen stage figures [verify [ngspice::parallel $tasks] $margins $limit_figures $m1]
     } message options]
     ngspice::close_all
     if {$code} {
@@ -415,8 +427,8 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
     dict set chosen margins $margins
     dict set chosen typical $typical
     dict set chosen limits $limit_figures
-    if {$ngspice::mode eq "pipe" && $ngspice::loads != 2 * [llength $corners]} {
-        return -code error "the sessions loaded the models $ngspice::loads times for [llength $corners] corners and two decks"
+    if {$ngspice::mode eq "pipe" && $ngspice::loads != 3 * [llength $corners]} {
+        return -code error "the sessions loaded the models $ngspice::loads times for [llength $corners] corners and three decks"
     }
     return [summary $chosen]
 }

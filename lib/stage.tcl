@@ -369,10 +369,12 @@ proc sizer::stage_limits {limitsfile margins} {
     return $limits
 }
 
-# figures of SIZES at every corner
+# figures of SIZES at every corner; empty SIZES keeps the decks' own
 proc sizer::stage_point {sessions m1 sizes options} {
-    set figures [at_every_corner $sessions [list [dict get $sizes switch]] [list sizer::try_size $m1 $sizes switch $options]]
-    dict map {corner candidates} $figures {lindex [dict values $candidates] 0}
+    set figures [at_every_corner $sessions [list point] [list apply {{m1 sizes options handle point} {
+        sizer::stage_evaluate $handle {*}$m1 [sizer::stage_parameters $sizes] {*}$options
+    }} $m1 $sizes $options]]
+    dict map {corner candidates} $figures {dict get $candidates point}
 }
 
 # Steps 3 and 4: the switches, the cascode, VDRV and VCASC, each against its floor and ceiling at
@@ -451,11 +453,38 @@ proc sizer::stage {sessions margins limits sizing m1} {
     dict set notes vcasc [dict create candidates $candidates slacks $slacks figures $figures]
     progress "VCASC: diode [join [dict get $sizes vcasc_n] /] um"
 
-    # every rule once more, with both steps at a finer time step and the output resistance
-    progress "checking the chosen sizes at every corner"
-    set final [stage_point $sessions $m1 $sizes {1 1 5p}]
+    dict create sizes $sizes notes $notes
+}
+
+# The record's sizes in a deck that gives every size as a number, as the netlists do. With the
+# kit's ngbehavior=hsa a size given as a number and the same size from a parameter can model
+# differently away from 27 C (1.3 mV of VT in a 1/6 um diode at ss_hot), and sign-off runs numbers.
+proc sizer::literal_deck {corner sizing m1 sizes fraction {kitfile ""}} {
+    variable staged
+    lassign $m1 w l
+    foreach role {m1 bias_n} {
+        dict set sizing devices $role l $l
+    }
+    dict set sizing devices m1 w $w
+    dict set sizing devices bias_n w [format %g [expr {$w * $fraction}]]
+    dict for {role size} $sizes {
+        dict set sizing devices $role w [lindex $size 0]
+        dict set sizing devices $role l [lindex $size 1]
+    }
+    set deck "* nascent-sizer size, check of the chosen sizes, [dict get $corner name]\n"
+    append deck [kit::header $corner 0 "" $kitfile]
+    append deck ".param m1_w=$w m1_l=$l\n"
+    append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
+    append deck [handcalc::ratio_circuit] [step_circuit]
+    return $deck
+}
+
+# Every rule once more at every corner, on decks with the chosen sizes as numbers, with both steps
+# at a finer time step and the output resistance. Returns each corner's figures.
+proc sizer::verify {sessions margins limits m1} {
+    set figures [stage_point $sessions $m1 {} {1 1 5p}]
     set failed {}
-    dict for {corner values} $final {
+    dict for {corner values} $figures {
         set reasons [stage_failures $values $margins $limits]
         if {[llength $reasons]} {
             lappend failed "$corner: [join $reasons {, }]"
@@ -464,7 +493,7 @@ proc sizer::stage {sessions margins limits sizing m1} {
     if {[llength $failed]} {
         return -code error "the chosen switches, cascode and bias fail [join $failed {; }]"
     }
-    dict create sizes $sizes figures $final notes $notes
+    return $figures
 }
 
 # The stepped point of SIZES: the last one (the variable STEPPED names) when its sizes are the

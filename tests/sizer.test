@@ -204,7 +204,7 @@ test least-area-hand "the least area at the binding gm/I against a hand calculat
 
 # the whole sizing
 
-test size-regenerates-record "a fresh run writes the committed record, one model load per corner and deck" -body {
+test size-regenerates-record "a fresh run writes the committed record, one model load per corner for each of three decks" -body {
     set out [file join $work sizing.tcl]
     set report [exec tclsh $command size --out $out --work [file join $work size] 2>@1]
     set channel [open $out r]
@@ -214,7 +214,7 @@ test size-regenerates-record "a fresh run writes the committed record, one model
     set committed [read $channel]
     close $channel
     set ::size_report $report
-    list [expr {$fresh eq $committed}] [regexp -line {^Model loads: 14 for 7 corners$} $report]
+    list [expr {$fresh eq $committed}] [regexp -line {^Model loads: 21 for 7 corners$} $report]
 } -result {1 1}
 
 test size-avt "the sizer's A_VT lies within 10% of the kit's coefficient" -body {
@@ -248,6 +248,19 @@ test record-figures-second-simulation "the record's tt figures agree with a seco
         [expr {abs([dict get $point vcasc] - [dict get $record vcasc]) < 0.01}] \
         [expr {abs([dict get $point vdrv] - [dict get $record vdrv]) < 0.01}]
 } -result {1 1 1 1 1 1 1}
+
+# At ss_hot the kit's ngbehavior=hsa models a size given as a number apart from the same size given
+# by a parameter, so the record's checked figures must come from numbers, as the netlists give them.
+test record-bias-ss-hot "the record's ss_hot bias nodes and M1 headroom agree with the netlist of the record" -body {
+    set spicedir [file join $work spice]
+    set corner [spice::corner $limits ss_hot]
+    set point [spice::run [file join $work second_dac_ss_hot] [handcalc::dac_deck $corner $spicedir]]
+    set record [dict get [record::read [file join $::root design sizing.tcl]] predicted ss_hot]
+    puts [format "    ss_hot: VCASC %.4f V in the record, %.4f V in the whole DAC" [dict get $record vcasc] [dict get $point vcasc]]
+    list [expr {abs([dict get $point vcasc] - [dict get $record vcasc]) < 0.003}] \
+        [expr {abs([dict get $point vdrv] - [dict get $record vdrv]) < 0.003}] \
+        [expr {abs([dict get $point vds_m1] - [dict get $point vdsat] - [dict get $record headroom]) < 0.005}]
+} -result {1 1 1}
 
 test size-garbled-limits "a garbled limits file fails and leaves the record" -body {
     lassign [size_fails [file join $work garbled.tcl] --limits [case limits_garbled.toml]] code output kept

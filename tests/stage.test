@@ -177,4 +177,19 @@ test stage-session-garbled "a stepping deck with an undefined size stops at once
     list $code [string match "*undefined_size*" $message]
 } -result {1 1}
 
+# The reason for the sizer's check on decks of numbers: with the kit's ngbehavior=hsa, a 1/6 um
+# diode at 5 uA sits at another voltage at ss_hot when its size comes from a parameter.
+test hsa-number-against-parameter "a size as a number and as a parameter model apart at ss_hot" -body {
+    set corner [spice::corner $limits_file ss_hot]
+    set result {}
+    foreach {name size} {number "w=1 l=6" parameter "w={diode_w} l={diode_l}"} {
+        set deck "* diode sized by $name\n[kit::header $corner 0].param diode_w=1 diode_l=6\n"
+        append deck ".subckt diode a\nXD a a 0 0 sky130_fd_pr__nfet_g5v0d10v5 $size\n.ends\nXB a diode\nI1 0 a 5u\n"
+        append deck ".control\nop\nprint v(a)\n.endc\n.end\n"
+        dict set result $name [dict get [spice::run [file join $work hsa_$name] $deck] v(a)]
+    }
+    puts [format "    ss_hot diode: %.4f V from a number, %.4f V from a parameter" [dict get $result number] [dict get $result parameter]]
+    expr {abs([dict get $result number] - [dict get $result parameter]) > 0.005}
+} -result 1
+
 cleanupTests
