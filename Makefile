@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref
 
-.PHONY: all size netlist layout signoff test pending clean cosim figures match bench-sizer
+.PHONY: all size netlist layout signoff test pending clean cosim figures match oxide bench-sizer
 
 all: netlist layout cosim signoff
 
@@ -23,6 +23,10 @@ netlist: size
 
 match:
 	tclsh bin/nascent-sizer match --work build/match
+
+# the oxide bench at every corner on the schematic, worst switch pair against the switch_oxide row
+oxide: netlist
+	tclsh bin/nascent-sizer oxide --work build/oxide
 
 # one session per corner against a fresh ngspice -b per analysis, on two cores
 bench-sizer:

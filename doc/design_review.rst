@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 This is the project's own table of the design review of the first plan, with the cases of
-the second review, of the review of the second-release plan and those found while sizing.
+the second review, of the review of the second-release plan, of the review runs on the sized
+current source and those found while sizing.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. Where that
 test belongs to a part not built yet, the row names the part and says that the test is not
@@ -37,11 +38,15 @@ Design review of the first plan
        2.12 V in a full-scale step. The off switch's drain reached 2.04 V at ff_hot.
      - high
      - The driver runs from VDRV, made by a follower from AVDD. The drivers in dac_unit are
-       on VDRV, and the dac schematic has the follower with 200 um2 of thin-oxide gate as decoupling. VDRV is
-       1.48 to 1.59 V and the off switch's drain at most 1.69 V in DC (``nascent-sizer
-       hand-calc``, "Sizing of the output stage", Operating points).
-     - The oxide bench at ff_hot and ff_cold through both full-scale steps, with a negative
-       case of a driver on VDDL. Not written yet, so the switch_oxide rows stay pending.
+       on VDRV, and the dac schematic has the follower with 200 um2 of thin-oxide gate as
+       decoupling. The sizer sets VDRV (1.47 to 1.58 V) between the switches' overdrive and
+       their peaks ("Sizing of the output stage", VDRV).
+     - ``nascent-sizer oxide`` runs the oxide bench (six pairs of every switch, 16 codes in DC,
+       both full-scale steps and cell 1 alone) at every corner and exits 0 on the schematic,
+       1.73 V at worst (test oxide-committed). With the drivers patched onto VDDL it
+       reports 2.087 V at ff_hot and 2.096 V at ff_cold and exits 1 (test
+       oxide-r2-drivers-on-vddl). The switch_oxide row passes on the schematic at all seven
+       corners in sign-off.
    * - R3
      - A plain diode copy of M1 sits at VDS = VGS, and full scale falls to 270 to 282 uA
        at ss_hot and other corners.
@@ -52,10 +57,10 @@ Design review of the first plan
        ss_hot and 302.45 uA at ss_cold (``signoff sim signoff/dac.toml fullscale
        --schematic`` on commit 6c81cc7). The sizer holds every unit within 1% of IREF at every
        corner. With a plain diode copy of M1 in place of the reference slot and M1 at its
-       VDSAT at ss_hot (5.5/4 um), the unit carries 0.9508 of IREF and the sizer's ratio check
-       rejects it (test r3-diode-rejected). Full scale is then 285.2 uA, 0.2 uA inside the
-       row, so the test r3-diode-full-scale, which asks for a figure outside it, is a listed
-       miss.
+       VDSAT at ss_hot (5.5/4 um), the unit carries 0.9495 of IREF and the sizer's ratio check
+       rejects it (test r3-diode-rejected). Full scale is then 284.8 uA, just under the row
+       (test r3-diode-full-scale). Before our runs started from the kit's ngspice start-up
+       file it read 285.2 uA and the test was a listed miss.
    * - R4
      - The plain corner sections set MC_MM_SWITCH to 0, so a Monte Carlo run shows no
        mismatch and the A_VT fit comes out zero. ``set rndseed`` did not repeat.
@@ -74,17 +79,22 @@ Design review of the first plan
      - An 8/2 cascode settled in 2.3 to 3.0 ns and failed at five corners; with an
        undecoupled VCASC it took 7.3 to 9.3 ns.
      - high
-     - The cascode is 2/0.5 um (1 um2), from the settling budget in "Sizing of the output stage" (Cascode), and
+     - The sizer caps the cascode's gate area from the settling of its smallest and largest
+       candidates (11.3 um2 for a target of 1.8 ns, set by ss_hot) and takes 2/0.5 um.
        VCASC has 400 um2 of thick-oxide gate as decoupling in the dac schematic.
-     - The settle bench in both directions at ss_hot and fs on the extracted array, and a
-       sizer case that rejects an 8/2 cascode. Neither is written yet.
+     - In the sizer's own stepping deck an 8/2 um cascode settles in 2.18 ns at ss_hot and
+       1.93 ns at fs and is rejected at both (test r5-cascode-rejected). The settle bench, in
+       both directions from the DC point at each starting code, passes on the schematic at
+       all seven corners, 0.98 ns at worst (ss_hot). The extracted array is not drawn yet.
    * - R6
      - A 0.5 um cascode still gives 12 to 104 Mohm against the 2 Mohm row, so the
        cascode_l_min fault cannot fail it.
      - medium
      - None to the design, which is never weakened to catch a fault.
-     - The fault run of cascode_l_min with the rout bench, its result recorded. Not planted
-       yet.
+     - The sized cascode is already 2/0.5 um, the kit's least length, so the patch has
+       nothing to cut and fault:cascode_l_min stays pending with that reason. The rout bench
+       gives 12.1 to 29.1 Mohm over the corners with it, and ``tests/rout.test`` checks the
+       bench against an AC impedance at tt.
    * - R7
      - A full-scale 8-bit sine gives y from -1 to 17, and a 4-bit register wraps the
        excursions into 15-LSB glitches.
@@ -163,7 +173,32 @@ Design review of the second-release plan
      - high
      - The settle and oxide benches start each direction from the DC operating point at its
        starting code, and the oxide bench adds one cell stepping alone.
-     - Those benches at ff_hot on the extracted array. Not written yet.
+     - Both benches are written and pass on the schematic at every corner. With the keep-alive
+       current the drains no longer float, and cell 1 alone peaks 0.2 to 4 mV above all
+       fifteen (``nascent-sizer oxide``). The runs on the extracted array wait for it.
+
+Review runs on the schematic of the sized current source
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Through a full-scale step from the DC point at its starting code, the off switch's
+       drain peaks 2.098 V at ss_hot and 2.216 V at ff_hot. It sits at 1.59 and 1.69 V in
+       DC and is kicked about 0.5 V higher when its gate turns on.
+     - high
+     - The keep-alive current of case N3.
+     - The oxide bench at every corner, ss_hot and ff_hot included (``nascent-sizer oxide``,
+       test oxide-committed): the units' off drains peak at 1.37 V at most, and the
+       largest pair of any switch is 1.72 V at ss_hot and 1.71 V at ff_hot. The extracted
+       array is not drawn yet.
 
 Found while sizing
 ------------------
@@ -203,9 +238,9 @@ Found while sizing
        The same step at ss_hot peaked at 2.09 V and at tt at 1.75 V in an exploration run
        that is not committed. The ff_hot step is the test oxide-probe-ff-hot.
      - high
-     - None yet. VCASC sets where the off drain floats to, and it cannot simply come down,
-       because M1 has only 0.2 V of VDS above VDSAT at ff_hot. The oxide bench and the
-       sizer will take it up, with a smaller switch, a lower VCASC at the fast corners or
-       more capacitance on the cascode's source as candidates.
-     - The test oxide-probe-ff-hot, a listed miss, and the switch_oxide row, whose bench is
-       not written yet and whose pending reason names this case.
+     - Each cascode's source gets a keep-alive current of about 0.5 uA from a 0.5/8 um
+       nfet_g5v0d10v5 at VBN, so the off side's cascode stays on and its source sits at
+       VCASC less one VGS ("Sizing of the output stage", The off switch's drain).
+     - The test oxide-probe-ff-hot now reads 1.34 V at ff_hot and has left the listed misses.
+       The oxide bench puts the units' off drains at 1.37 V at most, and the switch_oxide row
+       passes on the schematic at all seven corners.

@@ -1,15 +1,16 @@
 Sizing of the output stage
 ==========================
 
-The sizing record ``design/sizing.tcl`` is written by ``nascent-sizer size``. The sizer
-sizes the current source M1 at every corner of the specification, and bias_n follows it at a
-quarter of its width. The other devices are not sized by the tool yet. They come from
-``design/devices.tcl``, whose sizes were chosen by the hand calculation further down, and
-the sizer copies them into the record as they stand. ``make`` runs the sizer before it
-netlists and stops if a fresh run does not give the committed record.
+The sizing record ``design/sizing.tcl`` is written by ``nascent-sizer size``. The sizer sizes
+the current source M1, the switches, the cascodes and the two bias diodes that set VCASC and
+VDRV at every corner of the specification, and bias_n follows M1 at a quarter of its width.
+The other devices come from ``design/devices.tcl``, which also holds the starting sizes of the
+devices that the later steps size. ``make`` runs the sizer before it netlists and stops if a
+fresh run does not give the committed record.
 
-Unless a table says otherwise, its figures were printed by ``nascent-sizer size`` on the
-tree of commit 6c81cc7, which is the run that wrote the committed record.
+Unless a table says otherwise, its figures were printed by ``nascent-sizer size`` on the tree
+of commit 604c26d, which is the run that wrote the committed record. The sign-off figures come
+from ``signoff run signoff/dac.toml`` on commit a0ffc57, whose netlists are the same.
 
 How the sizer runs
 ------------------
@@ -22,39 +23,50 @@ section-same-as-lib shows that the expanded section and ngspice's own ``.lib`` o
 same operating point at tt, and prints the time of each load: 0.4 s for the expanded
 includes and 8.4 s through ``.lib``, on this machine.
 
+Every run of ours, in a session or a fresh ``ngspice -b``, starts with the kit's own ngspice
+start-up file as its ``.spiceinit``. That file sets ``ngbehavior=hsa``, which sign-off uses as
+well. Without it the bench figures drifted by up to 8.5 mV from sign-off's at the hot and cold
+corners, and the mismatch draws were different.
+
 Sizes are parameters. Every later analysis sets them with ``alterparam``, switches mismatch
 off or on with ``alterparam mc_mm_switch`` and re-reads the circuit with ``reset``, so one
 load serves the nominal points and the Monte Carlo run of a corner. The corners run side by
 side, two at a time by default (``--jobs``), each with one thread in its own folder under
-``build/``. The sizer counts the model loads and stops unless there is exactly one per
-corner.
+``build/``.
+
+M1 is sized on decks that hold the reference slot, the bias, one unit cell whose OUTP is
+held at AVDD - 0.3 V and 40 copies of M1 for the Monte Carlo check; the typical corner's deck
+holds the matching fit's 300 devices as well. Every device costs time in every analysis, and
+the later steps run transients, so they load each corner once more into a deck without the
+copies and the fit. It holds the same unit with OUTP held and a second unit whose input steps
+into a fifteenth of the load (15 kohm and 13.3 fF per side). That unit moves exactly as fifteen
+units move the whole load, except that the bias nodes see a fifteenth of the kick.
+
+With ``ngbehavior=hsa``, a size given as a number and the same size given by a parameter
+model apart away from 27 C. A 1/6 um diode at 5 uA sits at 1.8211 V with ``w=1 l=6`` and at
+1.8080 V with ``w={diode_w} l={diode_l}`` at ss_hot (test hsa-number-against-parameter). The
+netlists and sign-off give numbers, so the sizer checks its choice a last time on a third deck
+per corner with every size written as a number. The sizer counts the model loads and stops
+unless there are exactly three per corner.
 
 ``make bench-sizer`` runs the whole sizing on two cores (``taskset -c 0,1``) once with these
-sessions and once with a fresh ``ngspice -b`` for every analysis. On commit e5ab767 the
-sessions took 32.8 s with 7 model loads for 89 analyses and the fresh runs 85.6 s with 93
-loads, 2.6 times as long (0.37 s against 0.92 s of wall time per analysis). Much of an
-analysis in a session is ngspice re-reading the circuit on ``reset``, which grows with the
-40 copies of M1 in the deck, so a model load saved is worth less than the ratio of load
-times suggests. The two runs choose the same M1, and their
-counts of analyses differ because the search runs ahead while a candidate is undecided.
-
-Each corner's deck holds the reference slot, the bias and one unit cell whose OUTP is held
-at AVDD - 0.3 V, so one operating point gives gm/I, VDS and VDSAT of M1 inside the unit's
-stack and the unit's current over IREF. The deck also holds 40 copies of M1, each with its
-gate at VBN and its drain held at the unit's M1 drain voltage, for the Monte Carlo check. The
-typical corner's deck holds the devices of the matching fit as well.
+sessions and once with a fresh ``ngspice -b`` for every analysis. On commit e5ab767, when the
+sizer sized M1 alone, the sessions took 32.8 s with 7 model loads for 89 analyses and the
+fresh runs 85.6 s with 93 loads. The whole sizing of commit 604c26d took 44 s on two cores
+(``taskset -c 2,3 nascent-sizer size``, 381 analyses and 21 loads).
 
 Targets and margins
 -------------------
 
-The specification's limits stay in the limits file. The sizer's own targets are in
+The specification's limits stay in the limits file. The sizer reads the rows it holds the
+design to (switch_oxide, rout and settling) from there, and its own targets from
 ``design/margins.tcl``.
 
 ===================== ============== ==========================================================
 Key                   Value          Meaning
 ===================== ============== ==========================================================
 sigma_target_pct      0.9            predicted sigma(I)/I of a unit at the worst corner (%)
-headroom_v            0.1            least VDS of M1 above its VDSAT at every corner (V)
+headroom_v            0.1            least VDS of M1, and of the cascode, above VDSAT (V)
 ratio_pct             1.0            each unit within this of IREF with OUTP at AVDD - 0.3 V (%)
 m1_lengths            3 ... 6        lengths tried, in steps of 0.5 um
 m1_widths             2 ... 12       widths tried, in steps of 0.5 um, drawn as two fingers
@@ -64,11 +76,22 @@ confirm_band          0.75 ... 1.3   measured over predicted sigma that confirms
 seed                  1              ``.option seed`` of every mismatch run
 fit_sizes, fit_copies 1/1, 2/2, 4/4  100 copies at each size for the matching fit
 fit_tolerance_pct     10             greatest distance of the fitted A_VT from the model's (%)
+vdrv_lengths          3 ... 8        lengths of the 1 um level diode that sets VDRV (um)
+switch_overdrive_v    0.1            least VGS - VT of the on switch (V)
+switch_widths         0.5 ... 3      switch widths tried at 0.15 um, in steps of 0.25 um
+switch_von_v          0.05           greatest drop across the on switch (V)
+cascode_sizes         2/0.5 ... 8/2  cascode sizes tried, from 1 to 16 um2
+settle_target_ns      1.8            settling of the stepping unit, against the row's 2.5 ns
+rout_factor           2              least rout of a unit over the row's minimum
+vcasc_lengths         3 ... 10       lengths of the 1 um diode that sets VCASC (um)
+oxide_margin_v        0.15           room kept under the switch_oxide row's 1.95 V (V)
 ===================== ============== ==========================================================
 
 The sigma target sits below the specification's 1.1% because the 95% bound of a sigma
-estimated from 40 samples lies 18% above the true value. Every width and length of the grid
-is a multiple of the kit's 5 nm grid, and so is every finger and the width of bias_n.
+estimated from 40 samples lies 18% above the true value. The settling target leaves 0.7 ns
+of the row for what the schematic does not hold: junction capacitance, the wiring, and the
+coupling of the D lines into VBN (review case R9). Every width and length of the grids is a
+multiple of the kit's 5 nm grid.
 
 Matching fit
 ------------
@@ -77,22 +100,23 @@ The kit's model adds sw_mm_vth0 / sqrt(WL) times a Gaussian draw to the threshol
 nfet_g5v0d10v5 (8.2 mV um) and draws no other mismatch for that device. The fit places 100
 copies at each of three sizes in one netlist, reads the threshold of every copy from one
 operating point on the ``_mm`` section and fits sigma(VT) against 1/sqrt(WL) through the
-origin. ``nascent-sizer match`` (tt, seed 1) printed:
+origin. ``nascent-sizer match`` (tt, seed 1, commit a0ffc57) printed:
 
 ========= ====== ============== ===========================
 W/L (um)  Copies sigma(VT) (mV) sigma(VT) sqrt(WL) (mV um)
 ========= ====== ============== ===========================
-1/1       100    8.683          8.683
-2/2       100    4.083          8.166
-4/4       100    2.328          9.312
+1/1       100    8.459          8.459
+2/2       100    4.296          8.592
+4/4       100    2.024          8.096
 ========= ====== ============== ===========================
 
-The fit gives A_VT = 8.615 mV um, 5.1% above the model's coefficient. In the sizer's own tt
+The fit gives A_VT = 8.467 mV um, 3.3% above the model's coefficient. In the sizer's own tt
 session the same devices draw differently, because they sit in a larger netlist, and the fit
-gives 7.878 mV um, 3.9% below it. The sizer predicts with its own fitted value. The current's
-spread beyond the VT part is about 0.09% um, which is what the linearisation leaves, so no
+gives 8.509 mV um, 3.8% above it. The sizer predicts with its own fitted value. The current's
+spread beyond the VT part is about 0.11% um, which is what the linearisation leaves, so no
 A_beta is fitted. On a plain section every copy has the same threshold, and the fit stops
-with that reason instead of returning zero.
+with that reason instead of returning zero. Equal thresholds are told by their printed values,
+because the computed deviation of 20 equal values can come out at 1e-16 V.
 
 Current source
 --------------
@@ -111,49 +135,195 @@ before the search. If even it misses the sigma target, the target is reported as
 at once.
 
 The run tried 62 candidates and chose M1 = 7.5/3.5 um (26.25 um2, two fingers), with bias_n at
-1.875/3.5 um.
+1.875/3.5 um. The figures are those of the M1 step, with the switches at their starting
+width of 2 um.
 
 ======= ========== =================== ===================== ======= ========= =============== ===========
 Corner  gm/I (1/V) Predicted sigma (%) Monte Carlo sigma (%) VDS (V) VDSAT (V) VDS - VDSAT (V) Unit / IREF
 ======= ========== =================== ===================== ======= ========= =============== ===========
-tt      4.235      0.651               0.753                 0.518   0.347     0.171           1.0064
-ss_hot  3.263      0.502               0.596                 0.572   0.443     0.128           1.0070
-ss_cold 5.071      0.780               0.894                 0.390   0.285     0.106           1.0088
-ff_hot  3.384      0.520               0.615                 0.680   0.435     0.245           1.0049
-ff_cold 5.274      0.811               0.924                 0.488   0.279     0.209           1.0059
-sf      4.285      0.659               0.760                 0.563   0.345     0.218           1.0043
-fs      4.158      0.639               0.741                 0.470   0.349     0.121           1.0098
+tt      4.234      0.703               0.664                 0.516   0.347     0.169           1.0061
+ss_hot  3.261      0.542               0.523                 0.569   0.443     0.126           1.0067
+ss_cold 5.069      0.842               0.781                 0.388   0.285     0.104           1.0084
+ff_hot  3.384      0.562               0.544                 0.677   0.435     0.242           1.0047
+ff_cold 5.273      0.876               0.818                 0.486   0.279     0.207           1.0056
+sf      4.285      0.712               0.673                 0.561   0.345     0.216           1.0041
+fs      4.155      0.690               0.649                 0.468   0.349     0.118           1.0094
 ======= ========== =================== ===================== ======= ========= =============== ===========
 
-The sigma target does not bind. ff_cold has the highest gm/I and predicts 0.811%. At that
-gm/I the least area for 0.9% is 21.31 um2, so M1 is 1.23 times the Pelgrom bound. What
-binds is the headroom at ss_cold (7/3.5 um leaves 0.094 V) and the unit ratio at ss_cold and
-fs. At 3 um no width holds both sigma and headroom at ss_cold: up to 6 um M1 sits less than
-0.1 V above its VDSAT, and from 4.5 um up its predicted sigma exceeds 0.9%. The smaller
-devices at longer lengths sit too close to their VDSAT at the slow corners.
+ff_cold has the highest gm/I and predicts 0.876%, just under the target. At that gm/I the
+least area for 0.9% is 24.85 um2, so M1 is 1.06 times the Pelgrom bound. The headroom at
+ss_cold (7/3.5 um leaves 0.094 V) and the unit ratio at ss_cold and fs bind as well. At 3 um
+no width holds both sigma and headroom at ss_cold: up to 6 um M1 sits less than 0.1 V above
+its VDSAT, and from 4.5 um up its predicted sigma exceeds 0.9%.
 
-The Monte Carlo spread lies 13 to 19% above the prediction at every corner, inside the band.
-Every corner uses the same seed and the same netlist, so its 40 copies take the same
-Gaussian draws, and the excess is mostly those 40 draws themselves (a 40-sample sigma has a
-standard error of about 11%). The matching fit's 7.878 mV um, below the model's 8.2 mV um,
-adds about 4%.
+The Monte Carlo spread lies 3 to 7% below the prediction at every corner, inside the band.
+Every corner uses the same seed and the same netlist, so its 40 copies take the same Gaussian
+draws, and the shortfall is mostly those 40 draws themselves (a 40-sample sigma has a
+standard error of about 11%).
 
 Unit ratio
 ----------
 
-The plan asks for every unit within 1% of IREF with OUTP at AVDD - 0.3 V. With the earlier
-hand-chosen 8/4 um device, fs read 1.09% (review case N2). The reference cascode's drain
-sits at VBN while a unit's sits near 3 V, so M1 in the unit sees a little more VDS, and an M1
-close to its VDSAT turns that into current. The sizer holds the rule at every corner as one
-of its checks, and the chosen device gives at most 0.98% (fs). The test unit-ratio-corners
-reads the same figures from the netlist of the record.
+The plan asks for every unit within 1% of IREF with OUTP at AVDD - 0.3 V. The sizer reads a
+unit's current from M1's own drain current, because the OUTP side also carries the unit's
+keep-alive current. With the earlier hand-chosen 8/4 um device, fs read 1.09% (review case
+N2). The reference cascode's drain sits at VBN while a unit's sits near 3 V, so M1 in the unit
+sees a little more VDS, and an M1 close to its VDSAT turns that into current. The sizer holds
+the rule at every corner, and the chosen device gives at most 0.94% (fs). The test
+unit-ratio-corners reads the same figures from the netlist of the record.
 
 A plain diode copy of M1 as the reference (review case R3) sits at VDS = VGS. The test
 r3-diode-rejected puts one in place of the reference slot with M1 at 5.5/4 um, which sits at
-its VDSAT at ss_hot. The unit then carries 0.9508 of IREF, so full scale falls to 285.2 uA,
-and the sizer's ratio check rejects it. That figure is still 0.2 uA inside the full_scale
-row, so the test r3-diode-full-scale, which asks for a figure outside the row, is a listed
-miss. The review's 270 to 282 uA came from the first plan's bias.
+its VDSAT at ss_hot. The unit then carries 0.9495 of IREF, so full scale falls to 284.8 uA,
+just under the full_scale row, and the sizer's ratio check rejects it. The review's 270 to
+282 uA came from the first plan's bias.
+
+The off switch's drain
+----------------------
+
+In the first schematic an off switch's drain had nothing to hold it. The off side's cascode
+carried only leakage, so its source floated up to within a few tens of millivolts of VCASC
+(1.69 V at ff_hot in DC), and when the switch's gate turned on, its gate-drain capacitance
+kicked that high-impedance node about 0.5 V further. The peak reached 2.19 V at ff_hot and
+2.10 V at ss_hot (review cases N3 and R11), above the 1.95 V that the switch_oxide row allows.
+
+We looked at four fixes.
+
+- A lower VCASC at the fast corners. The drain follows VCASC, so it would have to sit near
+  1.4 V at ff_hot, while M1's headroom at ss_cold needs 1.6 V. A generator would need a
+  0.2 V process swing the other way from a diode's, and the kick would still ride on it.
+- A raised low level of the switch drive. It shrinks the kick in proportion to the gate's
+  swing, but the drain still floats to VCASC in DC, and it needs another rail.
+- A smaller switch. A 1 um switch has half the gate-drain capacitance, and a probe outside
+  the project still read 2.02 V at ff_hot with it.
+- A keep-alive current into each cascode's source.
+
+We took the keep-alive current. Each unit cell holds M6 and M7, 0.5/8 um nfet_g5v0d10v5 with
+their gates at VBN, from n2p and n2n to VSS. They carry about 0.5 uA (0.44 to 0.61 uA over the
+corners), so the off side's cascode stays on and its source sits one VGS below VCASC. The
+units' off drains now peak at 1.37 V at most (ff_hot) through any step, and the highest pair of
+any switch is the driver's kick on a turning-off gate, 1.73 V at fs.
+
+The cost is small. The keep-alive current flows to OUTP and OUTN alike and does not change
+with the code, so it leaves the differential output, the mismatch bench and the levels of the
+sndr bench. The fullscale bench reads the differential current, as the full_scale row
+describes it (OUTP alone carries 309 to 311 uA at full scale). The reference slot has no
+keep-alive device, because it would take its current from the replica's M1. The cell grows
+from 245 to 325 um2, and VBN sees 8 um2 more gate per cell, which its decoupling must allow
+for. The dummies have VBN at VSS, so their keep-alive devices are off and their drains float
+as before: 1.66 V at ff_hot in DC, which is under the row but is the highest DC figure of the
+oxide bench.
+
+Switches
+--------
+
+The switches are nfet_01v8 at the kit's least length. The sizer takes the narrowest width,
+which has the least gate charge, whose drop at 20 uA stays under 50 mV at every corner with
+M1's headroom and the unit ratio kept. Each corner tries the widths from 0.5 um up until one
+holds there, and the widest of those is taken. The drop binds at ff_hot, where 2 um gives
+53 mV, so the switches are 2.25/0.15 um.
+
+Cascode
+-------
+
+Settling sets the cascode. Its gate area loads its own source and VCASC, and its length
+lowers the cascode's threshold less. The sizer steps the unit with the smallest and the
+largest candidate at every corner and draws a straight line through the two settling times
+at each corner. The area at which the line meets the 1.8 ns target is the cap, and the
+smallest cap over the corners holds.
+
+======= ======================= ===================== ================================================
+Corner  Settling, 2/0.5 um (ns) Settling, 8/2 um (ns) 8/2 um fails on
+======= ======================= ===================== ================================================
+tt      0.915                   1.906                 M1 only 0.048 V above VDSAT, settles in 1.906 ns
+ss_hot  0.975                   2.181                 M1 only 0.032 V above VDSAT, settles in 2.181 ns
+ss_cold 0.951                   1.780                 M1 only 0.035 V above VDSAT
+ff_hot  0.905                   2.098                 M1 only 0.068 V above VDSAT, settles in 2.098 ns
+ff_cold 0.874                   1.698                 M1 only 0.060 V above VDSAT
+sf      0.893                   1.884                 M1 only 0.054 V above VDSAT, settles in 1.884 ns
+fs      0.942                   1.928                 M1 only 0.042 V above VDSAT, settles in 1.928 ns
+======= ======================= ===================== ================================================
+
+The cap is 11.26 um2, set by ss_hot at 0.080 ns per um2, which is near the plan's 0.12 ns per
+um2 for the whole array. Under the cap the sizer takes the smallest candidate that keeps M1
+and the cascode 0.1 V above VDSAT, the unit ratio and twice the rout row at every corner. That
+is 2/0.5 um, the kit's least length. The 8/2 um cascode of review case R5 is above the cap and
+settles too slowly at ss_hot and fs (test r5-cascode-rejected). It also takes M1's headroom,
+because its longer channel raises its threshold and VCASC comes from a fixed diode.
+
+The short cascode still multiplies M1's own resistance, so the output resistance keeps six
+times the row (12.1 Mohm at ss_cold in the rout bench). A longer cascode with VCASC raised to
+match would give five to eight times more, at the cost of a higher off drain, and the design
+does not need it. The planted fault cascode_l_min cuts the cascode to the kit's least length,
+which it already has, so it has nothing to cut and stays pending (review case R6).
+
+VDRV and VCASC
+--------------
+
+Each bias voltage is set by the length of a 1 um diode-connected nfet_g5v0d10v5 at 5 uA, and
+each has a floor and a ceiling at every corner. The sizer measures every candidate's operating
+point at every corner and predicts its switch peaks by adding the overshoot of one stepped
+point to the candidate's DC levels: the gate's peak over its DC level and the drain's over
+its own. The slack of a candidate is its least margin to any of its rules over the corners,
+in volts, and the candidate with the largest slack is taken, so the choice sits in the middle
+of its window.
+
+VDRV must keep the switches on (an overdrive of 0.1 V at least and a drop of 50 mV at most)
+and their peaks under 1.80 V, the row less the oxide margin. VCASC must keep M1 and the
+cascode 0.1 V above VDSAT, the unit ratio, the switches' drop and overdrive, because VCASC
+lifts their source, and the same peaks.
+
+===================== =============== ============ ======
+VDRV level diode (um) Least slack (V) Binding rule Corner
+===================== =============== ============ ======
+1/3                   -0.119          drop         ff_hot
+1/4                   -0.036          drop         ff_hot
+1/5                   0.002           drop         ff_hot
+1/6                   -0.007          oxide        ff_hot
+1/8                   -0.158          oxide        ff_hot
+===================== =============== ============ ======
+
+================ =============== ============ ======
+VCASC diode (um) Least slack (V) Binding rule Corner
+================ =============== ============ ======
+1/3              -1.000          ratio        ss_hot
+1/4              -1.000          ratio        ss_hot
+1/5              -1.000          ratio        ss_hot
+1/6              0.002           drop         ff_hot
+1/8              -0.077          drop         ff_hot
+1/10             -0.188          drop         ff_hot
+================ =============== ============ ======
+
+Both steps keep their starting diodes, 1/5 um for VDRV and 1/6 um for VCASC. The window is
+narrow at ff_hot. The switches were sized to the 50 mV drop, so a lower VDRV or a higher
+VCASC breaks it, and a higher VDRV brings the driver's kick on the gate over 1.80 V. A ratio
+rule that fails shows a slack of -1.
+
+The chosen sizes
+----------------
+
+The last check runs every rule at every corner on the deck of numbers, with both steps at a
+finer time step and the output resistance of the unit at AVDD - 0.3 V.
+
+======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
+Corner  M1 VDS - VDSAT (V) VBN (V) VCASC (V) VDRV (V) Switch drop (V) Overdrive (V) Settling (ns) Largest pair (V) Where        Rout (Mohm)
+======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
+tt      0.173              1.231   1.660     1.529    0.030           0.188         0.914         1.675            up xs_m3_vgb 20.5
+ss_hot  0.140              1.243   1.783     1.577    0.046           0.206         0.973         1.720            up xs_m3_vgb 17.9
+ss_cold 0.114              1.265   1.621     1.486    0.022           0.199         0.949         1.629            up xs_m3_vgb 12.1
+ff_hot  0.239              1.187   1.728     1.578    0.047           0.176         0.905         1.716            up xs_m3_vgb 33.3
+ff_cold 0.202              1.214   1.567     1.473    0.022           0.160         0.875         1.615            up xs_m3_vgb 19.3
+sf      0.221              1.178   1.606     1.488    0.039           0.143         0.892         1.622            up xs_m3_vgb 32.2
+fs      0.122              1.285   1.717     1.569    0.024           0.236         0.941         1.729            up xs_m3_vgb 12.8
+======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
+
+The largest pair at every corner is the gate of the stepping unit's M3 against its body in
+the step from code 0 (``up xs_m3_vgb``). When the input of M3's driver rises, the driver's
+gate-drain capacitance lifts the output above VDRV for about 0.1 ns before it falls. The test
+record-step-figures-benches holds the record's tt settling, peak and rout against the settle,
+oxide and rout benches of the whole DAC, and the tests record-figures-second-simulation and
+record-bias-ss-hot hold its bias nodes and M1's headroom against the hand calculation's
+full-scale point.
 
 Devices
 -------
@@ -163,18 +333,19 @@ Widths are totals. A device with two or more fingers is drawn as that many equal
 ============ ================= ====== ====== ======= ===============================================
 Device       Kind              W (um) L (um) Fingers Job
 ============ ================= ====== ====== ======= ===============================================
-M1           nfet_g5v0d10v5    7.5    3.5    2       current source, gate at VBN (sized by the tool)
-M2, M3       nfet_01v8         2      0.15   1       switches to OUTP and OUTN
-M4, M5       nfet_g5v0d10v5    2      0.5    1       cascodes, gate at VCASC
+M1           nfet_g5v0d10v5    7.5    3.5    2       current source, gate at VBN (sized)
+M2, M3       nfet_01v8         2.25   0.15   1       switches to OUTP and OUTN (sized)
+M4, M5       nfet_g5v0d10v5    2      0.5    1       cascodes, gate at VCASC (sized)
+M6, M7       nfet_g5v0d10v5    0.5    8      1       keep-alive current into each cascode's source
 buffer       nfet_01v8         0.42   0.15   1       two inverters on VDDL
              pfet_01v8         0.84   0.15   1
 driver       nfet_01v8         0.42   0.15   1       two inverters on VDRV, one for each switch
              pfet_01v8         0.84   0.15   1
 bias_n       nfet_g5v0d10v5    1.875  3.5    1       copy of M1 at a quarter width, 5 uA
 bias_p       pfet_g5v0d10v5    4      1      1       PMOS mirror feeding both generators
-vcasc_n      nfet_g5v0d10v5    1      6      1       diode that sets VCASC
+vcasc_n      nfet_g5v0d10v5    1      6      1       diode that sets VCASC (sized)
 vcasc_cap    nfet_g5v0d10v5    40     10     4       VCASC decoupling, 400 um2 of thick gate
-vdrv_level   nfet_g5v0d10v5    1      5      1       diode that sets the follower's gate
+vdrv_level   nfet_g5v0d10v5    1      5      1       diode that sets the follower's gate (sized)
 vdrv_follow  nfet_g5v0d10v5    4      0.5    1       VDRV follower and its matched diode
 vdrv_load    res_xhigh_po_0p35 0.35   25     1       follower load, 71 squares of xhigh_po
 vdrv_cap     nfet_01v8         20     10     2       VDRV decoupling, 200 um2 of thin gate
@@ -186,59 +357,77 @@ Headroom
 The stack from VSS to OUTP is M1, the on switch and the cascode. At full scale OUTP sits
 0.3 V below AVDD, so it is 2.7 V at the slow corners. VCASC is made by a single long diode
 (1/6 um at 5 uA), so it follows the cascode's VGS and adds room for M1. M1 then sees 0.39 to
-0.68 V against a VDSAT of 0.28 to 0.44 V, and the switch drops 25 to 55 mV. The cascode has
+0.68 V against a VDSAT of 0.28 to 0.44 V, and the switch drops 22 to 47 mV. The cascode has
 more than 2 V of VDS at every corner.
 
 VDRV comes from a source follower whose gate is set by a stack of a diode matched to the
 follower and a long diode (1/5 um), so VDRV is close to that diode's VGS. It lies between
-1.48 and 1.59 V, which keeps the switch gates well below 1.95 V in DC and leaves the
-switches about 1.1 V of VGS at ss_cold. The off switch's drain floats up to 1.69 V at
-ff_hot in DC. The test oxide-probe-ff-hot steps all 15 inputs at ff_hot and reads 2.19 V on
-that drain just after its gate turns on, above the 1.95 V thin-oxide limit. It is a listed
-miss, and the oxide bench and the sizer must bring the peak down (case N3 of the design
-review table).
-
-Cascode
--------
-
-Settling sets the cascode. Its gate area loads the internal node and VCASC, and at ss_hot
-the full-scale settling grows by about 0.12 ns for every um2 of cascode gate on top of about
-1.15 ns from the output pole and the switches. The specification allows 2.5 ns. We keep
-well inside that, because VCASC and extraction still have to fit, and take the 2/0.5 um
-device (1 um2), whose settling was 1.2 to 1.3 ns in the design review. An 8/2 cascode
-(16 um2) would settle in about 3 ns. The output resistance that the short cascode leaves is
-checked by the rout bench when it exists. The settling figures in this section were not
-simulated here.
+1.47 and 1.58 V, which keeps the switch gates 0.2 V or more under the row through the
+driver's kick and leaves the on switch 0.14 to 0.24 V of overdrive.
 
 Operating points
 ----------------
 
 Printed by ``nascent-sizer hand-calc`` on the schematic of the committed record (commit
-6c81cc7). It runs an ngspice operating point of the whole DAC at full scale (all 15 cells on
+a0ffc57). It runs an ngspice operating point of the whole DAC at full scale (all 15 cells on
 OUTP, 1 kohm per side, ideal 20 uA into IREF) and a second point of the reference slot with
 one unit cell whose OUTP is held at AVDD - 0.3 V, on the plain corner sections. Its sigma
-column takes A_VT from the model's coefficient (8.2 mV um) rather than from a fit, so it
-reads a little above the sizer's. The last three columns compare the full-scale current with
-the hand figure 15 x ratio x 20 uA.
+column takes A_VT from the model's coefficient (8.2 mV um) rather than from a fit. The full
+scale is the differential current, which the last columns compare with the hand figure
+15 x ratio x 20 uA.
 
-======= ========== ============== ============ ========== ============== ======= ========= ======== ============= ====== ================== =============== =========
-Corner  gm/I (1/V) sigma(I)/I (%) VDSAT M1 (V) VDS M1 (V) VDS switch (V) VBN (V) VCASC (V) VDRV (V) Off drain (V) Ratio  15 x ratio x 20 uA Full scale (uA) AVDD (uA)
-======= ========== ============== ============ ========== ============== ======= ========= ======== ============= ====== ================== =============== =========
-tt      4.24       0.68           0.347        0.518      0.034          1.231   1.660     1.529    1.302         1.0064 301.9              301.9           344.4
-ss_hot  3.26       0.52           0.443        0.572      0.052          1.243   1.773     1.570    1.586         1.0070 302.1              302.1           343.0
-ss_cold 5.07       0.81           0.285        0.390      0.025          1.266   1.612     1.480    1.018         1.0088 302.7              302.7           342.8
-ff_hot  3.38       0.54           0.435        0.680      0.055          1.187   1.739     1.586    1.693         1.0049 301.5              301.5           346.7
-ff_cold 5.27       0.84           0.279        0.488      0.026          1.214   1.576     1.480    1.110         1.0059 301.8              301.8           346.1
-sf      4.29       0.69           0.345        0.563      0.045          1.178   1.606     1.488    1.355         1.0043 301.3              301.3           343.8
-fs      4.16       0.67           0.349        0.470      0.027          1.285   1.717     1.569    1.250         1.0098 302.9              302.9           345.3
-======= ========== ============== ============ ========== ============== ======= ========= ======== ============= ====== ================== =============== =========
+======= ========== ============== ============ ========== ============== ======= ========= ======== ============= ====== =============== ================== =============== =========
+Corner  gm/I (1/V) sigma(I)/I (%) VDSAT M1 (V) VDS M1 (V) VDS switch (V) VBN (V) VCASC (V) VDRV (V) Off drain (V) Ratio  Keep-alive (uA) 15 x ratio x 20 uA Full scale (uA) AVDD (uA)
+======= ========== ============== ============ ========== ============== ======= ========= ======== ============= ====== =============== ================== =============== =========
+tt      4.24       0.68           0.347        0.519      0.030          1.231   1.660     1.529    0.779         1.0060 0.523           301.8              301.7           360.0
+ss_hot  3.28       0.52           0.443        0.583      0.046          1.243   1.783     1.577    0.934         1.0061 0.484           301.8              301.7           357.3
+ss_cold 5.09       0.82           0.284        0.399      0.022          1.265   1.621     1.486    0.614         1.0077 0.438           302.3              302.2           355.7
+ff_hot  3.38       0.54           0.435        0.674      0.047          1.187   1.728     1.578    1.006         1.0050 0.607           301.5              301.4           364.9
+ff_cold 5.27       0.84           0.279        0.482      0.022          1.214   1.567     1.473    0.679         1.0059 0.580           301.8              301.7           363.5
+sf      4.29       0.69           0.345        0.566      0.039          1.178   1.606     1.488    0.831         1.0041 0.569           301.2              301.2           360.9
+fs      4.16       0.67           0.349        0.471      0.024          1.285   1.717     1.569    0.729         1.0092 0.481           302.8              302.7           359.7
+======= ========== ============== ============ ========== ============== ======= ========= ======== ============= ====== =============== ================== =============== =========
 
 The supply column is the whole current of the AVDD source in the bench, so it includes the
-301 to 303 uA through the loads and the 20 uA of the ideal reference, which the bench draws
-from AVDD too. The rest, 20 to 25 uA, is the bias. The mirror branch and each generator's
-branch carry about a quarter of IREF each (bias_n is M1 at a quarter width), and the
-remainder runs through the follower and its load. Without the reference the block and its
-loads draw 323 to 327 uA, which leaves room under the 0.4 mA stretch row.
+20 uA of the ideal reference, which the bench draws from AVDD too. Without the reference the
+block and its loads draw 336 to 345 uA: 301 to 303 uA of signal, 13 to 18 uA of keep-alive
+current on both sides, and 20 to 25 uA of bias. That leaves room under the 0.4 mA stretch row.
+
+Sign-off benches on the schematic
+---------------------------------
+
+The array is not laid out yet, so sign-off holds the schematic to every row. These are the
+figures of ``signoff run signoff/dac.toml`` on commit a0ffc57.
+
+======= =============== ================ ============ ======================
+Corner  Full scale (uA) Largest pair (V) Settling (ns) Rout (Mohm)
+======= =============== ================ ============ ======================
+tt      301.73          1.677            0.924        19.24
+ss_hot  301.74          1.717            0.984        18.11
+ss_cold 302.20          1.629            0.959        12.11
+ff_hot  301.44          1.714            0.916        28.20
+ff_cold 301.73          1.614            0.886        13.84
+sf      301.17          1.617            0.906        29.15
+fs      302.67          1.728            0.945        12.36
+======= =============== ================ ============ ======================
+
+``benches/oxide.sp`` reads the six terminal pairs of every switch (both switches of every
+unit and dummy, and the replica switch) over the 16 codes in DC and through four steps, each
+from the DC point at its starting code: 0 to 15, 15 to 0, and cell 1 alone from 0 to 1 and
+back. The largest pair is the driver's kick on cell 1's M3 when cell 1 steps alone, 0.2 to
+4 mV above the same pair when all fifteen step, because VDRV droops less. ``nascent-sizer
+oxide`` runs the same deck at every corner, on the schematic or on a netlist it is given, and
+prints the worst switch, pair, analysis and margin. With the drivers patched onto VDDL it
+reports 2.087 V at ff_hot and 2.096 V at ff_cold and exits 1 (review case R2).
+
+``benches/settle.sp`` steps all fifteen inputs on one 0.1 ns ramp and times each direction
+from the ramp's midpoint to the last moment the differential output lies outside 1/2 LSB
+(20 mV) of its final value. The same measurement on the loads driven by an ideal 300 uA
+current step gives 0.6823 ns, which is the single-pole figure with the ramp taken into account
+(test settle-single-pole). ``benches/rout.sp`` holds both outputs at AVDD - 0.15 V with
+cell 1 on and moves OUTP by 10 mV. Its figure is that of the whole OUTP node, so the other
+cells' keep-alive paths (245 to 284 Mohm together) make it 5 to 7% lower than cell 1 alone.
+At tt it equals the AC impedance of the same circuit, 19.24 Mohm (test rout-ac-tt).
 
 Mismatch bench
 --------------
@@ -248,23 +437,22 @@ held at AVDD - 0.15 V. The current of cell k is the step of OUTP's current from 
 code k, and dev_pct compares cell 1 with the mean of the 15 steps. Sign-off runs its 40
 samples at tt. To see the other corners, the same 40 samples were run at each corner with
 ``signoff sim signoff/dac.toml mismatch --schematic --corner C --samples 40`` on the tree of
-commit 3633e06:
+commit 604c26d, and tt comes from the sign-off run.
 
 ======= ============================ ===============================
 Corner  Sigma of dev_pct (%)         0.966 x predicted sigma (%)
 ======= ============================ ===============================
-tt      0.648                        0.629
-ss_hot  0.513                        0.485
-ss_cold 0.765                        0.754
-ff_hot  0.533                        0.502
-ff_cold 0.798                        0.784
-sf      0.658                        0.637
-fs      0.634                        0.617
+tt      0.670                        0.679
+ss_hot  0.532                        0.524
+ss_cold 0.798                        0.813
+ff_hot  0.548                        0.543
+ff_cold 0.821                        0.846
+sf      0.677                        0.688
+fs      0.662                        0.667
 ======= ============================ ===============================
 
-The worst, 0.798% at ff_cold, leaves 0.30 points to the specification's 1.1%. One cell
+The worst, 0.821% at ff_cold, leaves 0.28 points to the specification's 1.1%. One cell
 against the mean of 15 spreads sqrt(14/15) = 0.966 times as much as one cell alone, and the
-last column applies that to the sizer's prediction for M1. The bench reads 2 to 6% more,
-well inside what 40 samples can resolve (a 40-sample sigma has a standard error of about
-11%). This is the Monte Carlo of whole unit cells, with their switches and cascodes, while
-the sizer's own check runs copies of M1 alone, which is what its prediction describes.
+last column applies that to the sizer's prediction for M1. The bench reads within 3% of it at
+every corner. This is the Monte Carlo of whole unit cells, with their switches, cascodes and
+keep-alive devices, while the sizer's own check runs copies of M1 alone.

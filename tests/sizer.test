@@ -262,6 +262,24 @@ test record-bias-ss-hot "the record's ss_hot bias nodes and M1 headroom agree wi
         [expr {abs([dict get $point vds_m1] - [dict get $point vdsat] - [dict get $record headroom]) < 0.005}]
 } -result {1 1 1}
 
+# The record's step figures at tt come from one unit into a fifteenth of the load with OUTP at
+# AVDD - 0.3 V. The benches run the whole DAC, so they differ a little, but a factor of 2, a
+# swapped step or a pair read on the wrong node would be far off.
+test record-step-figures-benches "the record's tt settling, switch peak and rout agree with the benches" -body {
+    set spicedir [file join $work spice]
+    set corner [spice::corner $limits tt]
+    set record [dict get [record::read [file join $::root design sizing.tcl]] predicted tt]
+    set settle [handcalc::bench [file join $::root benches settle.sp] $corner $spicedir [file join $work bench_settle]]
+    set rout [handcalc::bench [file join $::root benches rout.sp] $corner $spicedir [file join $work bench_rout]]
+    set oxide [handcalc::bench [file join $::root benches oxide.sp] $corner $spicedir [file join $work bench_oxide]]
+    puts [format "    tt: settling %.3f ns in the record, %.3f ns in the bench; peak %.3f V and %.3f V; rout %.1f Mohm and %.1f Mohm" \
+        [dict get $record settle_ns] [dict get $settle settle_ns] [dict get $record vmax_v] [dict get $oxide vmax_v] \
+        [dict get $record rout_mohm] [dict get $rout rout_mohm]]
+    list [expr {abs([dict get $record settle_ns] / [dict get $settle settle_ns] - 1) < 0.05}] \
+        [expr {abs([dict get $record vmax_v] - [dict get $oxide vmax_v]) < 0.02}] \
+        [expr {abs([dict get $record rout_mohm] / [dict get $rout rout_mohm] - 1) < 0.15}]
+} -result {1 1 1}
+
 test size-garbled-limits "a garbled limits file fails and leaves the record" -body {
     lassign [size_fails [file join $work garbled.tcl] --limits [case limits_garbled.toml]] code output kept
     list $code [string match "*TOMLDecodeError*" $output] $kept

@@ -12,8 +12,11 @@ Two commands, from the repository's root:
     make        # builds every netlist and layout from source and runs sign-off on the DAC
     make test   # runs the tests; the last line reads "N passed, N failed"
 
-`make size` sizes the current source at every corner and stops unless the fresh record equals
-the committed `design/sizing.tcl` (`tclsh bin/nascent-sizer size` rewrites it). `make netlist`,
+`make size` sizes the current source, the switches, the cascode and the bias at every corner
+and stops unless the fresh record equals the committed `design/sizing.tcl`
+(`tclsh bin/nascent-sizer size` rewrites it). `make oxide` runs the oxide bench at every
+corner and prints the worst switch pair of each (`tclsh bin/nascent-sizer oxide --netlist F`
+runs it on another netlist). `make netlist`,
 `make layout` and `make cosim` (the modulator's Verilator library for ngspice's d_cosim) build
 the parts alone into `build/`, and `make netlist` sizes first. `make match` runs the matching
 fit of nfet_g5v0d10v5 alone, and `make bench-sizer` times the sizing with one ngspice session
@@ -38,7 +41,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is st
 | `bin/` | the `nascent-sizer` command (`--help` lists its commands) |
 | `lib/` | the Tcl package: ngspice sessions, the kit's sections, design margins, matching fit, sizer, record reader, netlister, modulator model and proofs, behavioural loop |
 | `rtl/` | Verilog of the look-ahead MASH 1-1 modulator and its loop-unrolled reference |
-| `design/` | the sizer's margins (`margins.tcl`), the devices it does not size yet (`devices.tcl`) and the generated sizing record that schematics and layouts are drawn from |
+| `design/` | the sizer's margins (`margins.tcl`), the devices it does not size and the starting sizes of those it does (`devices.tcl`), and the generated sizing record that schematics and layouts are drawn from |
 | `layout/` | Magic Tcl scripts for each cell |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
