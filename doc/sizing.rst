@@ -50,10 +50,12 @@ per corner with every size written as a number. The sizer counts the model loads
 unless there are exactly three per corner.
 
 ``make bench-sizer`` runs the whole sizing on two cores (``taskset -c 0,1``) once with these
-sessions and once with a fresh ``ngspice -b`` for every analysis. On commit e5ab767, when the
-sizer sized M1 alone, the sessions took 32.8 s with 7 model loads for 89 analyses and the
-fresh runs 85.6 s with 93 loads. The whole sizing of commit 604c26d took 44 s on two cores
-(``taskset -c 2,3 nascent-sizer size``, 381 analyses and 21 loads).
+sessions and once with a fresh ``ngspice -b`` for every analysis. Every request to a session
+sets all sizes again, so that a fresh ``ngspice -b`` gets the same circuit. The benchmark on
+the tree that followed commit c28e1cb, run as ``nascent-sizer size-benchmark --jobs 2`` under
+``taskset -c 4,5``, gave 52.6 s with 21 model loads for the sessions and 152.5 s with 323 loads
+for the fresh runs, 2.9 times as long. Both chose the same sizes. On commit e5ab767, when the
+sizer sized M1 alone, the figures were 32.8 s and 85.6 s.
 
 Targets and margins
 -------------------

@@ -108,10 +108,12 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
     variable m1
     variable switch_model
     variable window
-    set commands [list "alterparam m1_w=$w" "alterparam m1_l=$l"]
+    # every request sets all sizes again, so that it holds alone, as a fresh ngspice -b needs
+    set setup [list "alterparam m1_w=$w" "alterparam m1_l=$l"]
     dict for {name value} $parameters {
-        lappend commands "alterparam $name=$value"
+        lappend setup "alterparam $name=$value"
     }
+    set commands $setup
     set switch @m.xu1.xm2.$switch_model
     set cascode @m.xu1.xm4.msky130_fd_pr__nfet_g5v0d10v5
     lappend commands "alterparam step_from=0" reset op \
@@ -120,19 +122,18 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
         "let von = v(xu1.n2p) - v(xu1.n1)" "let overdrive = $switch\[vgs\] - $switch\[vth\]" \
         "let casc_vds = $cascode\[vds\]" "let casc_vdsat = $cascode\[vdsat\]" \
         "print vds vdsat ratio vbn vcasc vdrv von overdrive casc_vds casc_vdsat" {*}[oxide_lines dc]
-    set figures [ngspice::figures [ngspice::ask $handle [join $commands \n]]]
     if {$rout} {
-        set lines [list "let low = v(OUTP) - 0.005" "let high = v(OUTP) + 0.005" \
+        lappend commands "let low = v(OUTP) - 0.005" "let high = v(OUTP) + 0.005" \
             "dc vout \$&low \$&high 0.01" \
-            "let rout_mohm = 0.01 / (i(VOUT)\[0\] - i(VOUT)\[1\]) / 1e6" "print rout_mohm"]
-        set figures [dict merge $figures [ngspice::figures [ngspice::ask $handle [join $lines \n]]]]
-        if {![dict exists $figures rout_mohm]} {
-            return -code error "the output sweep printed no rout_mohm"
-        }
+            "let rout_mohm = 0.01 / (i(VOUT)\[0\] - i(VOUT)\[1\]) / 1e6" "print rout_mohm"
+    }
+    set figures [ngspice::figures [ngspice::ask $handle [join $commands \n]]]
+    if {$rout && ![dict exists $figures rout_mohm]} {
+        return -code error "the output sweep printed no rout_mohm"
     }
     if {$transient} {
         foreach {direction from} {up 0 down 1} {
-            set commands [list "alterparam step_from=$from" reset "tran $step $window"]
+            set commands [concat $setup [list "alterparam step_from=$from" reset "tran $step $window"]]
             lappend commands {*}[settle_lines settle_${direction}_ns] {*}[oxide_lines $direction]
             set figures [dict merge $figures [ngspice::figures [ngspice::ask $handle [join $commands \n]]]]
         }
