@@ -55,8 +55,7 @@ sets all sizes again, so that a fresh ``ngspice -b`` gets the same circuit. On c
 ``nascent-sizer size-benchmark --jobs 2`` under ``taskset -c 4,5`` gave 42.8 s with 21 model
 loads for the sessions and 144.5 s with 323 loads for the fresh runs, 3.4 times as long, and
 both chose the same sizes. On commit e5ab767, when the sizer sized M1 alone, the figures were
-32.8 s and 85.6 s. CI was running tests on two other cores at the time, so the wall times are
-a little high.
+32.8 s and 85.6 s. A CI run used two other cores of the machine at the time.
 
 Targets and margins
 -------------------
