@@ -62,12 +62,12 @@ proc ngspice::open_session {name dir deck} {
     puts $channel $deck
     puts $channel .end
     close $channel
+    prepare $dir
     if {$mode eq "batch"} {
         return $handle
     }
 
     # ngspice drops side files such as bsim4v5.out into its working folder
-    prepare $dir
     set here [pwd]
     cd $dir
     set code [catch {open |[list ngspice -p 2>@1] r+} channel]

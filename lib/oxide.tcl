@@ -58,17 +58,9 @@ proc oxide::switch_name {switch} {
 proc oxide::limit {limitsfile} {
     variable row
     variable figure
-    if {![file readable $limitsfile]} {
-        return -code error "limits file $limitsfile cannot be read"
-    }
-    set script {import json, sys, tomllib
-with open(sys.argv[1], "rb") as f:
-    rows = [r for r in tomllib.load(f).get("spec", []) if r.get("name") == sys.argv[2]]
-print(json.dumps(rows))}
-    if {[catch {exec python3 -c $script $limitsfile $row 2>@1} text]} {
-        return -code error "limits file $limitsfile: $text"
-    }
-    set rows [json::json2dict $text]
+    set rows [lmap spec [spice::tables $limitsfile spec] {
+        expr {[dict exists $spec name] && [dict get $spec name] eq $row ? $spec : [continue]}
+    }]
     if {[llength $rows] != 1} {
         return -code error "limits file $limitsfile has [llength $rows] rows named $row, not one"
     }
@@ -233,8 +225,6 @@ proc oxide::run_corner {name deck commands dir progress} {
         {*}$progress "oxide: $name running"
     }
     set handle [ngspice::open_session $name $dir $deck]
-    # a batch session does not write the kit's start-up file, and sign-off runs the bench with it
-    ngspice::prepare $dir
     try {
         set lines [ngspice::ask $handle $commands]
     } finally {

@@ -6,19 +6,24 @@ source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval spice {}
 
-# the specification's corners, read from the limits file through Python's tomllib
-proc spice::corners {limitsfile} {
+# the tables of one array (corner or spec) of the limits file, read through Python's tomllib
+proc spice::tables {limitsfile key} {
     if {![file readable $limitsfile]} {
         return -code error "limits file $limitsfile cannot be read"
     }
     set script {import json, sys, tomllib
 with open(sys.argv[1], "rb") as f:
-    print(json.dumps(tomllib.load(f).get("corner", [])))}
-    if {[catch {exec python3 -c $script $limitsfile 2>@1} text]} {
+    print(json.dumps(tomllib.load(f).get(sys.argv[2], [])))}
+    if {[catch {exec python3 -c $script $limitsfile $key 2>@1} text]} {
         return -code error "limits file $limitsfile: $text"
     }
+    json::json2dict $text
+}
+
+# the specification's corners
+proc spice::corners {limitsfile} {
     set result {}
-    foreach corner [json::json2dict $text] {
+    foreach corner [tables $limitsfile corner] {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 return -code error "limits file $limitsfile: a corner has no $key"
@@ -34,16 +39,7 @@ with open(sys.argv[1], "rb") as f:
 
 # one [[spec]] row of the limits file by name, as a dict of its keys
 proc spice::spec {limitsfile name} {
-    if {![file readable $limitsfile]} {
-        return -code error "limits file $limitsfile cannot be read"
-    }
-    set script {import json, sys, tomllib
-with open(sys.argv[1], "rb") as f:
-    print(json.dumps(tomllib.load(f).get("spec", [])))}
-    if {[catch {exec python3 -c $script $limitsfile 2>@1} text]} {
-        return -code error "limits file $limitsfile: $text"
-    }
-    foreach row [json::json2dict $text] {
+    foreach row [tables $limitsfile spec] {
         if {[dict exists $row name] && [dict get $row name] eq $name} {
             return $row
         }
