@@ -51,11 +51,11 @@ unless there are exactly three per corner.
 
 ``make bench-sizer`` runs the whole sizing on two cores (``taskset -c 0,1``) once with these
 sessions and once with a fresh ``ngspice -b`` for every analysis. Every request to a session
-sets all sizes again, so that a fresh ``ngspice -b`` gets the same circuit. On commit 5aa7fe3,
-``nascent-sizer size-benchmark --jobs 2`` under ``taskset -c 4,5`` gave 42.8 s with 21 model
-loads for the sessions and 144.5 s with 323 loads for the fresh runs, 3.4 times as long, and
+sets all sizes again, so that a fresh ``ngspice -b`` gets the same circuit. On commit 74d51ba,
+``nascent-sizer size-benchmark --jobs 2`` under ``taskset -c 4,5`` gave 43.4 s with 21 model
+loads for the sessions and 115.0 s with 324 loads for the fresh runs, 2.6 times as long, and
 both chose the same sizes. On commit e5ab767, when the sizer sized M1 alone, the figures were
-32.8 s and 85.6 s. A CI run used two other cores of the machine at the time.
+32.8 s and 85.6 s. Tests ran on two other cores of the machine at the time.
 
 Targets and margins
 -------------------
