@@ -1,4 +1,4 @@
-# The sizer's later steps: switches, cascode, VDRV and VCASC, in the sessions that sized M1
+# The sizer's later steps: switches, cascode, VDRV and VCASC, each against its floor and ceiling
 
 namespace eval sizer {
     # the devices these steps size, each with the parameters that carry its W and L in the decks
