@@ -70,3 +70,25 @@ proc spice::run {dir deck} {
     close $channel
     ngspice::figures [ngspice::batch $dir run.sp run.log]
 }
+
+# The figures of a run's log that must hold every one of NAMES; a line that reports an ngspice
+# failure, a missing figure or one that is not a number fails.
+proc spice::log_figures {log names} {
+    if {![file readable $log]} {
+        return -code error "log $log cannot be read"
+    }
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set failure [ngspice::failure $lines]
+    if {$failure ne ""} {
+        return -code error "$log reports '$failure'"
+    }
+    set figures [ngspice::figures $lines]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            return -code error "$log printed no $name"
+        }
+    }
+    return $figures
+}

@@ -10,25 +10,8 @@ set work [makeDirectory rout_work]
 set spicedir [file join $work spice]
 netlist::write [file join $::root design sizing.tcl] $spicedir
 
-# figures of a run's log, every one of them present and a number
 proc rout_read {log} {
-    if {![file readable $log]} {
-        return -code error "rout: log $log cannot be read"
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set failure [ngspice::failure $lines]
-    if {$failure ne ""} {
-        return -code error "rout: $log reports '$failure'"
-    }
-    set figures [ngspice::figures $lines]
-    foreach name {rout_mohm ioutp_ua} {
-        if {![dict exists $figures $name]} {
-            return -code error "rout: $log printed no $name"
-        }
-    }
-    return $figures
+    spice::log_figures $log {rout_mohm ioutp_ua}
 }
 
 # The bench's own circuit with an AC volt on the source that holds OUTP. At 10 Hz the node's

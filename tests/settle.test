@@ -17,23 +17,8 @@ proc settle_text {path} {
     return $text
 }
 
-# figures of a run's log, every one of them present and a number
 proc settle_read {log} {
-    if {![file readable $log]} {
-        return -code error "settle: log $log cannot be read"
-    }
-    set lines [split [settle_text $log] \n]
-    set failure [ngspice::failure $lines]
-    if {$failure ne ""} {
-        return -code error "settle: $log reports '$failure'"
-    }
-    set figures [ngspice::figures $lines]
-    foreach name {settle_up_ns settle_down_ns settle_ns lsb_mv} {
-        if {![dict exists $figures $name]} {
-            return -code error "settle: $log printed no $name"
-        }
-    }
-    return $figures
+    spice::log_figures $log {settle_up_ns settle_down_ns settle_ns lsb_mv}
 }
 
 # the bench's lines whose first word is one of NAMES, each of them present
