@@ -6,18 +6,46 @@ source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval spice {}
 
-# the tables of one array (corner or spec) of the limits file, read through Python's tomllib
+# the tables of one array (corner or spec) of the limits file, read through Python's tomllib.
+# A file that is not TOML gives one line with the parser's reason and position, never a traceback.
 proc spice::tables {limitsfile key} {
     if {![file readable $limitsfile]} {
         return -code error "limits file $limitsfile cannot be read"
     }
     set script {import json, sys, tomllib
-with open(sys.argv[1], "rb") as f:
-    print(json.dumps(tomllib.load(f).get(sys.argv[2], [])))}
+def answer(word, text):
+    print(word, text)
+    sys.exit(0)
+try:
+    with open(sys.argv[1], "rb") as f:
+        data = tomllib.load(f)
+except tomllib.TOMLDecodeError as e:
+    answer("error", str(e))
+except UnicodeDecodeError as e:
+    answer("error", f"not UTF-8 text: byte 0x{e.object[e.start]:02x} at offset {e.start}")
+except OSError as e:
+    answer("error", e.strerror)
+value = data.get(sys.argv[2], [])
+if not isinstance(value, list) or not all(isinstance(t, dict) for t in value):
+    answer("error", f"'{sys.argv[2]}' is not an array of tables")
+try:
+    answer("ok", json.dumps(value, allow_nan=False))
+except ValueError:
+    answer("error", f"'{sys.argv[2]}' holds nan or inf")}
     if {[catch {exec python3 -c $script $limitsfile $key 2>@1} text]} {
-        return -code error "limits file $limitsfile: $text"
+        # python3 missing or dying: the last line of what it printed is the reason
+        set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] "child process exited abnormally"]
+        return -code error "limits file $limitsfile: python3 failed: [lindex $lines end]"
     }
-    json::json2dict $text
+    set word [lindex [split $text] 0]
+    set rest [string range $text [string length $word]+1 end]
+    if {$word eq "error"} {
+        return -code error "limits file $limitsfile: $rest"
+    }
+    if {$word ne "ok" || [string first \n $text] >= 0} {
+        return -code error "limits file $limitsfile: unexpected answer from the reader: [lindex [split $text \n] 0]"
+    }
+    json::json2dict $rest
 }
 
 # the specification's corners

@@ -25,7 +25,7 @@ test bench-no-control "a bench without a .control section fails" -body {
 
 test corners-garbled "a garbled limits file fails with the parser's message" -body {
     spice::corners [file join $::root tests cases limits_garbled.toml]
-} -returnCodes error -match glob -result {*limits_garbled.toml: *TOMLDecodeError*}
+} -returnCodes error -result "limits file [file join $::root tests cases limits_garbled.toml]: Expected ']]' at the end of an array declaration (at line 3, column 9)"
 
 test corners-none "a limits file without corners fails" -body {
     spice::corners [file join $::root tests cases limits_no_corners.toml]
@@ -61,8 +61,8 @@ test fullscale-bench-outn "OUTN carries 15 keep-alive currents at full scale, wi
 test hand-calc-command-garbled "the command refuses a garbled limits file" -body {
     set code [catch {exec tclsh [file join $::root bin nascent-sizer] hand-calc \
         --limits [file join $::root tests cases limits_garbled.toml] --work [file join $work command]} message]
-    list $code [string match "*limits_garbled.toml: *TOMLDecodeError*" $message]
-} -result {1 1}
+    list $code [lindex [split $message \n] 0]
+} -result [list 1 "nascent-sizer: limits file [file join $::root tests cases limits_garbled.toml]: Expected ']]' at the end of an array declaration (at line 3, column 9)"]
 
 test hand-calc-command-help "the command answers --help" -body {
     exec tclsh [file join $::root bin nascent-sizer] hand-calc --help

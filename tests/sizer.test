@@ -282,8 +282,8 @@ test record-step-figures-benches "the record's tt settling, switch peak and rout
 
 test size-garbled-limits "a garbled limits file fails and leaves the record" -body {
     lassign [size_fails [file join $work garbled.tcl] --limits [case limits_garbled.toml]] code output kept
-    list $code [string match "*TOMLDecodeError*" $output] $kept
-} -result {1 1 1}
+    list $code [lindex [split $output \n] 0] [string first Traceback $output] $kept
+} -result [list 1 "nascent-sizer: limits file [case limits_garbled.toml]: Expected ']]' at the end of an array declaration (at line 3, column 9)" -1 1]
 
 test size-unknown-process "a corner of an unknown process fails and leaves the record" -body {
     lassign [size_fails [file join $work process.tcl] --limits [case limits_unknown_process.toml]] code output kept
