@@ -9,10 +9,14 @@ m1_widths         {2 12 0.5}
 m1_fingers        2
 bias_fraction     0.25
 
-# Monte Carlo confirmation at every corner
-confirm_copies    40
-confirm_band      {0.75 1.3}
-seed              1
+# Monte Carlo confirmation at every corner, each corner drawing with the seed plus its place in
+# the limits file (from 0): measured over predicted sigma at each corner, and pooled over the
+# corners; the pooled band is the 95% spread of 7 x 40 draws and of the matching fit's 300
+# (Sizing of the output stage, "The Monte Carlo check")
+confirm_copies      100
+confirm_band        {0.75 1.3}
+confirm_pooled_band {0.88 1.13}
+seed                1
 
 # matching fit of nfet_g5v0d10v5
 fit_sizes         {{1 1} {2 2} {4 4}}

@@ -27,16 +27,18 @@ device vdrv_follow nfet_g5v0d10v5 w 4    l 0.5  nf 1
 device vdrv_load   res_xhigh_po_0p35 w 0.35 l 25   nf 1
 device vdrv_cap    nfet_01v8      w 20   l 10   nf 2
 
-# matching fit at tt: A_VT 8.509 mV um from 300 draws (the kit's model: 8.200 mV um)
-# per corner: gm/I of M1 (1/V), sigma(I)/I predicted and from 40 Monte Carlo copies (%),
+# matching fit at tt: A_VT 8.467 mV um from 300 draws (the kit's model: 8.200 mV um)
+# Monte Carlo: each corner draws with seed 1 plus its place in the limits file (from 0); measured
+# over predicted sigma, pooled over the corners: 0.961, within 0.88 ... 1.13
+# per corner: gm/I of M1 (1/V), sigma(I)/I predicted and from 100 Monte Carlo copies (%),
 # M1's VDS and VDSAT (V), one unit's current over IREF with OUTP at AVDD - 0.3 V
-predicted tt      gm_id 4.234 sigma_pct 0.703 mc_sigma_pct 0.664 vds 0.516 vdsat 0.347 ratio 1.0061
-predicted ss_hot  gm_id 3.261 sigma_pct 0.542 mc_sigma_pct 0.523 vds 0.569 vdsat 0.443 ratio 1.0067
-predicted ss_cold gm_id 5.069 sigma_pct 0.842 mc_sigma_pct 0.781 vds 0.388 vdsat 0.285 ratio 1.0084
-predicted ff_hot  gm_id 3.384 sigma_pct 0.562 mc_sigma_pct 0.544 vds 0.677 vdsat 0.435 ratio 1.0047
-predicted ff_cold gm_id 5.273 sigma_pct 0.876 mc_sigma_pct 0.818 vds 0.486 vdsat 0.279 ratio 1.0056
-predicted sf      gm_id 4.285 sigma_pct 0.712 mc_sigma_pct 0.673 vds 0.561 vdsat 0.345 ratio 1.0041
-predicted fs      gm_id 4.155 sigma_pct 0.690 mc_sigma_pct 0.649 vds 0.468 vdsat 0.349 ratio 1.0094
+predicted tt      gm_id 4.234 sigma_pct 0.700 mc_sigma_pct 0.690 vds 0.516 vdsat 0.347 ratio 1.0061
+predicted ss_hot  gm_id 3.261 sigma_pct 0.539 mc_sigma_pct 0.535 vds 0.569 vdsat 0.443 ratio 1.0067
+predicted ss_cold gm_id 5.069 sigma_pct 0.838 mc_sigma_pct 0.780 vds 0.388 vdsat 0.285 ratio 1.0084
+predicted ff_hot  gm_id 3.384 sigma_pct 0.559 mc_sigma_pct 0.582 vds 0.677 vdsat 0.435 ratio 1.0047
+predicted ff_cold gm_id 5.273 sigma_pct 0.871 mc_sigma_pct 0.793 vds 0.486 vdsat 0.279 ratio 1.0056
+predicted sf      gm_id 4.285 sigma_pct 0.708 mc_sigma_pct 0.659 vds 0.561 vdsat 0.345 ratio 1.0041
+predicted fs      gm_id 4.155 sigma_pct 0.687 mc_sigma_pct 0.694 vds 0.468 vdsat 0.349 ratio 1.0094
 # with the switches, cascode and bias as sized: M1's VDS over VDSAT, VBN, VCASC and VDRV (V), the on
 # switch's drop and overdrive (V), one unit stepping into a fifteenth of the load: settling (ns) and
 # the largest switch pair in DC and through both steps (V), and a unit's rout at AVDD - 0.3 V (Mohm)

@@ -12,6 +12,7 @@ namespace eval design {
         bias_fraction     1 positive
         confirm_copies    1 count
         confirm_band      2 positive
+        confirm_pooled_band 2 positive
         seed              1 count
         fit_sizes         * pair
         fit_copies        1 count
@@ -101,9 +102,11 @@ proc design::read {file} {
             fail $file "'$key' is missing"
         }
     }
-    lassign [dict get $result confirm_band] low high
-    if {$low >= 1 || $high <= 1} {
-        fail $file "confirm_band must hold 1 between its edges, not '$low $high'"
+    foreach key {confirm_band confirm_pooled_band} {
+        lassign [dict get $result $key] low high
+        if {$low >= 1 || $high <= 1} {
+            fail $file "$key must hold 1 between its edges, not '$low $high'"
+        }
     }
     foreach key {m1_widths switch_widths} {
         lassign [dict get $result $key] first last step

@@ -67,18 +67,32 @@ proc sizer::copies {sizing copies} {
     return $text
 }
 
+# The seed of one corner's Monte Carlo: the margins' seed plus the corner's place in the limits
+# file, counted from 0, so that every corner draws its own copies and the first corner keeps the
+# margins' seed.
+proc sizer::corner_seed {margins corners name} {
+    set names [lmap corner $corners {dict get $corner name}]
+    set place [lsearch -exact $names $name]
+    if {$place < 0} {
+        return -code error "no corner '$name' among [join $names {, }]"
+    }
+    expr {[dict get $margins seed] + $place}
+}
+
 # One corner's deck: the reference slot, the bias and one unit with OUTP at AVDD - 0.3 V, and
-# the Monte Carlo copies, on the corner's _mm section.
-proc sizer::deck {corner margins sizing {kitfile ""} {fit 0}} {
+# the Monte Carlo copies, on the corner's _mm section, drawing with SEED. With FIT, the matching
+# fit's devices come first, straight after the header as in nascent-sizer match, so that they take
+# the first draws of the seed whatever the number of copies.
+proc sizer::deck {corner margins sizing seed {kitfile ""} {fit 0}} {
     set deck "* nascent-sizer size, [dict get $corner name]\n"
-    append deck [kit::header $corner 1 [dict get $margins seed] $kitfile]
+    append deck [kit::header $corner 1 $seed $kitfile]
+    if {$fit} {
+        append deck [match::circuit [dict get $margins fit_sizes] [dict get $margins fit_copies]]
+    }
     append deck ".param m1_w=4 m1_l=4\n" [dict get $sizing parameters]
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
     append deck [handcalc::ratio_circuit]
     append deck [copies $sizing [dict get $margins confirm_copies]]
-    if {$fit} {
-        append deck [match::circuit [dict get $margins fit_sizes] [dict get $margins fit_copies]]
-    }
     return $deck
 }
 
@@ -197,6 +211,58 @@ proc sizer::confirmed {predicted measured band} {
     }
     set ratio [expr {$measured / $predicted}]
     expr {$ratio >= $low && $ratio <= $high}
+}
+
+# The corners pooled: the square root of the measured variances summed over the corners, over the
+# predicted variances summed likewise. PAIRS holds one {predicted measured} sigma per corner.
+proc sizer::pooled {pairs} {
+    if {![llength $pairs]} {
+        return -code error "no corners to pool"
+    }
+    set measured 0.0
+    set predicted 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is double -strict [lindex $pair 1]]} {
+            return -code error "a corner's sigmas '$pair' are not two numbers"
+        }
+        lassign $pair p m
+        if {$p <= 0} {
+            return -code error "predicted sigma $p is not positive"
+        }
+        if {$m < 0} {
+            return -code error "measured sigma $m is negative"
+        }
+        set predicted [expr {$predicted + $p * $p}]
+        set measured [expr {$measured + $m * $m}]
+    }
+    expr {sqrt($measured / $predicted)}
+}
+
+# Judges the Monte Carlo against the prediction: each corner's ratio inside confirm_band and the
+# pooled ratio inside confirm_pooled_band. SIGMAS is a dict of corner to {predicted measured}.
+# Returns the pooled ratio; fails naming every corner outside and the pooled ratio if outside.
+proc sizer::judge_confirm {sigmas margins} {
+    set outside {}
+    dict for {name pair} $sigmas {
+        lassign $pair predicted measured
+        if {![confirmed $predicted $measured [dict get $margins confirm_band]]} {
+            lappend outside [format "%s measured %.3f%% against %.3f%% predicted" $name $measured $predicted]
+        }
+    }
+    set pooled [pooled [dict values $sigmas]]
+    set reasons {}
+    if {[llength $outside]} {
+        lappend reasons "the Monte Carlo spread lies outside [join [dict get $margins confirm_band] { ... }] of the prediction at [join $outside {; }]"
+    }
+    lassign [dict get $margins confirm_pooled_band] low high
+    if {$pooled < $low || $pooled > $high} {
+        lappend reasons [format "the Monte Carlo spread pooled over %d corners is %.3f of the prediction, outside %s ... %s" \
+            [dict size $sigmas] $pooled $low $high]
+    }
+    if {[llength $reasons]} {
+        return -code error [join $reasons "; and "]
+    }
+    return $pooled
 }
 
 # least gate area that gives the target at GM_ID, in um2
@@ -319,7 +385,8 @@ proc sizer::analysed {job figures} {
     dict set Search first $first
 }
 
-# Monte Carlo of the copies at every corner, against each corner's prediction.
+# Monte Carlo of the copies at every corner, each with its own seed, against each corner's
+# prediction and pooled. Returns the measured sigma of each corner and the pooled ratio.
 proc sizer::confirm {sessions margins chosen avt} {
     set tasks {}
     set copies [dict get $margins confirm_copies]
@@ -327,20 +394,15 @@ proc sizer::confirm {sessions margins chosen avt} {
         dict set tasks $name [list sizer::sample $handle [dict get $chosen w] [dict get $chosen l] $copies]
     }
     set samples [ngspice::parallel $tasks]
-    set result {}
-    set outside {}
+    set measured {}
+    set sigmas {}
     dict for {name currents} $samples {
-        set measured [expr {100.0 * [match::deviation $currents] / [match::mean $currents]}]
+        set sigma [expr {100.0 * [match::deviation $currents] / [match::mean $currents]}]
         set predicted [predicted_sigma [dict get $chosen table $name gm_id] $avt [dict get $chosen w] [dict get $chosen l]]
-        dict set result $name $measured
-        if {![confirmed $predicted $measured [dict get $margins confirm_band]]} {
-            lappend outside [format "%s measured %.3f%% against %.3f%% predicted" $name $measured $predicted]
-        }
+        dict set measured $name $sigma
+        dict set sigmas $name [list $predicted $sigma]
     }
-    if {[llength $outside]} {
-        return -code error "the Monte Carlo spread lies outside [join [dict get $margins confirm_band] { ... }] of the prediction at [join $outside {; }]"
-    }
-    return $result
+    list $measured [judge_confirm $sigmas $margins]
 }
 
 # Runs the whole sizing and returns its result; writes nothing.
@@ -360,7 +422,8 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
             set name [dict get $corner name]
             dict set tasks $name [list apply {{name dir deck} {
                 ngspice::open_session $name $dir $deck
-            }} $name [file join $work $name] [deck $corner $margins $sizing $kitfile [expr {$name eq $typical}]]]
+            }} $name [file join $work $name] [deck $corner $margins $sizing [corner_seed $margins $corners $name] \
+                $kitfile [expr {$name eq $typical}]]]
         }
         progress "loading [llength $corners] corners, $ngspice::jobs at a time"
         set sessions [ngspice::parallel $tasks]
@@ -387,7 +450,9 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
 
         set chosen [search $sessions $margins $avt $typical]
         progress "Monte Carlo of [dict get $margins confirm_copies] copies at every corner"
-        dict set chosen measured [confirm $sessions $margins $chosen $avt]
+        lassign [confirm $sessions $margins $chosen $avt] measured pooled
+        dict set chosen measured $measured
+        dict set chosen pooled $pooled
 
         # the later steps load each corner once more, without the copies and the fit's devices
         ngspice::close_all
@@ -475,6 +540,10 @@ proc sizer::record_text {result limits margins_file devices_file} {
     append text [format "# matching fit at %s: A_VT %.3f mV um from %d draws (the kit's model: %.3f mV um)\n" \
         [dict get $result typical] [dict get $fit avt_mv_um] \
         [expr {[llength [dict get $margins fit_sizes]] * [dict get $margins fit_copies]}] [dict get $result model_avt]]
+    append text [format "# Monte Carlo: each corner draws with seed %d plus its place in the limits file (from 0); measured\n" \
+        [dict get $margins seed]]
+    append text [format "# over predicted sigma, pooled over the corners: %.3f, within %s ... %s\n" \
+        [dict get $result pooled] {*}[dict get $margins confirm_pooled_band]]
     append text "# per corner: gm/I of M1 (1/V), sigma(I)/I predicted and from [dict get $margins confirm_copies] Monte Carlo copies (%),\n"
     append text "# M1's VDS and VDSAT (V), one unit's current over IREF with OUTP at AVDD - 0.3 V\n"
     foreach name [dict get $result corners] {
@@ -557,6 +626,12 @@ proc sizer::report {result} {
         [dict get $fit avt_mv_um] [dict get $result typical] \
         [expr {100.0 * ([dict get $fit avt_mv_um] - [dict get $result model_avt]) / [dict get $result model_avt]}] \
         [dict get $result model_avt]]
+    set ratios [lmap name [dict get $result corners] {
+        expr {[dict get $result rows $name mc_sigma_pct] / [dict get $result rows $name sigma_pct]}
+    }]
+    lappend lines [format "Monte Carlo over prediction: %.3f to %.3f at the corners (band %s ... %s), pooled %.3f (band %s ... %s)" \
+        [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] {*}[dict get $margins confirm_band] \
+        [dict get $result pooled] {*}[dict get $margins confirm_pooled_band]]
     lappend lines "Candidates tried: [dict get $result tried], in [dict get $result evaluated] analyses; [dict get $result analyses] analyses in all"
     lappend lines {*}[stage_report $result]
     lappend lines "Model loads: [dict get $result loads] for [llength [dict get $result corners]] corners"

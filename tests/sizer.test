@@ -118,6 +118,117 @@ test confirmed-zero-prediction "a prediction of zero spread is an error" -body {
     sizer::confirmed 0 0.5 {0.75 1.3}
 } -returnCodes error -match glob -result {*not positive}
 
+# the corners pooled: sqrt(sum of measured variances / sum of predicted variances)
+
+# every corner at RATIO of its prediction, with unequal predictions
+proc at_ratio {ratio} {
+    dict create a [list 0.5 [expr {0.5 * $ratio}]] b [list 0.8 [expr {0.8 * $ratio}]] c [list 0.65 [expr {0.65 * $ratio}]]
+}
+
+test pooled-hand "the pooled ratio against a hand calculation" -body {
+    # sqrt((0.66^2 + 0.72^2) / (0.6^2 + 0.8^2)) = sqrt(0.954 / 1.0)
+    format %.5f [sizer::pooled {{0.6 0.66} {0.8 0.72}}]
+} -result 0.97673
+
+test pooled-either-order "corners given in either order give the same pooled ratio" -body {
+    list [format %.6f [sizer::pooled {{0.5 0.61} {0.8 0.70} {0.7 0.9}}]] \
+        [format %.6f [sizer::pooled {{0.7 0.9} {0.8 0.70} {0.5 0.61}}]]
+} -result {1.100757 1.100757}
+
+test pooled-band-lower-edge "a pooled ratio just under the band fails and just inside passes" -body {
+    list [catch {sizer::judge_confirm [at_ratio 0.8799] $margins} message] $message \
+        [format %.4f [sizer::judge_confirm [at_ratio 0.8801] $margins]]
+} -result {1 {the Monte Carlo spread pooled over 3 corners is 0.880 of the prediction, outside 0.88 ... 1.13} 0.8801}
+
+test pooled-band-upper-edge "a pooled ratio just over the band fails and just inside passes" -body {
+    list [catch {sizer::judge_confirm [at_ratio 1.1301] $margins} message] $message \
+        [format %.4f [sizer::judge_confirm [at_ratio 1.1299] $margins]]
+} -result {1 {the Monte Carlo spread pooled over 3 corners is 1.130 of the prediction, outside 0.88 ... 1.13} 1.1299}
+
+test pooled-and-corner "a corner outside its band and the pool outside its band are both named" -body {
+    catch {sizer::judge_confirm {a {0.5 0.7} b {0.8 1.0}} $margins} message
+    set message
+} -result {the Monte Carlo spread lies outside 0.75 ... 1.3 of the prediction at a measured 0.700% against 0.500% predicted; and the Monte Carlo spread pooled over 2 corners is 1.294 of the prediction, outside 0.88 ... 1.13}
+
+test pooled-empty "no corners to pool is an error" -body {
+    sizer::pooled {}
+} -returnCodes error -result {no corners to pool}
+
+test pooled-garbled "a corner's sigmas that are not two numbers are an error" -body {
+    list [catch {sizer::pooled {{0.5 0.6} {0.8 x}}} first] $first [catch {sizer::pooled {{0.5}}} second] $second
+} -result {1 {a corner's sigmas '0.8 x' are not two numbers} 1 {a corner's sigmas '0.5' are not two numbers}}
+
+test pooled-zero-prediction "a prediction of zero spread is an error in the pool too" -body {
+    sizer::pooled {{0.5 0.6} {0 0.6}}
+} -returnCodes error -result {predicted sigma 0 is not positive}
+
+test pooled-band-holds-one "a pooled band that does not hold 1 fails" -body {
+    set channel [open $margins_file r]
+    set text [read $channel]
+    close $channel
+    design::read [makeFile [string map {"confirm_pooled_band {0.88 1.13}" "confirm_pooled_band {1.02 1.13}"} $text] pooled_band.tcl]
+} -returnCodes error -match glob -result {*confirm_pooled_band must hold 1 between its edges, not '1.02 1.13'}
+
+# The pooled band is the 95% spread of the logarithm of the pooled ratio when the prediction is
+# right: the sampling of the corners' variances, 1/(2 k) with k = corners x (copies - 1), and the
+# matching fit's A_VT, whose least-squares weights 1/sqrt(WL) give a relative spread of
+# sqrt(sum x^4) / sum x^2 / sqrt(2 (fit_copies - 1)). The band holds those bounds, rounded outward
+# to 0.01, and no more.
+test pooled-band-from-spread "the margins' pooled band is the 95% bounds of the sampling spread, rounded outward" -body {
+    set corners [llength [spice::corners $limits]]
+    set copies [dict get $margins confirm_copies]
+    set x [lmap size [dict get $margins fit_sizes] {expr {1.0 / sqrt([lindex $size 0] * [lindex $size 1])}}]
+    set squares [tcl::mathop::+ {*}[lmap value $x {expr {$value ** 2}}]]
+    set fourths [tcl::mathop::+ {*}[lmap value $x {expr {$value ** 4}}]]
+    set fit [expr {sqrt($fourths) / $squares / sqrt(2.0 * ([dict get $margins fit_copies] - 1))}]
+    set spread [expr {sqrt(1.0 / (2 * $corners * ($copies - 1)) + $fit ** 2)}]
+    set low [expr {exp(-1.96 * $spread)}]
+    set high [expr {exp(1.96 * $spread)}]
+    puts [format "    pooled ratio: fit spread %.4f, sampling %.4f, 95%% bounds %.4f ... %.4f" $fit \
+        [expr {sqrt(1.0 / (2 * $corners * ($copies - 1)))}] $low $high]
+    lassign [dict get $margins confirm_pooled_band] edge_low edge_high
+    list [expr {$edge_low <= $low && $low - $edge_low < 0.01}] [expr {$edge_high >= $high && $edge_high - $high < 0.01}]
+} -result {1 1}
+
+# each corner's own seed
+
+test corner-seed-place "each corner draws with the seed plus its place in the limits file" -body {
+    set corners [spice::corners $limits]
+    list [lmap corner $corners {sizer::corner_seed $margins $corners [dict get $corner name]}] \
+        [lmap corner [lreverse $corners] {sizer::corner_seed $margins [lreverse $corners] [dict get $corner name]}]
+} -result {{1 2 3 4 5 6 7} {1 2 3 4 5 6 7}}
+
+test corner-seed-unknown "a corner that is not among the corners is an error" -body {
+    sizer::corner_seed $margins [spice::corners $limits] nokit_corner
+} -returnCodes error -match glob -result {no corner 'nokit_corner' among tt, *}
+
+test corner-seed-in-deck "a corner's deck sets its own seed" -body {
+    set corners [spice::corners $limits]
+    set sizing [sizer::parametric $devices_file $margins]
+    set corner [lindex $corners 3]
+    set deck [sizer::deck $corner $margins $sizing [sizer::corner_seed $margins $corners [dict get $corner name]]]
+    regexp -all -inline -line {^\.option seed=.*$} $deck
+} -result {{.option seed=4}}
+
+# two sessions of one corner with one seed draw the same copies, and with the next seed other ones
+test corner-seeds-draw-apart "the corners' seeds draw different copies, one seed the same copies" -body {
+    set small [dict replace $margins confirm_copies 6]
+    set sizing [sizer::parametric $devices_file $small]
+    set corner [spice::corner $limits tt]
+    set draws {}
+    foreach {name seed} {a 1 b 1 c 2} {
+        set handle [ngspice::open_session tt_$name [file join $work seeds_$name] [sizer::deck $corner $small $sizing $seed]]
+        set code [catch {sizer::sample $handle 7.5 3.5 6} currents options]
+        ngspice::close_session $handle
+        if {$code} {
+            return -options $options $currents
+        }
+        dict set draws $name $currents
+    }
+    list [expr {[dict get $draws a] eq [dict get $draws b]}] [expr {[dict get $draws a] ne [dict get $draws c]}] \
+        [llength [lsort -unique [dict get $draws c]]]
+} -result {1 1 6}
+
 # the search with a stand-in for ngspice: a candidate fails at a corner where FAILS lists it
 
 proc fake_figures {fails corner w l} {
@@ -222,6 +333,55 @@ test size-avt "the sizer's A_VT lies within 10% of the kit's coefficient" -body 
     expr {abs($avt - [kit::avt nfet_g5v0d10v5]) / [kit::avt nfet_g5v0d10v5] <= 0.10}
 } -result 1
 
+# The fit's devices come first in the typical corner's deck, as in nascent-sizer match, so both
+# take the same draws at one seed, whatever the number of Monte Carlo copies after them.
+test size-avt-equals-match "the sizer's A_VT equals nascent-sizer match's at the same seed" -body {
+    regexp -line {^A_VT (\S+) mV um fitted} $::size_report -> avt
+    set fit [match::run [spice::corner $limits tt] 1 [dict get $margins seed] [dict get $margins fit_sizes] \
+        [dict get $margins fit_copies] [file join $work match]]
+    puts [format "    A_VT %s mV um in the sizer, %.3f mV um in match" $avt [dict get $fit avt_mv_um]]
+    expr {$avt eq [format %.3f [dict get $fit avt_mv_um]]}
+} -result 1
+
+# The record's pooled ratio against its own per-corner figures, pooled again from their printed
+# values; a swapped measured and predicted would give about 1/0.96.
+test record-pooled "the record's pooled ratio agrees with its per-corner sigmas" -body {
+    set text [read [set channel [open [file join $::root design sizing.tcl] r]]][close $channel]
+    regexp -line {pooled over the corners: (\S+), within} $text -> pooled
+    set pairs [lmap {- predicted measured} [regexp -all -inline -line {sigma_pct (\S+) mc_sigma_pct (\S+)} $text] {
+        list $predicted $measured
+    }]
+    list [llength $pairs] [expr {abs([sizer::pooled $pairs] - $pooled) < 0.002}]
+} -result {7 1}
+
+# A prediction taken with an A_VT 20% low, as the record's predictions scaled by 0.8: the pooled
+# check fails, and every corner's own check still passes. The scale is a parameter of this test.
+proc record_sigmas {scale} {
+    set text [read [set channel [open [file join $::root design sizing.tcl] r]]][close $channel]
+    set sigmas {}
+    foreach {- name predicted measured} [regexp -all -inline -line {^predicted (\S+)\s+gm_id \S+ sigma_pct (\S+) mc_sigma_pct (\S+)} $text] {
+        dict set sigmas $name [list [expr {$predicted * $scale}] $measured]
+    }
+    return $sigmas
+}
+
+test avt-low-pooled-fails "with an A_VT 20% low the pooled check fails" -body {
+    set code [catch {sizer::judge_confirm [record_sigmas 0.8] $margins} message]
+    puts "    A_VT 20% low: $message"
+    list $code [regexp {pooled over 7 corners is (\S+) of} $message -> pooled] [expr {$pooled > 1.13}]
+} -result {1 1 1}
+
+test avt-low-corners-pass "with an A_VT 20% low every corner's own check still passes" -body {
+    set outside {}
+    dict for {name pair} [record_sigmas 0.8] {
+        lassign $pair predicted measured
+        if {![sizer::confirmed $predicted $measured [dict get $margins confirm_band]]} {
+            lappend outside [format "%s %.3f" $name [expr {$measured / $predicted}]]
+        }
+    }
+    set outside
+} -result {}
+
 # The prediction at tt against the Monte Carlo of the M1 copies at tt. A prediction off by a factor
 # of 2, or one taken with the wrong gate area, falls far outside.
 test size-prediction-tt "the predicted sigma at tt agrees with the Monte Carlo sigma within 30%" -body {
@@ -314,7 +474,7 @@ test size-bad-jobs "a job count that is not a positive number fails" -body {
 proc diode_figures {corner w l} {
     set margins [dict replace $::margins confirm_copies 1]
     set sizing [sizer::parametric $::devices_file $margins]
-    set deck [sizer::deck [spice::corner $::limits $corner] $margins $sizing]
+    set deck [sizer::deck [spice::corner $::limits $corner] $margins $sizing [dict get $margins seed]]
     regsub -line {^XREF IREF VCASC VDRV 0 dac_ref$} $deck \
         "XREFD IREF IREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={m1_w} l={m1_l}" deck
     set handle [ngspice::open_session $corner [file join $::work diode_$corner] $deck]

@@ -12,6 +12,7 @@ bias_fraction     0.25
 # Monte Carlo confirmation at every corner
 confirm_copies    40
 confirm_band      {0.75 1.3}
+confirm_pooled_band {0.88 1.13}
 seed              1
 
 # matching fit of nfet_g5v0d10v5
