@@ -67,14 +67,18 @@ Design review of the first plan
      - high
      - Mismatch runs load the ``_mm`` sections and set the seed with ``.option seed`` or
        ``setseed``. The confirmation is two-sided.
-     - ``nascent-sizer match`` fits A_VT = 8.615 mV um at tt, within 10% of the 8.2 mV um
+     - ``nascent-sizer match`` fits A_VT = 8.467 mV um at tt, within 10% of the 8.2 mV um
        that the test reads from the kit's model file (test match-avt-model), and the sizer's
-       own fit gives 7.878 mV um (test size-avt). A fit on the plain section stops with its
-       reason (test match-plain-fails). Two fresh runs with one seed give the same draws and
-       another seed gives other draws (tests match-same-seed, match-other-seed). The Monte
-       Carlo check fails on either side of its band (tests confirmed-upper-edge,
-       confirmed-lower-edge), and at tt the prediction of 0.651% meets a Monte Carlo sigma of
-       0.753% (test size-prediction-tt).
+       own fit, whose devices now take the same draws, gives the same figure (tests size-avt,
+       size-avt-equals-match). A fit on the plain section stops with its reason (test
+       match-plain-fails). Two fresh runs with one seed give the same draws and another seed
+       gives other draws (tests match-same-seed, match-other-seed). Each corner now draws its
+       Monte Carlo copies with its own seed (test corner-seeds-draw-apart), and the check
+       fails on either side of each corner's band and of the pooled band (tests
+       confirmed-upper-edge, confirmed-lower-edge, pooled-band-lower-edge,
+       pooled-band-upper-edge). At tt the prediction of 0.700% meets a Monte Carlo sigma of
+       0.690% (test size-prediction-tt), and the corners pooled read 0.961 of the prediction
+       (record of commit cdb1112).
    * - R5
      - An 8/2 cascode settled in 2.3 to 3.0 ns and failed at five corners; with an
        undecoupled VCASC it took 7.3 to 9.3 ns.

@@ -9,8 +9,10 @@ devices that the later steps size. ``make`` runs the sizer before it netlists an
 fresh run does not give the committed record.
 
 Unless a table says otherwise, its figures were printed by ``nascent-sizer size`` on the tree
-of commit 604c26d, which is the run that wrote the committed record. The sign-off figures come
-from ``signoff run signoff/dac.toml`` on commit a0ffc57, whose netlists are the same.
+of commit cdb1112, which is the run that wrote the committed record. That run gave the same
+sizes and the same figures of the later steps as the run at commit 604c26d; only the matching
+fit and the Monte Carlo check changed. The sign-off figures come from ``signoff run
+signoff/dac.toml`` on commit a0ffc57, whose netlists are the same.
 
 How the sizer runs
 ------------------
@@ -35,8 +37,8 @@ side, two at a time by default (``--jobs``), each with one thread in its own fol
 ``build/``.
 
 M1 is sized on decks that hold the reference slot, the bias, one unit cell whose OUTP is
-held at AVDD - 0.3 V and 40 copies of M1 for the Monte Carlo check; the typical corner's deck
-holds the matching fit's 300 devices as well. Every device costs time in every analysis, and
+held at AVDD - 0.3 V and 100 copies of M1 for the Monte Carlo check; the typical corner's deck
+holds the matching fit's 300 devices as well, first, straight after the header. Every device costs time in every analysis, and
 the later steps run transients, so they load each corner once more into a deck without the
 copies and the fit. It holds the same unit with OUTP held and a second unit whose input steps
 into a fifteenth of the load (15 kohm and 13.3 fF per side). That unit moves exactly as fifteen
@@ -55,7 +57,8 @@ sets all sizes again, so that a fresh ``ngspice -b`` gets the same circuit. On c
 ``nascent-sizer size-benchmark --jobs 2`` under ``taskset -c 4,5`` gave 43.4 s with 21 model
 loads for the sessions and 115.0 s with 324 loads for the fresh runs, 2.6 times as long, and
 both chose the same sizes. On commit e5ab767, when the sizer sized M1 alone, the figures were
-32.8 s and 85.6 s. Tests ran on two other cores of the machine at the time.
+32.8 s and 85.6 s. Both runs had 40 Monte Carlo copies per corner; the benchmark has not been
+run with the 100 copies of commit cdb1112. Tests ran on two other cores of the machine at the time.
 
 Targets and margins
 -------------------
@@ -73,9 +76,11 @@ ratio_pct             1.0            each unit within this of IREF with OUTP at 
 m1_lengths            3 ... 6        lengths tried, in steps of 0.5 um
 m1_widths             2 ... 12       widths tried, in steps of 0.5 um, drawn as two fingers
 bias_fraction         0.25           width of bias_n over that of M1, at M1's length
-confirm_copies        40             copies of M1 in the Monte Carlo check
-confirm_band          0.75 ... 1.3   measured over predicted sigma that confirms the prediction
-seed                  1              ``.option seed`` of every mismatch run
+confirm_copies        100            copies of M1 in the Monte Carlo check at each corner
+confirm_band          0.75 ... 1.3   measured over predicted sigma at each corner
+confirm_pooled_band   0.88 ... 1.13  the same ratio pooled over the corners
+seed                  1              ``.option seed`` of the matching fit; corner k of the limits
+                                     file (from 0) draws its copies with seed + k
 fit_sizes, fit_copies 1/1, 2/2, 4/4  100 copies at each size for the matching fit
 fit_tolerance_pct     10             greatest distance of the fitted A_VT from the model's (%)
 vdrv_lengths          3 ... 8        lengths of the 1 um level diode that sets VDRV (um)
@@ -113,8 +118,15 @@ W/L (um)  Copies sigma(VT) (mV) sigma(VT) sqrt(WL) (mV um)
 ========= ====== ============== ===========================
 
 The fit gives A_VT = 8.467 mV um, 3.3% above the model's coefficient. In the sizer's own tt
-session the same devices draw differently, because they sit in a larger netlist, and the fit
-gives 8.509 mV um, 3.8% above it. The sizer predicts with its own fitted value. The current's
+session the fit's devices come first in the deck, straight after the header as in
+``nascent-sizer match``, so they take the same draws and the sizer's fit gives the same
+8.467 mV um (test size-avt-equals-match). The sizer predicts with its own fitted value.
+Until commit cdb1112 the fit's devices came after the Monte Carlo copies, and the draws they
+took moved with the number of copies: 8.509 mV um behind 40 copies, and 8.751 mV um behind
+100 copies, with which the sizer chose M1 = 9/4 um (``nascent-sizer size`` on commit
+79b6f4c with confirm_copies set to 100). The fit's own spread, about 5.6% (below), is larger
+than M1's 7% of room above the Pelgrom bound, so the fit must not move with anything but its
+seed. The current's
 spread beyond the VT part is about 0.11% um, which is what the linearisation leaves, so no
 A_beta is fitted. On a plain section every copy has the same threshold, and the fit stops
 with that reason instead of returning zero. Equal thresholds are told by their printed values,
@@ -143,25 +155,83 @@ width of 2 um.
 ======= ========== =================== ===================== ======= ========= =============== ===========
 Corner  gm/I (1/V) Predicted sigma (%) Monte Carlo sigma (%) VDS (V) VDSAT (V) VDS - VDSAT (V) Unit / IREF
 ======= ========== =================== ===================== ======= ========= =============== ===========
-tt      4.234      0.703               0.664                 0.516   0.347     0.169           1.0061
-ss_hot  3.261      0.542               0.523                 0.569   0.443     0.126           1.0067
-ss_cold 5.069      0.842               0.781                 0.388   0.285     0.104           1.0084
-ff_hot  3.384      0.562               0.544                 0.677   0.435     0.242           1.0047
-ff_cold 5.273      0.876               0.818                 0.486   0.279     0.207           1.0056
-sf      4.285      0.712               0.673                 0.561   0.345     0.216           1.0041
-fs      4.155      0.690               0.649                 0.468   0.349     0.118           1.0094
+tt      4.234      0.700               0.690                 0.516   0.347     0.169           1.0061
+ss_hot  3.261      0.539               0.535                 0.569   0.443     0.126           1.0067
+ss_cold 5.069      0.838               0.780                 0.388   0.285     0.104           1.0084
+ff_hot  3.384      0.559               0.582                 0.677   0.435     0.242           1.0047
+ff_cold 5.273      0.871               0.793                 0.486   0.279     0.207           1.0056
+sf      4.285      0.708               0.659                 0.561   0.345     0.216           1.0041
+fs      4.155      0.687               0.694                 0.468   0.349     0.118           1.0094
 ======= ========== =================== ===================== ======= ========= =============== ===========
 
-ff_cold has the highest gm/I and predicts 0.876%, just under the target. At that gm/I the
-least area for 0.9% is 24.85 um2, so M1 is 1.06 times the Pelgrom bound. The headroom at
+ff_cold has the highest gm/I and predicts 0.871%, just under the target. At that gm/I the
+least area for 0.9% is 24.61 um2, so M1 is 1.07 times the Pelgrom bound. The headroom at
 ss_cold (7/3.5 um leaves 0.094 V) and the unit ratio at ss_cold and fs bind as well. At 3 um
 no width holds both sigma and headroom at ss_cold: up to 6 um M1 sits less than 0.1 V above
 its VDSAT, and from 4.5 um up its predicted sigma exceeds 0.9%.
 
-The Monte Carlo spread lies 3 to 7% below the prediction at every corner, inside the band.
-Every corner uses the same seed and the same netlist, so its 40 copies take the same Gaussian
-draws, and the shortfall is mostly those 40 draws themselves (a 40-sample sigma has a
-standard error of about 11%).
+The Monte Carlo check
+---------------------
+
+At every corner the sizer runs 100 copies of the chosen M1 on the ``_mm`` section and
+compares their sigma(I)/I with the prediction. Until commit cdb1112 every corner drew with
+the margins' seed in the same netlist, so the seven corners took the same Gaussian draws: the
+record then read 0.92 to 0.97 of the prediction at every corner, and the seven checks were
+one sample of 40 draws. Now corner k of the limits file (counted from 0) draws with the
+margins' seed plus k, so tt keeps the matching fit's seed and the seven corners hold
+7 x 100 independent draws (tests corner-seed-place, corner-seed-in-deck, and
+corner-seeds-draw-apart, which draws the same copies twice with one seed and other copies
+with the next).
+
+Each corner's ratio of measured to predicted sigma stays inside 0.75 ... 1.3. The sizer also
+pools the corners,
+
+    R = sqrt( sum of measured sigma^2 / sum of predicted sigma^2 )
+
+and holds R inside 0.88 ... 1.13. The band is the 95% spread of R when the prediction is
+right. For normal draws the estimated variance of n copies is the true one times
+chi^2(n - 1)/(n - 1), so ln R spreads by sqrt(1/(2k)) with k = 7 x 99 = 693 degrees of
+freedom: 0.027, or 0.949 ... 1.054 at 95%. The prediction carries the spread of the fitted
+A_VT as well. The fit weights sigma(VT) at the three sizes by x = 1/sqrt(WL) (1, 0.5 and
+0.25 per um), and each of those sigmas spreads by 1/sqrt(2 x 99), so A_VT spreads by
+sqrt(sum x^4) / sum x^2 / sqrt(198) = 0.056. Together ln R spreads by 0.062, which gives
+0.886 ... 1.129 at 95%, and the band is that, rounded outward to 0.01. The test
+pooled-band-from-spread computes the bounds from the margins and the limits file and fails
+if the band differs from them by a rounding step or more. The weights of the corners' unequal
+predictions lower the degrees of freedom to about 630, which moves the bounds by about
+0.001. The test pooled-hand checks R against a hand calculation, pooled-either-order gives
+the corners in both orders, and pooled-band-lower-edge and pooled-band-upper-edge sit just
+inside and just outside each edge.
+
+The run that wrote the record gives these ratios:
+
+======= ============================ ===============================
+Corner  Measured over predicted      With the prediction x 0.8
+======= ============================ ===============================
+tt      0.986                        1.232
+ss_hot  0.993                        1.241
+ss_cold 0.931                        1.163
+ff_hot  1.041                        1.301
+ff_cold 0.910                        1.138
+sf      0.931                        1.163
+fs      1.010                        1.263
+Pooled  0.961                        1.201
+======= ============================ ===============================
+
+The last column takes the record's predictions with an A_VT 20% low. The pooled check fails
+there at 1.201 (test avt-low-pooled-fails). ff_hot reads 1.301 and so fails its own band by
+0.001 as well, and the test avt-low-corners-pass, which asks that every corner pass while the
+pool fails, is a listed miss: with these draws the per-corner check catches this case by a
+hair, not by design. The other six corners read 1.14 to 1.26 and pass.
+
+The Monte Carlo was 40 copies per corner until commit cdb1112. With independent seeds at 40
+copies, ``nascent-sizer size`` on commit cdb1112 with confirm_copies set to 40 and both bands
+opened read sf at 0.509% against 0.708% predicted, 0.719 of it and outside the per-corner
+band, with the other corners at 0.84 to 1.11 and the pool at 0.889. That is the band's false
+alarm, not a fault of the prediction. Taking the spread of ln(sigma) as sqrt(1/(2(n - 1)))
+from the copies and 0.056 from the fit, which every corner shares, one of seven independent
+corners falls outside 0.75 ... 1.3 with a probability of about 18% at 40 copies and 1.7% at
+100. The per-corner band stays as it is, and the copies went up to 100.
 
 Unit ratio
 ----------
@@ -401,17 +471,17 @@ Sign-off benches on the schematic
 The array is not laid out yet, so sign-off holds the schematic to every row. These are the
 figures of ``signoff run signoff/dac.toml`` on commit a0ffc57.
 
-======= =============== ================ ============ ======================
-Corner  Full scale (uA) Largest pair (V) Settling (ns) Rout (Mohm)
-======= =============== ================ ============ ======================
-tt      301.73          1.677            0.924        19.24
-ss_hot  301.74          1.717            0.984        18.11
-ss_cold 302.20          1.629            0.959        12.11
-ff_hot  301.44          1.714            0.916        28.20
-ff_cold 301.73          1.614            0.886        13.84
-sf      301.17          1.617            0.906        29.15
-fs      302.67          1.728            0.945        12.36
-======= =============== ================ ============ ======================
+======= =============== ================ ============= ======================
+Corner  Full scale (uA) Largest pair (V) Settling (ns)  Rout (Mohm)
+======= =============== ================ ============= ======================
+tt      301.73          1.677            0.924         19.24
+ss_hot  301.74          1.717            0.984         18.11
+ss_cold 302.20          1.629            0.959         12.11
+ff_hot  301.44          1.714            0.916         28.20
+ff_cold 301.73          1.614            0.886         13.84
+sf      301.17          1.617            0.906         29.15
+fs      302.67          1.728            0.945         12.36
+======= =============== ================ ============= ======================
 
 ``benches/oxide.sp`` reads the six terminal pairs of every switch (both switches of every
 unit and dummy, and the replica switch) over the 16 codes in DC and through four steps, each
@@ -444,13 +514,13 @@ commit 604c26d, and tt comes from the sign-off run.
 ======= ============================ ===============================
 Corner  Sigma of dev_pct (%)         0.966 x predicted sigma (%)
 ======= ============================ ===============================
-tt      0.670                        0.679
-ss_hot  0.532                        0.524
-ss_cold 0.798                        0.813
-ff_hot  0.548                        0.543
-ff_cold 0.821                        0.846
-sf      0.677                        0.688
-fs      0.662                        0.667
+tt      0.670                        0.676
+ss_hot  0.532                        0.521
+ss_cold 0.798                        0.810
+ff_hot  0.548                        0.540
+ff_cold 0.821                        0.841
+sf      0.677                        0.684
+fs      0.662                        0.664
 ======= ============================ ===============================
 
 The worst, 0.821% at ff_cold, leaves 0.28 points to the specification's 1.1%. One cell
