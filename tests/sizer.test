@@ -162,6 +162,10 @@ test pooled-zero-prediction "a prediction of zero spread is an error in the pool
     sizer::pooled {{0.5 0.6} {0 0.6}}
 } -returnCodes error -result {predicted sigma 0 is not positive}
 
+test pooled-negative-measured "a negative measured spread is an error" -body {
+    sizer::pooled {{0.5 0.6} {0.7 -0.6}}
+} -returnCodes error -result {measured sigma -0.6 is negative}
+
 test pooled-band-holds-one "a pooled band that does not hold 1 fails" -body {
     set channel [open $margins_file r]
     set text [read $channel]
