@@ -420,9 +420,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         set tasks {}
         foreach corner $corners {
             set name [dict get $corner name]
-            dict set tasks $name [list apply {{name dir deck} {
-                ngspice::open_session $name $dir $deck
-            }} $name [file join $work $name] [deck $corner $margins $sizing [corner_seed $margins $corners $name] \
+            dict set tasks $name [list ngspice::open_session $name [file join $work $name] [deck $corner $margins $sizing [corner_seed $margins $corners $name] \
                 $kitfile [expr {$name eq $typical}]]]
         }
         progress "loading [llength $corners] corners, $ngspice::jobs at a time"
@@ -459,9 +457,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         set tasks {}
         foreach corner $corners {
             set name [dict get $corner name]
-            dict set tasks $name [list apply {{name dir deck} {
-                ngspice::open_session $name $dir $deck
-            }} "$name, later steps" [file join $work $name stage] [stage_deck $corner $sizing $kitfile]]
+            dict set tasks $name [list ngspice::open_session "$name, later steps" [file join $work $name stage] [stage_deck $corner $sizing $kitfile]]
         }
         progress "loading [llength $corners] corners for the switches, cascode and bias"
         set stage_sessions [ngspice::parallel $tasks]
@@ -472,9 +468,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         set tasks {}
         foreach corner $corners {
             set name [dict get $corner name]
-            dict set tasks $name [list apply {{name dir deck} {
-                ngspice::open_session $name $dir $deck
-            }} "$name, check" [file join $work $name check] \
+            dict set tasks $name [list ngspice::open_session "$name, check" [file join $work $name check] \
                 [literal_deck $corner $sizing $m1 [dict get $chosen stage sizes] [dict get $margins bias_fraction] $kitfile]]
         }
         progress "checking the chosen sizes at every corner"

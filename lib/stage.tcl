@@ -424,37 +424,38 @@ proc sizer::stage {sessions margins limits sizing m1} {
     set stepped [list [dict replace $sizes cascode $small] [dict map {corner pair} $figures {dict get $pair $small}]]
 
     # VDRV from the level diode's length, between the switches' overdrive and their peaks
-    set reference [reference $sessions $m1 $sizes stepped "VDRV"]
-    set w [lindex [dict get $sizes vdrv_level] 0]
-    set candidates [lmap length [dict get $margins vdrv_lengths] {list $w $length}]
-    progress "VDRV: [llength $candidates] level diodes at every corner"
-    set figures [predict_peaks [at_every_corner $sessions $candidates [list sizer::try_size $m1 $sizes vdrv_level {0 0}]] $reference]
-    set slacks [slacks $figures [dict create \
+    diode_step $sessions $m1 sizes notes stepped vdrv_level vdrv "VDRV" "level diode" [dict get $margins vdrv_lengths] [dict create \
         overdrive [list values "expr {\[dict get \$values overdrive\] - [dict get $margins switch_overdrive_v]}"] \
         drop [list values "expr {[dict get $margins switch_von_v] - \[dict get \$values von\]}"] \
-        oxide [list values "expr {$ceiling - \[dict get \$values predicted_vmax\]}"]]]
-    dict set sizes vdrv_level [centred $slacks $candidates "VDRV level diode"]
-    dict set notes vdrv [dict create candidates $candidates slacks $slacks figures $figures]
-    progress "VDRV: level diode [join [dict get $sizes vdrv_level] /] um"
+        oxide [list values "expr {$ceiling - \[dict get \$values predicted_vmax\]}"]]
 
     # VCASC from its diode's length, between M1's headroom and the switch peaks
-    set reference [reference $sessions $m1 $sizes stepped "VCASC"]
-    set w [lindex [dict get $sizes vcasc_n] 0]
-    set candidates [lmap length [dict get $margins vcasc_lengths] {list $w $length}]
-    progress "VCASC: [llength $candidates] diodes at every corner"
-    set figures [predict_peaks [at_every_corner $sessions $candidates [list sizer::try_size $m1 $sizes vcasc_n {0 0}]] $reference]
-    set slacks [slacks $figures [dict create \
+    diode_step $sessions $m1 sizes notes stepped vcasc_n vcasc "VCASC" "diode" [dict get $margins vcasc_lengths] [dict create \
         headroom [list values "expr {\[dict get \$values vds\] - \[dict get \$values vdsat\] - $headroom}"] \
         cascode [list values "expr {\[dict get \$values casc_vds\] - \[dict get \$values casc_vdsat\] - $headroom}"] \
         ratio [list values "expr {abs(\[dict get \$values ratio\] - 1) * 100 <= [dict get $margins ratio_pct] ? 1 : -1}"] \
         overdrive [list values "expr {\[dict get \$values overdrive\] - [dict get $margins switch_overdrive_v]}"] \
         drop [list values "expr {[dict get $margins switch_von_v] - \[dict get \$values von\]}"] \
-        oxide [list values "expr {$ceiling - \[dict get \$values predicted_vmax\]}"]]]
-    dict set sizes vcasc_n [centred $slacks $candidates "VCASC diode"]
-    dict set notes vcasc [dict create candidates $candidates slacks $slacks figures $figures]
-    progress "VCASC: diode [join [dict get $sizes vcasc_n] /] um"
+        oxide [list values "expr {$ceiling - \[dict get \$values predicted_vmax\]}"]]
 
     dict create sizes $sizes notes $notes
+}
+
+# One bias diode's step: each of LENGTHS at the diode's width at every corner, the peaks predicted
+# from the last stepped point, and the length whose least slack over RULES is largest. ROLE names
+# the device in the sizes, NOTE its entry in the notes; SIZES, NOTES and STEPPED are the caller's
+# variables, which it updates.
+proc sizer::diode_step {sessions m1 sizes_var notes_var stepped_var role note what noun lengths rules} {
+    upvar 1 $sizes_var sizes $notes_var notes $stepped_var stepped
+    set reference [reference $sessions $m1 $sizes stepped $what]
+    set w [lindex [dict get $sizes $role] 0]
+    set candidates [lmap length $lengths {list $w $length}]
+    progress "$what: [llength $candidates] ${noun}s at every corner"
+    set figures [predict_peaks [at_every_corner $sessions $candidates [list sizer::try_size $m1 $sizes $role {0 0}]] $reference]
+    set slacks [slacks $figures $rules]
+    dict set sizes $role [centred $slacks $candidates "$what $noun"]
+    dict set notes $note [dict create candidates $candidates slacks $slacks figures $figures]
+    progress "$what: $noun [join [dict get $sizes $role] /] um"
 }
 
 # The record's sizes in a deck that gives every size as a number, as the netlists do. With the
