@@ -71,7 +71,8 @@ proc netlist::dac_bias {sizing} {
         [device $sizing MG2 vdrv_level  "vlevel vlevel VSS VSS"] \
         [device $sizing MF1 vdrv_follow "AVDD vgate VDRV VSS"] \
         [device $sizing RL1 vdrv_load   "VDRV VSS VSS"] \
-        [device $sizing MC3 vdrv_cap    "VSS VDRV VSS VSS"]]
+        [device $sizing MC3 vdrv_cap    "VSS VDRV VSS VSS"] \
+        [device $sizing MC4 vbn_cap     "VSS IREF VSS VSS"]]
 }
 
 # 15 units, a dummy at each end with its gates at VSS, the reference slot and the bias

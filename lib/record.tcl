@@ -15,7 +15,7 @@ namespace eval record {
     variable required {
         m1 switch cascode keepalive buf_n buf_p drv_n drv_p
         bias_n bias_p vcasc_n vcasc_cap
-        vdrv_level vdrv_follow vdrv_load vdrv_cap
+        vdrv_level vdrv_follow vdrv_load vdrv_cap vbn_cap
     }
     variable corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}
 }

@@ -8,7 +8,8 @@ set devices {
               MB2P buf_p MD1N drv_n MD1P drv_p MD2N drv_n MD2P drv_p}
     dac_ref  {M1 m1 M2 switch M4 cascode}
     dac      {MN1 bias_n MP1 bias_p MP2 bias_p MC1 vcasc_n MC2 vcasc_cap MP3 bias_p
-              MG1 vdrv_follow MG2 vdrv_level MF1 vdrv_follow RL1 vdrv_load MC3 vdrv_cap}
+              MG1 vdrv_follow MG2 vdrv_level MF1 vdrv_follow RL1 vdrv_load MC3 vdrv_cap
+              MC4 vbn_cap}
 }
 
 # the kit devices of a netlist as {INSTANCE {kind K w W l L}}

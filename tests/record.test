@@ -11,7 +11,7 @@ test record-design "the design's record reads with every device" -body {
     list [dict get $sizing kit] [llength [dict keys [dict get $sizing devices]]] \
         [dict get [record::device $sizing m1] kind] [dict get [record::device $sizing m1] nf] \
         [dict keys [dict get $sizing predicted]]
-} -result {sky130A 16 nfet_g5v0d10v5 2 {tt ss_hot ss_cold ff_hot ff_cold sf fs}}
+} -result {sky130A 17 nfet_g5v0d10v5 2 {tt ss_hot ss_cold ff_hot ff_cold sf fs}}
 
 test record-missing-size "a device without a length fails" -body {
     record::read [case record_missing_size.tcl]

@@ -16,3 +16,4 @@ device vdrv_level  nfet_g5v0d10v5 w 1.3  l 5.5 nf 1
 device vdrv_follow nfet_g5v0d10v5 w 3.7  l 0.7 nf 1
 device vdrv_load   res_xhigh_po_0p35 w 0.35 l 27.5 nf 1
 device vdrv_cap    nfet_01v8      w 21   l 9.5 nf 2
+device vbn_cap     nfet_01v8      w 36   l 9.5 nf 4

@@ -16,3 +16,4 @@ device vdrv_level  nfet_g5v0d10v5 w 1  l 5   nf 1
 device vdrv_follow nfet_g5v0d10v5 w 4  l 0.5 nf 1
 device vdrv_load   res_xhigh_po_0p35 w 0.35 l 25 nf 1
 device vdrv_cap    nfet_01v8      w 20 l 10  nf 2
+device vbn_cap     nfet_01v8      w 40 l 10  nf 4
