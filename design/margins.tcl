@@ -11,7 +11,7 @@ bias_fraction     0.25
 
 # Monte Carlo confirmation at every corner, each corner drawing with the seed plus its place in
 # the limits file (from 0): measured over predicted sigma at each corner, and pooled over the
-# corners; the pooled band is the 95% spread of 7 x 40 draws and of the matching fit's 300
+# corners; the pooled band is the 95% spread of 7 x 100 draws and of the matching fit's 300
 # (Sizing of the output stage, "The Monte Carlo check")
 confirm_copies      100
 confirm_band        {0.75 1.3}
@@ -39,3 +39,8 @@ rout_factor        2
 # VCASC, from the length of its diode (um), between M1's headroom and the switch peaks
 vcasc_lengths      {3 4 5 6 8 10}
 oxide_margin_v     0.15
+
+# VBN's kick from the stepping nets: the coupling into VBN that the layout must stay under (fF),
+# and the largest kick at the settling row's instant (LSB)
+vbn_coupling_ff    5
+vbn_kick_lsb       0.1

@@ -26,6 +26,8 @@ namespace eval design {
         rout_factor        1 positive
         vcasc_lengths      * positive
         oxide_margin_v     1 positive
+        vbn_coupling_ff    1 positive
+        vbn_kick_lsb       1 positive
     }
 }
 
@@ -113,6 +115,9 @@ proc design::read {file} {
         if {$last < $first} {
             fail $file "$key runs from $first down to $last"
         }
+    }
+    if {[dict get $result vbn_kick_lsb] >= 0.5} {
+        fail $file "vbn_kick_lsb must lie below the settling band's 1/2 LSB, not '[dict get $result vbn_kick_lsb]'"
     }
     if {[llength [dict get $result cascode_sizes]] < 2} {
         fail $file "cascode_sizes needs at least two sizes, to cap the gate area from their settling"

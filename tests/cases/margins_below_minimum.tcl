@@ -36,3 +36,7 @@ rout_factor        2
 # VCASC, from the length of its diode (um), between M1's headroom and the switch peaks
 vcasc_lengths      {3 4 5 6 8 10}
 oxide_margin_v     0.15
+
+# VBN's kick from the stepping nets
+vbn_coupling_ff    5
+vbn_kick_lsb       0.1
