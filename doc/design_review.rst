@@ -77,8 +77,8 @@ Design review of the first plan
        fails on either side of each corner's band and of the pooled band (tests
        confirmed-upper-edge, confirmed-lower-edge, pooled-band-lower-edge,
        pooled-band-upper-edge). At tt the prediction of 0.700% meets a Monte Carlo sigma of
-       0.690% (test size-prediction-tt), and the corners pooled read 0.961 of the prediction
-       (record of commit cdb1112).
+       0.675% (test size-prediction-tt), and the corners pooled read 0.982 of the prediction
+       (record of commit 894f6c7).
    * - R5
      - An 8/2 cascode settled in 2.3 to 3.0 ns and failed at five corners; with an
        undecoupled VCASC it took 7.3 to 9.3 ns.

@@ -9,9 +9,10 @@ devices that the later steps size. ``make`` runs the sizer before it netlists an
 fresh run does not give the committed record.
 
 Unless a table says otherwise, its figures were printed by ``nascent-sizer size`` on the tree
-of commit cdb1112, which is the run that wrote the committed record. That run gave the same
-sizes and the same figures of the later steps as the run at commit 604c26d; only the matching
-fit and the Monte Carlo check changed. The sign-off figures come from ``signoff run
+of commit 894f6c7, which is the run that wrote the committed record. That commit added the
+VBN decoupling MC4 to the bias. It gave the same sizes and matching fit as the run at commit
+cdb1112, but MC4's mismatch draws come ahead of the Monte Carlo copies, so the copies drew
+other values, and the later steps' settling and switch peaks moved by up to 3 ps and 2 mV. The sign-off figures come from ``signoff run
 signoff/dac.toml`` on commit a0ffc57, whose netlists are the same.
 
 How the sizer runs
@@ -155,13 +156,13 @@ width of 2 um.
 ======= ========== =================== ===================== ======= ========= =============== ===========
 Corner  gm/I (1/V) Predicted sigma (%) Monte Carlo sigma (%) VDS (V) VDSAT (V) VDS - VDSAT (V) Unit / IREF
 ======= ========== =================== ===================== ======= ========= =============== ===========
-tt      4.234      0.700               0.690                 0.516   0.347     0.169           1.0061
-ss_hot  3.261      0.539               0.535                 0.569   0.443     0.126           1.0067
-ss_cold 5.069      0.838               0.780                 0.388   0.285     0.104           1.0084
-ff_hot  3.384      0.559               0.582                 0.677   0.435     0.242           1.0047
-ff_cold 5.273      0.871               0.793                 0.486   0.279     0.207           1.0056
-sf      4.285      0.708               0.659                 0.561   0.345     0.216           1.0041
-fs      4.155      0.687               0.694                 0.468   0.349     0.118           1.0094
+tt      4.234      0.700               0.675                 0.516   0.347     0.169           1.0061
+ss_hot  3.261      0.539               0.589                 0.569   0.443     0.126           1.0067
+ss_cold 5.069      0.838               0.887                 0.388   0.285     0.104           1.0084
+ff_hot  3.384      0.559               0.513                 0.677   0.435     0.242           1.0047
+ff_cold 5.273      0.871               0.826                 0.486   0.279     0.207           1.0056
+sf      4.285      0.708               0.670                 0.561   0.345     0.216           1.0041
+fs      4.155      0.687               0.644                 0.468   0.349     0.118           1.0094
 ======= ========== =================== ===================== ======= ========= =============== ===========
 
 ff_cold has the highest gm/I and predicts 0.871%, just under the target. At that gm/I the
@@ -208,21 +209,23 @@ The run that wrote the record gives these ratios:
 ======= ============================ ===============================
 Corner  Measured over predicted      With the prediction x 0.8
 ======= ============================ ===============================
-tt      0.986                        1.232
-ss_hot  0.993                        1.241
-ss_cold 0.931                        1.163
-ff_hot  1.041                        1.301
-ff_cold 0.910                        1.138
-sf      0.931                        1.163
-fs      1.010                        1.263
-Pooled  0.961                        1.201
+tt      0.964                        1.205
+ss_hot  1.093                        1.366
+ss_cold 1.058                        1.323
+ff_hot  0.918                        1.147
+ff_cold 0.948                        1.185
+sf      0.946                        1.183
+fs      0.937                        1.172
+Pooled  0.982                        1.227
 ======= ============================ ===============================
 
 The last column takes the record's predictions with an A_VT 20% low. The pooled check fails
-there at 1.201 (test avt-low-pooled-fails). ff_hot reads 1.301 and so fails its own band by
-0.001 as well, and the test avt-low-corners-pass, which asks that every corner pass while the
-pool fails, is a listed miss: with these draws the per-corner check catches this case by a
-hair, not by design. The other six corners read 1.14 to 1.26 and pass.
+there at 1.227 (test avt-low-pooled-fails). ss_hot reads 1.366 and ss_cold 1.323, so both fail
+their own band as well, and the test avt-low-corners-pass, which asks that every corner pass
+while the pool fails, is a listed miss: with these draws the per-corner check catches this
+case too, though not by design. The other five corners read 1.15 to 1.21 and pass. With the
+draws of commit cdb1112, before MC4 joined the bias and took its own draws ahead of the
+copies, only ff_hot failed its band, at 1.301.
 
 The Monte Carlo was 40 copies per corner until commit cdb1112. With independent seeds at 40
 copies, ``nascent-sizer size`` on commit cdb1112 with confirm_copies set to 40 and both bands
@@ -380,13 +383,13 @@ finer time step and the output resistance of the unit at AVDD - 0.3 V.
 ======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
 Corner  M1 VDS - VDSAT (V) VBN (V) VCASC (V) VDRV (V) Switch drop (V) Overdrive (V) Settling (ns) Largest pair (V) Where        Rout (Mohm)
 ======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
-tt      0.173              1.231   1.660     1.529    0.030           0.188         0.914         1.675            up xs_m3_vgb 20.5
-ss_hot  0.140              1.243   1.783     1.577    0.046           0.206         0.973         1.720            up xs_m3_vgb 17.9
-ss_cold 0.114              1.265   1.621     1.486    0.022           0.199         0.949         1.629            up xs_m3_vgb 12.1
-ff_hot  0.239              1.187   1.728     1.578    0.047           0.176         0.905         1.716            up xs_m3_vgb 33.3
-ff_cold 0.202              1.214   1.567     1.473    0.022           0.160         0.875         1.615            up xs_m3_vgb 19.3
-sf      0.221              1.178   1.606     1.488    0.039           0.143         0.892         1.622            up xs_m3_vgb 32.2
-fs      0.122              1.285   1.717     1.569    0.024           0.236         0.941         1.729            up xs_m3_vgb 12.8
+tt      0.173              1.231   1.660     1.529    0.030           0.188         0.915         1.673            up xs_m3_vgb 20.5
+ss_hot  0.140              1.243   1.783     1.577    0.046           0.206         0.974         1.718            up xs_m3_vgb 17.9
+ss_cold 0.114              1.265   1.621     1.486    0.022           0.199         0.951         1.627            up xs_m3_vgb 12.1
+ff_hot  0.239              1.187   1.728     1.578    0.047           0.176         0.906         1.714            up xs_m3_vgb 33.3
+ff_cold 0.202              1.214   1.567     1.473    0.022           0.160         0.876         1.614            up xs_m3_vgb 19.3
+sf      0.221              1.178   1.606     1.488    0.039           0.143         0.892         1.620            up xs_m3_vgb 32.2
+fs      0.122              1.285   1.717     1.569    0.024           0.236         0.944         1.727            up xs_m3_vgb 12.8
 ======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
 
 The largest pair at every corner is the gate of the stepping unit's M3 against its body in
