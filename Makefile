@@ -3,9 +3,9 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
-LAYOUT_CELLS := dac_unit dac_ref
+LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist layout signoff test pending clean cosim figures match oxide bench-sizer
+.PHONY: all size netlist layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling
 
 all: netlist layout cosim signoff
 
@@ -27,6 +27,10 @@ match:
 # the oxide bench at every corner on the schematic, worst switch pair against the switch_oxide row
 oxide: netlist
 	tclsh bin/nascent-sizer oxide --work build/oxide
+
+# VBN's kick from a full-scale step at every corner on the schematic, against the margins
+decoupling: netlist
+	tclsh bin/nascent-sizer decoupling --work build/decoupling
 
 # one session per corner against a fresh ngspice -b per analysis, on two cores
 bench-sizer:
@@ -72,6 +76,14 @@ figures: netlist
 	cp $(SNDR_TT)/levels.txt $(FIGURES)/sndr_tt_levels.txt
 	tclsh bin/nascent-sizer loop sndr --levels $(FIGURES)/sndr_tt_levels.txt --plot $(FIGURES)/sndr_tt.png \
 		--title "Output spectrum at tt, dac schematic, from make figures (nascent-sizer loop sndr on the sndr bench's levels)"
+
+# pictures of the drawn column and unit cell in doc/, from the GDS that make layout writes
+PYTHON_EXE ?= python3
+
+pictures: layout
+	mkdir -p $(FIGURES)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac.gds $(FIGURES)/dac_column.png --width 3200
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac_unit.gds $(FIGURES)/dac_unit.png --width 900
 
 pending:
 	@cat signoff/pending

@@ -49,6 +49,16 @@ set switches = ( xu1_m2 xu1_m3 xu2_m2 xu2_m3 xu3_m2 xu3_m3 xu4_m2 xu4_m3 xu5_m2 
 + xdummyb_m2 xdummyb_m3 xref_m2 )
 set pairs = ( vgs vgd vgb vds vdb vsb )
 
+* On the extracted array sign-off rewrites a probe written as in the schematic (xdut.xref.n1
+* becomes xdut.xref_n1), inside a string as well, but it cannot see the names that the loop below
+* builds. The string after its rewrite gives the loop the separator of the netlist in use.
+set probe = "xdut.xref.n1"
+strcmp hierarchical $probe "xdut.xref_n1"
+set sep = "."
+if $hierarchical = 0
+  set sep = "_"
+end
+
 * The running maxima live in the const plot, which every analysis can read. A let of a name that
 * const already holds writes there even from an analysis plot, so the waves get names of their own
 * and new maxima are made while const is the current plot. A condition of if does not expand
@@ -81,18 +91,18 @@ foreach analysis dc up down one_up one_down
 
   * every pair of every switch, as waves in the analysis plot
   foreach cell $cells
-    let wave_{$cell}_m2_vgs = v(xdut.{$cell}.gp) - v(xdut.{$cell}.n1)
-    let wave_{$cell}_m2_vgd = v(xdut.{$cell}.gp) - v(xdut.{$cell}.n2p)
-    let wave_{$cell}_m2_vgb = v(xdut.{$cell}.gp)
-    let wave_{$cell}_m2_vds = v(xdut.{$cell}.n2p) - v(xdut.{$cell}.n1)
-    let wave_{$cell}_m2_vdb = v(xdut.{$cell}.n2p)
-    let wave_{$cell}_m2_vsb = v(xdut.{$cell}.n1)
-    let wave_{$cell}_m3_vgs = v(xdut.{$cell}.gn) - v(xdut.{$cell}.n1)
-    let wave_{$cell}_m3_vgd = v(xdut.{$cell}.gn) - v(xdut.{$cell}.n2n)
-    let wave_{$cell}_m3_vgb = v(xdut.{$cell}.gn)
-    let wave_{$cell}_m3_vds = v(xdut.{$cell}.n2n) - v(xdut.{$cell}.n1)
-    let wave_{$cell}_m3_vdb = v(xdut.{$cell}.n2n)
-    let wave_{$cell}_m3_vsb = v(xdut.{$cell}.n1)
+    let wave_{$cell}_m2_vgs = v(xdut.{$cell}{$sep}gp) - v(xdut.{$cell}{$sep}n1)
+    let wave_{$cell}_m2_vgd = v(xdut.{$cell}{$sep}gp) - v(xdut.{$cell}{$sep}n2p)
+    let wave_{$cell}_m2_vgb = v(xdut.{$cell}{$sep}gp)
+    let wave_{$cell}_m2_vds = v(xdut.{$cell}{$sep}n2p) - v(xdut.{$cell}{$sep}n1)
+    let wave_{$cell}_m2_vdb = v(xdut.{$cell}{$sep}n2p)
+    let wave_{$cell}_m2_vsb = v(xdut.{$cell}{$sep}n1)
+    let wave_{$cell}_m3_vgs = v(xdut.{$cell}{$sep}gn) - v(xdut.{$cell}{$sep}n1)
+    let wave_{$cell}_m3_vgd = v(xdut.{$cell}{$sep}gn) - v(xdut.{$cell}{$sep}n2n)
+    let wave_{$cell}_m3_vgb = v(xdut.{$cell}{$sep}gn)
+    let wave_{$cell}_m3_vds = v(xdut.{$cell}{$sep}n2n) - v(xdut.{$cell}{$sep}n1)
+    let wave_{$cell}_m3_vdb = v(xdut.{$cell}{$sep}n2n)
+    let wave_{$cell}_m3_vsb = v(xdut.{$cell}{$sep}n1)
   end
   let wave_xref_m2_vgs = v(xdut.vdrv) - v(xdut.xref.n1)
   let wave_xref_m2_vgd = v(xdut.vdrv) - v(xdut.xref.n2)

@@ -5,9 +5,15 @@ source [file join [file dirname [info script]] .. lib netlist.tcl]
 namespace eval layout {
     variable grid 0.005
     variable ports {}
+    variable cell ""
+
+    # port and inner-net label positions of every cell drawn in this session:
+    # {CELL {NAME {LAYER X Y}}}
+    variable pins {}
+    variable names {}
 
     # default wire widths (um)
-    variable width {li 0.17 m1 0.23 m2 0.26}
+    variable width {li 0.17 m1 0.23 m2 0.26 m3 0.3 m4 0.3}
 
     # gate types that the generators draw, for finding a device's fingers
     variable gates {nfet pfet mvnfet mvpfet}
@@ -46,6 +52,16 @@ proc layout::path {layer points {size ""}} {
     }
 }
 
+# vertical wire from Y1 to Y2 that ends exactly there, for stubs that stop on a cell's edge
+proc layout::stub {layer x y1 y2 {size ""}} {
+    variable width
+    if {$size eq ""} {
+        set size [dict get $width $layer]
+    }
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
 proc layout::square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -63,19 +79,59 @@ proc layout::via1 {x y {lower v} {upper h}} {
     square via1 $x $y 0.26
 }
 
+# m2 to m3, and m3 to m4, with square pads
+proc layout::via2 {x y} {
+    square m2 $x $y 0.45
+    square m3 $x $y 0.45
+    square via2 $x $y 0.28
+}
+
+proc layout::via3 {x y} {
+    square m3 $x $y 0.5
+    square m4 $x $y 0.5
+    square via3 $x $y 0.32
+}
+
+# m1 to m3 through arrays of via1 and via2 over WIDTH x HEIGHT, for low-resistance joins
+proc layout::via_stack {x y width height} {
+    set half_x [expr {$width / 2.0}]
+    set half_y [expr {$height / 2.0}]
+    foreach layer {m1 m2 m3} {
+        rect $layer [expr {$x - $half_x - 0.1}] [expr {$y - $half_y - 0.1}] \
+            [expr {$x + $half_x + 0.1}] [expr {$y + $half_y + 0.1}]
+    }
+    foreach layer {via1 via2} {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
 # port label on metal, numbered in the schematic's port order
 proc layout::pin {name layer x y} {
     variable ports
+    variable pins
+    variable cell
     if {$name ni $ports} {
         error "$name is not a port of the schematic"
     }
+    dict set pins $cell $name [list $layer [ongrid $x] [ongrid $y]]
     box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     label $name c $layer
     port make [expr {[lsearch $ports $name] + 1}]
 }
 
-proc layout::begin {cell} {
+# label of an inner net, so that the extracted array keeps its schematic name
+proc layout::name {name layer x y} {
+    variable names
+    variable cell
+    dict set names $cell $name [list $layer [ongrid $x] [ongrid $y]]
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $name c $layer
+}
+
+proc layout::begin {name} {
     variable ports
+    variable cell
+    set cell $name
     set ports [dict get $netlist::ports $cell]
     cellname create $cell
     load $cell
@@ -85,13 +141,31 @@ proc layout::begin {cell} {
 }
 
 # writes the GDS into $LAYOUT_OUT (default build/layout)
-proc layout::finish {cell} {
+proc layout::folder {} {
     global env
     set folder build/layout
     if {[info exists env(LAYOUT_OUT)] && $env(LAYOUT_OUT) ne ""} {
         set folder $env(LAYOUT_OUT)
     }
     file mkdir $folder
+    return $folder
+}
+
+# Writes CELL.drawn beside the GDS: the drawn sizes that the hand checks of the
+# extracted view start from, one "key value" per line.
+proc layout::drawn {cell figures} {
+    set path [file join [folder] $cell.drawn]
+    set channel [open $path.tmp w]
+    puts $channel "# $cell, written by layout/$cell.tcl with its GDS; do not edit"
+    dict for {key value} $figures {
+        puts $channel "$key $value"
+    }
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+proc layout::finish {cell} {
+    set folder [folder]
     load $cell
     select top cell
     puts "$cell: [join [lmap value [box values] {format %.3f $value}]] um"
@@ -255,6 +329,33 @@ proc layout::shift {device dx dy} {
         }
     }
     return $device
+}
+
+# bounding box of a drawn cell, in um
+proc layout::bounds {name} {
+    set parent [cellname list self]
+    load $name
+    select top cell
+    set result [lmap value [box values] {ongrid $value}]
+    select clear
+    if {$parent ne ""} {
+        load $parent
+    }
+    return $result
+}
+
+# Draws CELL from the record and writes its GDS, unless a top-level script
+# has sourced this file to draw the cell inside its own session.
+proc layout::main {cell} {
+    variable library
+    if {[info exists library]} {
+        return
+    }
+    run {
+        set sizing [record::read design/sizing.tcl]
+        layout::$cell $sizing
+        layout::finish $cell
+    }
 }
 
 # runs BODY, writes the error and leaves magic with status 1 if it fails

@@ -2,8 +2,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-layout::run {
-    set sizing [record::read design/sizing.tcl]
+proc layout::dac_ref {sizing} {
     layout::begin dac_ref
 
     # clearances between device outlines, and from the devices to the IREF return
@@ -60,11 +59,27 @@ layout::run {
     set cascode_y [dict get $m4 top]
     layout::wire m1 $west $cascode_y [layout::finger $m4 0] $cascode_y
 
-    # ports
-    layout::pin IREF m2 $side_x [expr {($drain_y + $gate_y) / 2.0}]
-    layout::pin VCASC m1 $west $cascode_y
-    layout::pin VDRV m1 $west $switch_y
-    layout::pin VSS m1 [layout::stripe $m1 0] $vss_y
+    # stubs to the edges for the array's buses, VCASC and VDRV through the top and IREF
+    # through the bottom
+    set top_y [layout::outline $m4 north]
+    set bottom_y [layout::outline $m1 south]
+    set vcasc_x [expr {$west + 1.2}]
+    layout::via1 $vcasc_x $cascode_y v v
+    layout::stub m2 $vcasc_x $cascode_y $top_y
+    layout::via1 $west $switch_y v v
+    layout::stub m2 $west $switch_y $top_y
+    layout::stub m2 $side_x $bottom_y $gate_y
 
-    layout::finish dac_ref
+    # inner nets that the oxide bench probes
+    layout::name n1 m2 $n1_x [expr {($n1_low + $n1_high) / 2.0}]
+    layout::name n2 m1 $n2_x [expr {([layout::high $m2] + [layout::low $m4]) / 2.0}]
+
+    # ports
+    set inside 0.1
+    layout::pin IREF m2 $side_x [expr {$bottom_y + $inside}]
+    layout::pin VCASC m2 $vcasc_x [expr {$top_y - $inside}]
+    layout::pin VDRV m2 $west [expr {$top_y - $inside}]
+    layout::pin VSS m1 [layout::stripe $m1 0] $vss_y
 }
+
+layout::main dac_ref

@@ -2,8 +2,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-layout::run {
-    set sizing [record::read design/sizing.tcl]
+proc layout::dac_unit {sizing} {
     layout::begin dac_unit
 
     # clearances between device outlines
@@ -202,20 +201,49 @@ layout::run {
     layout::wire m1 [layout::finger $m2 0] $gp_y [layout::finger $m2 0] [dict get $m2 bottom]
     layout::wire m1 $gn_x $gn_y [layout::finger $m3 0] $gn_y
 
-    # outputs end at the top edge
+    # Stubs to the edges, where the array's buses run: OUTP, OUTN, VCASC and VDRV leave
+    # through the top, and D, VBN, VDDL and VSS through the bottom.
     set top_y [expr {max([layout::outline $m4 north], [layout::outline [dict get $rows MD2 p] north])}]
-    layout::wire m2 $outp_x $output_y $outp_x $top_y
-    layout::wire m2 $outn_x $output_y $outn_x $top_y
+    set bottom_y [layout::outline $m7 south]
+    layout::stub m2 $outp_x $output_y $top_y
+    layout::stub m2 $outn_x $output_y $top_y
 
-    # ports
-    layout::pin D m1 [layout::finger $first 0] [dict get $rows MB1 gate]
-    layout::pin OUTP m2 $outp_x $top_y
-    layout::pin OUTN m2 $outn_x $top_y
-    layout::pin VBN m1 $centre $bias_y
-    layout::pin VCASC m1 $centre $cascode_y
-    layout::pin VDRV m1 $supply_x [lindex $vdrv 0]
-    layout::pin VDDL m1 $supply_x [lindex $vddl 0]
-    layout::pin VSS m1 $rail_x $vss_y
+    set vcasc_x [expr {([layout::finger $m4 0] + [layout::finger $m5 0]) / 2.0}]
+    layout::via1 $vcasc_x $cascode_y v v
+    layout::stub m2 $vcasc_x $cascode_y $top_y
 
-    layout::finish dac_unit
+    layout::via1 $supply_x [lindex $vdrv 1] v v
+    layout::stub m2 $supply_x [lindex $vdrv 1] $top_y
+
+    set d_x [layout::finger $first 0]
+    set d_y [dict get $rows MB1 gate]
+    layout::via1 $d_x $d_y h v
+    layout::stub m2 $d_x $bottom_y $d_y
+
+    layout::stub m2 $vbn_x $bottom_y [dict get $m7 top]
+
+    layout::via1 $supply_x [lindex $vddl 0] v v
+    layout::stub m2 $supply_x $bottom_y [lindex $vddl 0]
+
+    layout::stub m1 $rail_x $bottom_y $vss_y
+
+    # inner nets that the oxide bench probes
+    layout::name n1 m2 $centre [expr {($low_y + $source_y) / 2.0}]
+    layout::name n2p m1 [layout::stripe $m2 0] [expr {([layout::high $m2] + [layout::low $m4]) / 2.0}]
+    layout::name n2n m1 [layout::stripe $m3 1] [expr {([layout::high $m3] + [layout::low $m5]) / 2.0}]
+    layout::name gp m1 [expr {($gp_x + [layout::finger $m2 0]) / 2.0}] $gp_y
+    layout::name gn m1 [expr {($gn_x + [layout::finger $m3 0]) / 2.0}] $gn_y
+
+    # ports, at the stub ends
+    set inside 0.1
+    layout::pin OUTP m2 $outp_x [expr {$top_y - $inside}]
+    layout::pin OUTN m2 $outn_x [expr {$top_y - $inside}]
+    layout::pin VCASC m2 $vcasc_x [expr {$top_y - $inside}]
+    layout::pin VDRV m2 $supply_x [expr {$top_y - $inside}]
+    layout::pin D m2 $d_x [expr {$bottom_y + $inside}]
+    layout::pin VBN m2 $vbn_x [expr {$bottom_y + $inside}]
+    layout::pin VDDL m2 $supply_x [expr {$bottom_y + $inside}]
+    layout::pin VSS m1 $rail_x [expr {$bottom_y + $inside}]
 }
+
+layout::main dac_unit
