@@ -166,10 +166,20 @@ Design review of the second-release plan
        coupling from the D lines a full-scale step at ff_cold is still 0.67 LSB off 2.5 ns
        after the input's midpoint.
      - high
-     - VBN decoupled on chip (4 pF), shielded by VSS, with the D lines crossing it only at
-       right angles.
-     - The settle bench on the extracted array at ff_cold and ss_hot, and the layout check
-       reporting the extracted D-to-VBN capacitance. Neither is written yet.
+     - VBN decoupled on chip by MC4 in the bias, 400 um2 of thin gate (3.09 pF at 10 MHz,
+       4.3 to 4.5 pF at VBN in all), sized so that 5 fF of coupling moves the output by under
+       0.1 LSB at 2.5 ns at every corner ("Sizing of the output stage", VBN decoupling). VBN
+       runs on met3 between two VSS lines under a met4 VSS cover, and each D line crosses it
+       once at a right angle ("Layout of the DAC", Buses).
+     - ``nascent-sizer decoupling`` on the schematic of commit d747bc6: the worst kick is
+       0.082 LSB at ff_cold, and a transient through a 15 fF bench capacitor agrees with the
+       formula within 1% with MC4 and without it (tests second-simulation-with-mc4 and
+       -without-mc4). On the extracted array of commit 82ddb7c the D lines couple 1.270 fF
+       into VBN against 1.546 fF from the drawn crossings (test extracted-d-vbn-coupling),
+       and all the stepping nets 3.86 fF (test extracted-stepping-coupling). The settle bench
+       on the extracted array settles in 1.49 ns at ff_cold and 1.75 ns at ss_hot, the worst
+       corner (``signoff run`` on commit 82ddb7c). The layout check of the next issue will
+       report the coupling as well.
    * - R10
      - An off switch's drain floats up slowly, so a back step taken 20 ns after the forward
        step peaked at 1.73 V against 2.21 V after a long hold, and one cell stepping alone
@@ -179,7 +189,9 @@ Design review of the second-release plan
        starting code, and the oxide bench adds one cell stepping alone.
      - Both benches are written and pass on the schematic at every corner. With the keep-alive
        current the drains no longer float, and cell 1 alone peaks 0.2 to 4 mV above all
-       fifteen (``nascent-sizer oxide``). The runs on the extracted array wait for it.
+       fifteen (``nascent-sizer oxide``). On the extracted array (``signoff run`` on commit
+       82ddb7c) the settle bench reads 1.57 ns at ff_hot and the oxide bench's largest pair
+       is 1.70 V at ff_hot.
 
 Review runs on the schematic of the sized current source
 --------------------------------------------------------
@@ -201,8 +213,9 @@ Review runs on the schematic of the sized current source
      - The keep-alive current of case N3.
      - The oxide bench at every corner, ss_hot and ff_hot included (``nascent-sizer oxide``,
        test oxide-committed): the units' off drains peak at 1.37 V at most, and the
-       largest pair of any switch is 1.72 V at ss_hot and 1.71 V at ff_hot. The extracted
-       array is not drawn yet.
+       largest pair of any switch is 1.72 V at ss_hot and 1.71 V at ff_hot. On the extracted
+       array (``signoff run`` on commit 82ddb7c) the largest pair is 1.71 V at ss_hot and
+       1.70 V at ff_hot, and 1.73 V at fs, the worst corner.
 
 Found while sizing
 ------------------

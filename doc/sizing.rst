@@ -12,8 +12,9 @@ Unless a table says otherwise, its figures were printed by ``nascent-sizer size`
 of commit 894f6c7, which is the run that wrote the committed record. That commit added the
 VBN decoupling MC4 to the bias. It gave the same sizes and matching fit as the run at commit
 cdb1112, but MC4's mismatch draws come ahead of the Monte Carlo copies, so the copies drew
-other values, and the later steps' settling and switch peaks moved by up to 3 ps and 2 mV. The sign-off figures come from ``signoff run
-signoff/dac.toml`` on commit a0ffc57, whose netlists are the same.
+other values, and the later steps' settling and switch peaks moved by up to 3 ps and 2 mV.
+The sign-off figures are those of the extracted array, from ``signoff run signoff/dac.toml``
+on commit 82ddb7c.
 
 How the sizer runs
 ------------------
@@ -93,6 +94,10 @@ settle_target_ns      1.8            settling of the stepping unit, against the 
 rout_factor           2              least rout of a unit over the row's minimum
 vcasc_lengths         3 ... 10       lengths of the 1 um diode that sets VCASC (um)
 oxide_margin_v        0.15           room kept under the switch_oxide row's 1.95 V (V)
+vbn_coupling_ff       5              coupling from the stepping nets into VBN that the layout
+                                     must stay under (fF)
+vbn_kick_lsb          0.1            greatest kick of a full-scale step on the output at the
+                                     settling row's 2.5 ns (LSB)
 ===================== ============== ==========================================================
 
 The sigma target sits below the specification's 1.1% because the 95% bound of a sigma
@@ -424,7 +429,59 @@ vdrv_level   nfet_g5v0d10v5    1      5      1       diode that sets the followe
 vdrv_follow  nfet_g5v0d10v5    4      0.5    1       VDRV follower and its matched diode
 vdrv_load    res_xhigh_po_0p35 0.35   25     1       follower load, 71 squares of xhigh_po
 vdrv_cap     nfet_01v8         20     10     2       VDRV decoupling, 200 um2 of thin gate
+vbn_cap      nfet_01v8         40     10     4       VBN decoupling (MC4), 400 um2 of thin gate
 ============ ================= ====== ====== ======= ===============================================
+
+VBN decoupling
+--------------
+
+VBN is driven only by the reference's 1/gm, and a full-scale step swings the fifteen D lines
+and the cells' switch gates together. Their coupling C_c into VBN lifts it by
+V x C_c / C_total, every unit's current moves by gm x dV, and at code 15 the differential
+output moves by 15 x dI x 1 kohm. In LSB of 2 x 20 uA x 1 kohm that is
+(15/2) x gm/I x V x C_c / C_total, and it decays with R x C_total. The decay is slow, so at
+the settling row's 2.5 ns nearly all of the kick is still there. MC4 (``vbn_cap``) is sized so
+that a coupling of 5 fF, all of it swinging by VDDL, moves the output by less than 0.1 LSB at
+2.5 ns at every corner (margins vbn_coupling_ff and vbn_kick_lsb). It is thin gate because VBN
+stays between 1.18 and 1.29 V, far under the 1.95 V of nfet_01v8, and a thin gate gives
+7.7 fF/um2 against 2.8 for nfet_g5v0d10v5.
+
+``nascent-sizer decoupling`` (``make decoupling``) reads gm/I of M1 from the full-scale
+operating point of the schematic, and R and C at VBN from the admittance of an AC current into
+IREF at 10 MHz. Below about 1 MHz VCASC and VDRV follow VBN through bias_n and hide part of
+its capacitance, so a lower frequency reads the wrong C for a kick that lasts nanoseconds. The
+command fails if the readings at 5 and 20 MHz differ from the one at 10 MHz by more than 5%.
+On the schematic of commit d747bc6 it printed:
+
+======= ============ ============ ======== ========== ========= ========== ================
+Corner  R_vbn (kohm) C_total (pF) tau (ns) gm/I (1/V) Swing (V) Kick (LSB) Least decap (pF)
+======= ============ ============ ======== ========== ========= ========== ================
+tt      12.50        4.420        55.3     4.237      1.80      0.0618     1.296
+ss_hot  16.33        4.380        71.6     3.276      1.60      0.0433     0.460
+ss_cold 10.65        4.545        48.5     5.093      1.60      0.0638     1.354
+ff_hot  15.48        4.316        66.9     3.382      1.95      0.0551     1.020
+ff_cold 9.96         4.443        44.3     5.268      1.95      0.0819     2.234
+sf      12.18        4.373        53.3     4.287      1.80      0.0631     1.368
+fs      13.05        4.479        58.5     4.160      1.80      0.0600     1.199
+======= ============ ============ ======== ========== ========= ========== ================
+
+ff_cold binds, with the highest gm/I, the full 1.95 V swing and the lowest R. There the kick
+asks for 2.23 pF of decap (289 um2 of thin gate), and MC4 gives 3.09 pF. Without MC4 VBN
+holds 1.33 pF, and the same 5 fF would move the output by 0.24 LSB.
+
+The extracted array (tests extracted-d-vbn-coupling and extracted-stepping-coupling, on the
+layout of commit 82ddb7c) couples 1.270 fF from the D lines into VBN, all of it at their 15
+crossings of the VBN bus. The switch gates gp add 2.538 fF (in each cell the gp wire runs 0.35 um
+above M1, beside M1's gate bar), and gn, db and dd 0.05 fF together. That is 3.86 fF, under the
+5 fF budget, so the kick at ff_cold stays under 0.064 LSB. The switch drains add 5.37 fF
+(n2p) and 6.76 fF (n2n), but at a step one rises as the other falls by about as much, and
+they are left out of the budget. The settle bench on the extracted array holds all of these
+and settles in 1.49 (ff_cold) to 1.75 ns (ss_hot).
+
+The test second-simulation-with-mc4 checks the formula against a transient at ff_cold, with a
+15 fF bench capacitor stepping by VDDL into IREF while code 15 is held. The formula gives
+0.2450 LSB and the transient 0.2428 LSB. On a copy of the schematic without MC4
+(second-simulation-without-mc4) they give 0.7119 and 0.7066 LSB.
 
 Headroom
 --------
@@ -443,8 +500,9 @@ driver's kick and leaves the on switch 0.14 to 0.24 V of overdrive.
 Operating points
 ----------------
 
-Printed by ``nascent-sizer hand-calc`` on the schematic of the committed record (commit
-a0ffc57). It runs an ngspice operating point of the whole DAC at full scale (all 15 cells on
+Printed by ``nascent-sizer hand-calc`` on the schematic of the committed record, at commit
+a0ffc57 and again, with the same figures, on the tree of commit 82ddb7c after MC4 joined the
+bias. It runs an ngspice operating point of the whole DAC at full scale (all 15 cells on
 OUTP, 1 kohm per side, ideal 20 uA into IREF) and a second point of the reference slot with
 one unit cell whose OUTP is held at AVDD - 0.3 V, on the plain corner sections. Its sigma
 column takes A_VT from the model's coefficient (8.2 mV um) rather than from a fit. The full
@@ -468,23 +526,41 @@ The supply column is the whole current of the AVDD source in the bench, so it in
 block and its loads draw 336 to 345 uA: 301 to 303 uA of signal, 13 to 18 uA of keep-alive
 current on both sides, and 20 to 25 uA of bias. That leaves room under the 0.4 mA stretch row.
 
-Sign-off benches on the schematic
----------------------------------
+Sign-off benches on the extracted array
+---------------------------------------
 
-The array is not laid out yet, so sign-off holds the schematic to every row. These are the
-figures of ``signoff run signoff/dac.toml`` on commit a0ffc57.
+Sign-off runs every bench on the array as extracted from its layout, with the junction areas
+and the wiring capacitance that the schematic lacks ("Layout of the DAC", Extraction). These
+are the figures of ``signoff run signoff/dac.toml`` on commit 82ddb7c, with the full scale
+and the settling of the schematic beside them from ``signoff sim signoff/dac.toml fullscale
+--schematic`` and ``settle --schematic`` on the same tree.
 
-======= =============== ================ ============= ======================
-Corner  Full scale (uA) Largest pair (V) Settling (ns)  Rout (Mohm)
-======= =============== ================ ============= ======================
-tt      301.73          1.677            0.924         19.24
-ss_hot  301.74          1.717            0.984         18.11
-ss_cold 302.20          1.629            0.959         12.11
-ff_hot  301.44          1.714            0.916         28.20
-ff_cold 301.73          1.614            0.886         13.84
-sf      301.17          1.617            0.906         29.15
-fs      302.67          1.728            0.945         12.36
-======= =============== ================ ============= ======================
+======= ========================= ================ ========================= ===========
+Corner  Full scale (uA)           Largest pair (V) Settling (ns)             Rout (Mohm)
+        extracted (schematic)                      extracted (schematic)
+======= ========================= ================ ========================= ===========
+tt      301.65 (301.73)           1.674            1.567 (0.920)             19.73
+ss_hot  301.57 (301.74)           1.713            1.746 (0.980)             19.45
+ss_cold 301.97 (302.20)           1.650            1.636 (0.954)             13.07
+ff_hot  301.44 (301.44)           1.699            1.567 (0.912)             28.06
+ff_cold 301.73 (301.73)           1.608            1.491 (0.881)             13.91
+sf      301.18 (301.17)           1.616            1.521 (0.899)             28.58
+fs      302.38 (302.67)           1.729            1.616 (0.946)             13.40
+======= ========================= ================ ========================= ===========
+
+Extraction costs 0.6 to 0.8 ns of settling, which is what the sizer's settle target of 1.8 ns
+kept back for it. The cascode drains' junction capacitance and the output buses add to the
+200 fF of each load, and the output pole slows in proportion. The full scale moves by 0.3 uA
+at most, and the largest switch pair by 3 mV. The switches' off drains sit lower on the
+extracted array (0.89 V against 1.08 V at tt at code 0), because the drawn junctions leak
+to the body, and the largest pair is still the driver's kick on cell 1's M3 when cell 1 steps
+alone.
+
+The 40 mismatch samples give a sigma of dev_pct of 0.525% at tt on the extracted array, against
+0.670% on the schematic. The extracted netlist lists its devices in another order, so the same
+seeds draw other mismatch values; with 40 samples a sigma itself spreads by about 11%. The
+sndr bench gives 49.043 to 49.045 dB over the corners and 47.483 dB on its worst sample, against
+47.754 dB on the schematic.
 
 ``benches/oxide.sp`` reads the six terminal pairs of every switch (both switches of every
 unit and dummy, and the replica switch) over the 16 codes in DC and through four steps, each

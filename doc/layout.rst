@@ -1,0 +1,137 @@
+Layout of the DAC
+=================
+
+The DAC is one row of eighteen slots with the bias beside it, all inside one p+ tap ring. Every
+cell is drawn by a Magic Tcl script in ``layout/`` from the sizing record, with the kit's device
+generators for the transistors and the resistor, so a new record gives a new layout with no hand
+edits. ``layout/dac.tcl`` sources the scripts of the unit cell (``dac_unit.tcl``), the reference
+slot (``dac_ref.tcl``) and the bias (``dac_bias.tcl``), draws each once in the same Magic session
+and places them. ``make layout`` writes the GDS of ``dac_unit``, ``dac_ref`` and ``dac`` into
+``build/layout``.
+
+.. figure:: figures/dac_column.png
+   :width: 100%
+
+   The column with the bias at its east end. This picture is a generated file: ``make pictures``
+   draws it with ``layout/picture.py`` (KLayout and the kit's layer colours) from the GDS that
+   ``make layout`` writes, here on the tree of commit 82ddb7c.
+
+The column
+----------
+
+The column runs along x. The reference slot sits in the middle, the even cells run west of it
+and the odd cells east of it, and a dummy ends each side:
+
+======== ======== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ========
+Slot     0        1     2     3     4     5     6     7     8     9     10    11    12    13    14    15    16    17
+======== ======== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ========
+Instance XDUMMYA  XU14  XU12  XU10  XU8   XU6   XU4   XU2   XREF  XU1   XU3   XU5   XU7   XU9   XU11  XU13  XU15  XDUMMYB
+======== ======== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ========
+
+Every slot has the unit's pitch of 16.79 um (the 15.49 um cell and 1.3 um of space), the
+reference slot too, so cells k and k + 1 always sit at the same distance either side of the
+reference. A linear gradient along x then cancels at every even code. The reference cell is
+narrower than a unit and is centred in its slot, with its M1 at the same height as the units'
+M1. The dummies are whole unit cells with their D input and VBN tied to VSS, as in the
+schematic, so both outer units see the same neighbours as the inner ones.
+
+The bias (``dac_bias``: the VCASC and VDRV generators, the three decoupling capacitors MC2, MC3
+and MC4, and the follower's load) sits 3 um beyond the east dummy, where its 67.7 x 29.3 um do
+not stretch the column. It is taller than the unit cells (20.8 um), so the buses over the column
+run above the bias too.
+
+Buses
+-----
+
+Each unit cell brings its nets to its top and bottom edges as straight stubs, and the top level
+extends every stub to its bus. The buses run the length of the column and the bias, so every cell
+sees the same wire.
+
+=========== ============= ========== =================================================================
+Net         Layer         Width (um) Place
+=========== ============= ========== =================================================================
+OUTP        met3          1.5        first row over the cells
+OUTN        met3          1.5        second row over the cells
+VCASC       met3          1.0        third row over the cells
+VDRV        met3          1.0        fourth row over the cells
+VSS         met1 and met3 2.0 each   under the cells, touching the unit cells' bottom guard rings
+VBN (IREF)  met3          0.6        under the VSS bus, between it and a VSS shield, under met4 VSS
+VSS shield  met3          0.6        under VBN
+VDDL        met3          1.0        lowest row
+=========== ============= ========== =================================================================
+
+The two VSS layers are joined by two arrays of via1 and via2 (1.2 x 1.4 um each) in every unit's
+slot, so they share the current along the column. Inside each unit cell both M1 source stripes
+strap to the VSS side of M1's guard ring on met1, and the cell's VSS rail reaches the bus from
+there.
+
+VBN is the quietest and slowest node of the block, so it runs between two met3 VSS lines with a
+met4 VSS cover over all three, tied to them at both ends. The D lines come out of the bottom of
+each cell on met2 and cross the VDDL, VBN and VSS rows at right angles to the pins below the ring.
+Inside the cell the D input enters the buffer in the logic column, 9 um from the M1 gate.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell.
+
+============== ===== ==============================================================
+Port           Layer Place
+============== ===== ==============================================================
+D1 ... D15     met2  the end of each D line, under the guard ring
+OUTP, OUTN     met3  the west end of their buses
+IREF           met3  the west end of the VBN bus
+VDDL           met3  the west end of its bus
+AVDD           met2  over the guard ring, at the bias
+VSS            met1  the strap from the VSS bus to the guard ring, under the reference
+============== ===== ==============================================================
+
+The guard ring is one p+ tap ring, 0.6 um wide on li and met1, around every device of the block.
+It is tied to the VSS bus at one place, by a 1 um met1 strap under the reference slot, which
+carries the VSS label, so no bus current flows round the ring.
+
+The two dummies are alike, so LVS matches them either way round and their inner nets would come
+out of extraction with made-up names. The unit cell labels the nets that the oxide bench probes
+(n1, n2p, n2n, gp, gn), and the top cell labels those of each dummy again (``xdummya_gp`` and so
+on), because labels inside a subcell do not survive the flattening before extraction.
+
+Extraction
+----------
+
+Sign-off extracts the array with capacitance only (``parasitics = "c"``). Its resistance
+extraction works on this block, but it splits VSS into some 22,000 resistors at the contacts of
+every guard ring and tap (473 in each unit cell, 1,800 in the bias and the rest in the ring, the
+buses and their via arrays). One operating point of the array then takes about 30 s instead of
+3 s, and the settle bench at ff_cold had not finished after 30 minutes, which the 40 mismatch
+samples and seven corners of the benches cannot afford in CI. The row
+``release2:rc-extraction`` in ``signoff/pending`` keeps this open. In its place
+``tests/layout_extracted.test`` extracts the array both ways and checks the parts that wire
+resistance bears on:
+
+================================================ ============= ============= ============================
+Figure (tt, full scale)                          With R        Without R     By hand
+================================================ ============= ============= ============================
+Full-scale current                               301.706 uA    301.652 uA
+VSS drop from XU1's sources to XU15's            186.7 uV                    216.7 uV
+================================================ ============= ============= ============================
+
+The hand figure takes met1 and met3 in parallel at the kit's 0.125 and 0.047 ohm/sq (0.0171
+ohm/um for the two 2 um layers), 21.22 uA sinking at each unit's centre and the bias's 23.08 uA
+at the east end, and sums each sink's current over the part of the bus that it crosses between
+XU1 and XU15. The extraction reads 14% less, mostly because the met4 cover over VBN, tied to the
+VSS rows at both ends, runs in parallel with the bus. A bus on met1 alone would read about
+0.79 mV. The drop moves the far cell's current by about 0.1%.
+
+The D lines couple 1.270 fF into VBN in all. The 15 crossings of a 0.26 um met2 line under the
+0.6 um VBN bus give 1.546 fF by hand, from the kit's 86.19 aF/um2 of met3 over met2 and its
+fringe of 69.85 aF/um along the met3 edges and 44.43 aF/um along the met2 edges. The
+extraction is 18% under it because the VSS rows beside VBN take part of the fringe. These are
+the figures that ``tests/layout_extracted.test`` printed on commit 82ddb7c.
+
+Area
+----
+
+Sign-off measures 18,115 um2 for ``dac`` (figure ``dac.area_um2``), against the 30,000 um2 of
+the stretch row core_area. That is more than the 5,000 um2 that the plan expected. The unit cells
+take 17 x 323 um2 and the bias 1,981 um2, and the rest is the bus rows, the half-empty reference
+slot, the space over the column that the taller bias leaves, and the ring's clearance.

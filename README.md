@@ -16,12 +16,14 @@ Two commands, from the repository's root:
 and stops unless the fresh record equals the committed `design/sizing.tcl`
 (`tclsh bin/nascent-sizer size` rewrites it). `make oxide` runs the oxide bench at every
 corner and prints the worst switch pair of each (`tclsh bin/nascent-sizer oxide --netlist F`
-runs it on another netlist). `make netlist`,
+runs it on another netlist). `make decoupling` prints the kick of a full-scale step on VBN at
+every corner against the design's margins. `make netlist`,
 `make layout` and `make cosim` (the modulator's Verilator library for ngspice's d_cosim) build
 the parts alone into `build/`, and `make netlist` sizes first. `make match` runs the matching
 fit of nfet_g5v0d10v5 alone, and `make bench-sizer` times the sizing with one ngspice session
 per corner against a fresh ngspice for every analysis, on two cores. `make figures` redraws the spectrum picture in
-`doc/figures/` from the sndr bench at tt. `make pending` prints the open items of sign-off.
+`doc/figures/` from the sndr bench at tt, and `make pictures` the pictures of the drawn column
+and unit cell (KLayout's Python module, through `$PYTHON_EXE`). `make pending` prints the open items of sign-off.
 
 ## Tools
 
@@ -42,8 +44,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is st
 | `lib/` | the Tcl package: ngspice sessions, the kit's sections, design margins, matching fit, sizer, record reader, netlister, modulator model and proofs, behavioural loop |
 | `rtl/` | Verilog of the look-ahead MASH 1-1 modulator and its loop-unrolled reference |
 | `design/` | the sizer's margins (`margins.tcl`), the devices it does not size and the starting sizes of those it does (`devices.tcl`), and the generated sizing record that schematics and layouts are drawn from |
-| `layout/` | Magic Tcl scripts for each cell |
+| `layout/` | Magic Tcl scripts for each cell and for the array (`dac.tcl`), and `picture.py`, which draws a GDS to a PNG |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | sizing notes, the modulator, the behavioural loop and the design review table |
+| `doc/` | sizing notes, the layout, the modulator, the behavioural loop and the design review table |
 | `tests/` | tcltest suites, our own `cases/`, `fixtures/` taken from elsewhere, planted `faults/` |
