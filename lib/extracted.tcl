@@ -14,15 +14,20 @@ proc extracted::number {text} {
     return -code error "'$text' is not a number"
 }
 
-# Reads FILE: a dict of ports, devices {NAME NODES MODEL}, capacitors and resistors {A B VALUE}.
-proc extracted::read {file} {
+# the lines of FILE, or an error that names it as WHAT
+proc extracted::lines {file what} {
     if {![file readable $file]} {
-        return -code error "extracted netlist $file cannot be read"
+        return -code error "$what $file cannot be read"
     }
     set channel [open $file r]
-    set lines [split [::read $channel] \n]
+    set text [::read $channel]
     close $channel
+    split $text \n
+}
 
+# Reads FILE: a dict of ports, devices {NAME NODES MODEL}, capacitors and resistors {A B VALUE}.
+proc extracted::read {file} {
+    set lines [lines $file "extracted netlist"]
     set ports {}
     set devices {}
     set capacitors {}
@@ -161,12 +166,7 @@ proc extracted::sources {netlist model drain gate} {
 
 # the first value of a line of Magic's technology file that starts with WORDS
 proc extracted::tech_value {techfile words} {
-    if {![file readable $techfile]} {
-        return -code error "technology file $techfile cannot be read"
-    }
-    set channel [open $techfile r]
-    set text [::read $channel]
-    close $channel
+    set text [join [lines $techfile "technology file"] \n]
     set pattern "^\\s*[join [lmap word $words {regsub -all {[][()*.+?^$\\|{}]} $word {\\&}}] {\s+}]\\s+(\\S+)"
     if {![regexp -line -- $pattern $text -> value] || ![string is double -strict $value]} {
         return -code error "technology file $techfile has no '[join $words]' line with a number"
@@ -253,12 +253,7 @@ proc extracted::within {measured estimate tolerance} {
 
 # the drawn sizes that layout/dac.tcl writes beside its GDS
 proc extracted::drawn {file} {
-    if {![file readable $file]} {
-        return -code error "drawn sizes $file cannot be read"
-    }
-    set channel [open $file r]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [lines $file "drawn sizes"]
     set figures {}
     set number 0
     foreach line $lines {
