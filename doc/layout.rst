@@ -109,7 +109,7 @@ samples and seven corners of the benches cannot afford in CI. The row
 resistance bears on:
 
 ================================================ ============= ============= ============================
-Figure (tt, full scale)                          With R        Without R     By hand
+Figure (tt, full scale)                          With R        Without R     Hand calculation
 ================================================ ============= ============= ============================
 Full-scale current                               301.706 uA    301.652 uA
 VSS drop from XU1's sources to XU15's            186.7 uV                    216.7 uV
@@ -118,15 +118,17 @@ VSS drop from XU1's sources to XU15's            186.7 uV                    216
 The hand figure takes met1 and met3 in parallel at the kit's 0.125 and 0.047 ohm/sq (0.0171
 ohm/um for the two 2 um layers), 21.22 uA sinking at each unit's centre and the bias's 23.08 uA
 at the east end, and sums each sink's current over the part of the bus that it crosses between
-XU1 and XU15. The extraction reads 14% less, mostly because the met4 cover over VBN, tied to the
-VSS rows at both ends, runs in parallel with the bus. A bus on met1 alone would read about
-0.79 mV. The drop moves the far cell's current by about 0.1%.
+XU1 and XU15. The extraction reads 14% less. We expect that most of the difference is the met4
+cover over VBN, which is tied to the VSS rows at both ends and so runs in parallel with the bus,
+but no run has separated it. The same calculation for a bus on met1 alone gives 0.79 mV. The
+drop moves the far cell's current by about 0.1%.
 
 The D lines couple 1.270 fF into VBN in all. The 15 crossings of a 0.26 um met2 line under the
-0.6 um VBN bus give 1.546 fF by hand, from the kit's 86.19 aF/um2 of met3 over met2 and its
-fringe of 69.85 aF/um along the met3 edges and 44.43 aF/um along the met2 edges. The
-extraction is 18% under it because the VSS rows beside VBN take part of the fringe. These are
-the figures that ``tests/layout_extracted.test`` printed on commit 82ddb7c.
+0.6 um VBN bus give 1.546 fF in a hand calculation from the kit's 86.19 aF/um2 of met3 over
+met2 and its fringe of 69.85 aF/um along the met3 edges and 44.43 aF/um along the met2 edges.
+The extraction is 18% under it, likely because the VSS rows beside VBN take part of the
+fringe, which the calculation leaves out. These are the figures that
+``tests/layout_extracted.test`` printed on commit 82ddb7c.
 
 Area
 ----

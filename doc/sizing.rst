@@ -549,8 +549,9 @@ fs      302.38 (302.67)           1.729            1.616 (0.946)             13.
 ======= ========================= ================ ========================= ===========
 
 Extraction costs 0.6 to 0.8 ns of settling, which is what the sizer's settle target of 1.8 ns
-kept back for it. The cascode drains' junction capacitance and the output buses add to the
-200 fF of each load, and the output pole slows in proportion. The full scale moves by 0.3 uA
+kept back for it. The extracted netlist puts 90 fF of wiring on OUTP (its bus and the stubs of
+17 cells), and the drawn junctions of the cascode drains add more, all of it beside the 200 fF
+of each load, so the output pole is slower. The full scale moves by 0.3 uA
 at most, and the largest switch pair by 3 mV. The switches' off drains sit lower on the
 extracted array (0.89 V against 1.08 V at tt at code 0), because the drawn junctions leak
 to the body, and the largest pair is still the driver's kick on cell 1's M3 when cell 1 steps

@@ -262,7 +262,7 @@ test extracted-vss-drop "the VSS bus drop from cell 1 to cell 15 at full scale a
     lappend sinks [list 1e9 $bias_current]
     set ohm_per_um [extracted::bus_resistance $tech [list m1 [dict get $drawn vss_m1_width_um] m3 [dict get $drawn vss_m3_width_um]]]
     set hand [extracted::bus_drop $sinks [dict get $centres XU1] [dict get $centres XU15] $ohm_per_um]
-    puts [format "    VSS from cell 1 to cell 15: %.1f uV extracted with wire resistance, %.1f uV by hand (%.4f ohm/um, %.2f uA per cell, %.2f uA of bias)" \
+    puts [format "    VSS from cell 1 to cell 15: %.1f uV extracted with wire resistance, %.1f uV from the hand calculation (%.4f ohm/um, %.2f uA per cell, %.2f uA of bias)" \
         [expr {$drop * 1e6}] [expr {$hand * 1e6}] $ohm_per_um [expr {$cell_current * 1e6}] [expr {$bias_current * 1e6}]]
     extracted::within $drop $hand 0.3
 } -result 1
