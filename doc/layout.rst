@@ -40,6 +40,17 @@ and MC4, and the follower's load) sits 3 um beyond the east dummy, where its 67.
 not stretch the column. It is taller than the unit cells (20.8 um), so the buses over the column
 run above the bias too.
 
+.. figure:: figures/dac_unit.png
+   :width: 40%
+
+   The unit cell, 15.49 x 20.82 um. A generated file, drawn by ``make pictures`` like the column
+   above, on the tree of commit 82ddb7c.
+
+In the unit cell M1 sits at the lower left over its two keep-alive devices, with the switches
+and then the cascodes above it and the logic column (two buffers on VDDL and two drivers on
+VDRV) to the east. OUTP, OUTN, VCASC and VDRV leave the cell as met2 stubs through its top edge,
+and D, VBN and VDDL as met2 stubs and VSS as a met1 rail through its bottom edge.
+
 Buses
 -----
 
