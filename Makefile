@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling
+.PHONY: all size netlist layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
 
 all: netlist layout cosim signoff
 
@@ -31,6 +31,10 @@ oxide: netlist
 # VBN's kick from a full-scale step at every corner on the schematic, against the margins
 decoupling: netlist
 	tclsh bin/nascent-sizer decoupling --work build/decoupling
+
+# the 16 codes on 40 fresh mismatch draws at ss_hot, every operating point held to the rails
+draws: netlist
+	tclsh bin/nascent-sizer draws --corner ss_hot --samples 40 --work build/draws
 
 # one session per corner against a fresh ngspice -b per analysis, on two cores
 bench-sizer:

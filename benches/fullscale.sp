@@ -15,7 +15,10 @@ XDUT DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHI
 
 .control
 set num_threads=1
+set rails_root = "$ROOT"
+set rails_except = ""
 op
+source $ROOT/benches/rails_guard.ngspice
 * every unit's keep-alive current flows on both sides, so it leaves the differential current
 let ioutp_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
 let ioutn_ua = (v(AVDD) - v(OUTN)) / 1k * 1e6

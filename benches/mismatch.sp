@@ -31,7 +31,10 @@ XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL
 
 .control
 set num_threads=1
+set rails_root = "$ROOT"
+set rails_except = "code"
 dc VCODE 0 15 1
+source $ROOT/benches/rails_guard.ngspice
 * current into OUTP; code k adds cell k
 let ioutp = -i(VOUTP)
 let cell1_ua = (ioutp[1] - ioutp[0]) * 1e6

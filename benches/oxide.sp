@@ -38,6 +38,8 @@ XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL
 
 .control
 set num_threads=1
+set rails_root = "$ROOT"
+set rails_except = "code"
 
 * every unit and dummy holds M2 (n2p, gp, n1) and M3 (n2n, gn, n1), the reference slot its
 * replica M2 (n2, VDRV, n1), and every body is VSS
@@ -77,6 +79,7 @@ let vmax_v = 0
 foreach analysis dc up down one_up one_down
   if index = 0
     dc VCODE 0 15 1
+    source $ROOT/benches/rails_guard.ngspice
   else
     let from = from_codes[index]
     let to = to_codes[index]
@@ -86,6 +89,7 @@ foreach analysis dc up down one_up one_down
     * The peak comes about 0.1 ns after the edge. Steps of 1 ps read it at most 4 mV higher (fs)
     * and take three times as long.
     tran 4p 9n 0 4p
+    source $ROOT/benches/rails_guard.ngspice
   end
   set run = $curplot
 

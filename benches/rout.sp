@@ -20,7 +20,10 @@ XDUT DHIGH 0 0 0 0 0 0 0 0 0 0 0 0 0 0 OUTP OUTN IREF AVDD VDDL 0 dac
 
 .control
 set num_threads=1
+set rails_root = "$ROOT"
+set rails_except = ""
 dc VMOVE -5m 5m 5m
+source $ROOT/benches/rails_guard.ngspice
 let ioutp = -i(VOUTP)
 let rout_mohm = (v(OUTP)[2] - v(OUTP)[0]) / (ioutp[2] - ioutp[0]) / 1e6
 let ioutp_ua = ioutp[1] * 1e6

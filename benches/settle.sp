@@ -34,18 +34,22 @@ XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL
 
 .control
 set num_threads=1
+set rails_root = "$ROOT"
+set rails_except = ""
 
 * differential output at codes 0 and 15, and half an endpoint LSB
 alterparam code_from=0
 alterparam code_to=0
 reset
 op
+source $ROOT/benches/rails_guard.ngspice
 let level = v(OUTP) - v(OUTN)
 set level_0 = "$&level"
 alterparam code_from=15
 alterparam code_to=15
 reset
 op
+source $ROOT/benches/rails_guard.ngspice
 let level = v(OUTP) - v(OUTN)
 set level_15 = "$&level"
 let half_lsb = abs(($level_15) - ($level_0)) / 30
@@ -61,6 +65,7 @@ alterparam code_from=0
 alterparam code_to=15
 reset
 tran 2p 10n
+source $ROOT/benches/rails_guard.ngspice
 let index = vector(length(time))
 let error = abs(v(OUTP) - v(OUTN) - ($level_15)) - $half_lsb
 let last = maximum((error gt 0) * index)
@@ -89,6 +94,7 @@ alterparam code_from=15
 alterparam code_to=0
 reset
 tran 2p 10n
+source $ROOT/benches/rails_guard.ngspice
 let index = vector(length(time))
 let error = abs(v(OUTP) - v(OUTN) - ($level_0)) - $half_lsb
 let last = maximum((error gt 0) * index)

@@ -35,20 +35,20 @@ device vbn_cap     nfet_01v8      w 40   l 10   nf 4
 # over predicted sigma, pooled over the corners: 0.982, within 0.88 ... 1.13
 # per corner: gm/I of M1 (1/V), sigma(I)/I predicted and from 100 Monte Carlo copies (%),
 # M1's VDS and VDSAT (V), one unit's current over IREF with OUTP at AVDD - 0.3 V
-predicted tt      gm_id 4.234 sigma_pct 0.700 mc_sigma_pct 0.675 vds 0.516 vdsat 0.347 ratio 1.0061
+predicted tt      gm_id 4.234 sigma_pct 0.700 mc_sigma_pct 0.675 vds 0.515 vdsat 0.347 ratio 1.0061
 predicted ss_hot  gm_id 3.261 sigma_pct 0.539 mc_sigma_pct 0.589 vds 0.569 vdsat 0.443 ratio 1.0067
 predicted ss_cold gm_id 5.069 sigma_pct 0.838 mc_sigma_pct 0.887 vds 0.388 vdsat 0.285 ratio 1.0084
-predicted ff_hot  gm_id 3.384 sigma_pct 0.559 mc_sigma_pct 0.513 vds 0.677 vdsat 0.435 ratio 1.0047
+predicted ff_hot  gm_id 3.383 sigma_pct 0.559 mc_sigma_pct 0.513 vds 0.677 vdsat 0.435 ratio 1.0047
 predicted ff_cold gm_id 5.273 sigma_pct 0.871 mc_sigma_pct 0.826 vds 0.486 vdsat 0.279 ratio 1.0056
-predicted sf      gm_id 4.285 sigma_pct 0.708 mc_sigma_pct 0.670 vds 0.561 vdsat 0.345 ratio 1.0041
-predicted fs      gm_id 4.155 sigma_pct 0.687 mc_sigma_pct 0.644 vds 0.468 vdsat 0.349 ratio 1.0094
+predicted sf      gm_id 4.284 sigma_pct 0.708 mc_sigma_pct 0.670 vds 0.561 vdsat 0.345 ratio 1.0041
+predicted fs      gm_id 4.155 sigma_pct 0.687 mc_sigma_pct 0.644 vds 0.467 vdsat 0.349 ratio 1.0094
 # with the switches, cascode and bias as sized: M1's VDS over VDSAT, VBN, VCASC and VDRV (V), the on
 # switch's drop and overdrive (V), one unit stepping into a fifteenth of the load: settling (ns) and
 # the largest switch pair in DC and through both steps (V), and a unit's rout at AVDD - 0.3 V (Mohm)
 predicted tt      headroom 0.173 vbn 1.231 vcasc 1.660 vdrv 1.529 von 0.030 overdrive 0.188 settle_ns 0.915 vmax_v 1.673 rout_mohm 20.5
 predicted ss_hot  headroom 0.140 vbn 1.243 vcasc 1.783 vdrv 1.577 von 0.046 overdrive 0.206 settle_ns 0.974 vmax_v 1.718 rout_mohm 17.9
-predicted ss_cold headroom 0.114 vbn 1.265 vcasc 1.621 vdrv 1.486 von 0.022 overdrive 0.199 settle_ns 0.951 vmax_v 1.627 rout_mohm 12.1
-predicted ff_hot  headroom 0.239 vbn 1.187 vcasc 1.728 vdrv 1.578 von 0.047 overdrive 0.176 settle_ns 0.906 vmax_v 1.714 rout_mohm 33.3
+predicted ss_cold headroom 0.114 vbn 1.265 vcasc 1.621 vdrv 1.486 von 0.022 overdrive 0.199 settle_ns 0.951 vmax_v 1.627 rout_mohm 12.2
+predicted ff_hot  headroom 0.239 vbn 1.187 vcasc 1.728 vdrv 1.576 von 0.047 overdrive 0.175 settle_ns 0.906 vmax_v 1.713 rout_mohm 33.3
 predicted ff_cold headroom 0.202 vbn 1.214 vcasc 1.567 vdrv 1.473 von 0.022 overdrive 0.160 settle_ns 0.876 vmax_v 1.614 rout_mohm 19.3
-predicted sf      headroom 0.221 vbn 1.178 vcasc 1.606 vdrv 1.488 von 0.039 overdrive 0.143 settle_ns 0.892 vmax_v 1.620 rout_mohm 32.2
-predicted fs      headroom 0.122 vbn 1.285 vcasc 1.717 vdrv 1.569 von 0.024 overdrive 0.236 settle_ns 0.944 vmax_v 1.727 rout_mohm 12.8
+predicted sf      headroom 0.220 vbn 1.178 vcasc 1.606 vdrv 1.488 von 0.040 overdrive 0.144 settle_ns 0.892 vmax_v 1.620 rout_mohm 32.3
+predicted fs      headroom 0.121 vbn 1.285 vcasc 1.717 vdrv 1.567 von 0.024 overdrive 0.234 settle_ns 0.944 vmax_v 1.725 rout_mohm 12.8

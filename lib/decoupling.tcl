@@ -170,7 +170,7 @@ proc decoupling::plateau {readings} {
 proc decoupling::measure {corner cells workdir {with_decap 1}} {
     variable frequencies
     set name [dict get $corner name]
-    set figures [spice::run $workdir [deck $corner $cells $with_decap]]
+    set figures [spice::run $workdir [deck $corner $cells $with_decap] [rails::of $corner]]
     set keys {gm_id}
     if {$with_decap} {
         lappend keys decap_f decap_w decap_l
@@ -252,7 +252,7 @@ proc decoupling::table {limitsfile marginsfile recordfile spicedir workdir {prog
     set fields [record::device [record::read $recordfile] vbn_cap]
     set area [expr {[dict get $fields w] * [dict get $fields l]}]
     set swings [lmap corner $corners {swing $corner}]
-    set text [handcalc::cells $spicedir]
+    set text [handcalc::cells $spicedir][handcalc::nodeset $spicedir]
 
     set rows {}
     foreach corner $corners swing $swings {

@@ -28,6 +28,8 @@ namespace eval design {
         oxide_margin_v     1 positive
         vbn_coupling_ff    1 positive
         vbn_kick_lsb       1 positive
+        nodeset_vdrv_v     1 positive
+        nodeset_vcasc_v    1 positive
     }
 }
 

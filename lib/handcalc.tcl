@@ -1,7 +1,7 @@
 # Operating points behind the hand calculation of the sizing notes
 
 source [file join [file dirname [info script]] spice.tcl]
-source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] rst.tcl]
 
 namespace eval handcalc {
@@ -19,6 +19,15 @@ proc handcalc::cells {spicedir} {
         append text ".include [file normalize $path]\n"
     }
     return $text
+}
+
+# the include of the benches' nodeset that the netlister writes beside the schematics
+proc handcalc::nodeset {spicedir} {
+    set path [file join $spicedir nodeset.spice]
+    if {![file readable $path]} {
+        return -code error "nodeset $path is missing (run nascent-sizer netlist first)"
+    }
+    return ".include [file normalize $path]\n"
 }
 
 # the circuit part of a bench deck: every line after the title and ahead of .control
@@ -41,7 +50,7 @@ proc handcalc::dac_deck {corner spicedir} {
     variable m1
     variable root
     set deck "* hand calculation, full-scale operating point\n"
-    append deck [spice::header $corner] [cells $spicedir]
+    append deck [spice::header $corner] [cells $spicedir] [nodeset $spicedir]
     append deck [bench_circuit [file join $root benches fullscale.sp]]
     append deck {
 .control
@@ -65,9 +74,10 @@ print gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua
     return $deck
 }
 
-# reference slot, bias and one unit with OUTP at AVDD - 0.3 V
-proc handcalc::ratio_circuit {} {
-    return {
+# reference slot, bias and one unit with OUTP at AVDD - 0.3 V, after NODESET, which starts ngspice
+proc handcalc::ratio_circuit {nodeset} {
+    set text $nodeset
+    append text {
 VAVDD AVDD 0 {vdd}
 VVDDL VDDL 0 {vddl}
 VHIGH DHIGH 0 {vddl}
@@ -81,9 +91,9 @@ XBIAS IREF VCASC VDRV AVDD 0 dac_bias
 }
 
 # the mirror ratio of one unit to the reference slot
-proc handcalc::ratio_deck {corner spicedir} {
+proc handcalc::ratio_deck {corner spicedir sizing} {
     set deck "* hand calculation, mirror ratio of one unit to the reference slot\n"
-    append deck [spice::header $corner] [cells $spicedir] [ratio_circuit]
+    append deck [spice::header $corner] [cells $spicedir] [ratio_circuit [netlist::nodeset_line [netlist::levels $sizing] ""]]
     append deck {.control
 set num_threads=1
 op
@@ -111,8 +121,8 @@ proc handcalc::table {limitsfile recordfile spicedir workdir} {
     foreach corner [spice::corners $limitsfile] {
         set name [dict get $corner name]
         puts stderr "hand calculation: $name"
-        set point [spice::run [file join $workdir $name dac] [dac_deck $corner $spicedir]]
-        set ratio [spice::run [file join $workdir $name ratio] [ratio_deck $corner $spicedir]]
+        set point [spice::run [file join $workdir $name dac] [dac_deck $corner $spicedir] [rails::of $corner]]
+        set ratio [spice::run [file join $workdir $name ratio] [ratio_deck $corner $spicedir $sizing] [rails::of $corner]]
         foreach key {gm_id vdsat ifs_ua vbn vcasc vdrv vds_m1 vds_switch off_drain iavdd_ua} {
             if {![dict exists $point $key]} {
                 return -code error "corner $name: the operating point printed no $key"
@@ -138,15 +148,9 @@ proc handcalc::table {limitsfile recordfile spicedir workdir} {
 
 # A bench deck run outside signoff on the schematic: its title line kept, the header and cells added after it.
 proc handcalc::bench {benchfile corner spicedir workdir} {
-    if {![file readable $benchfile]} {
-        return -code error "bench $benchfile cannot be read"
-    }
-    set channel [open $benchfile r]
-    set text [read $channel]
-    close $channel
-    set lines [split $text \n]
+    set lines [split [spice::bench_text $benchfile] \n]
     set deck [lindex $lines 0]\n
-    append deck [spice::header $corner] [cells $spicedir]
+    append deck [spice::header $corner] [cells $spicedir] [nodeset $spicedir]
     append deck [join [lrange $lines 1 end] \n]
     return [spice::run $workdir $deck]
 }

@@ -140,7 +140,7 @@ proc match::sample {corner mismatch seed sizes copies dir {kitfile ""}} {
     set deck "* nascent-sizer match, [dict get $corner name]\n"
     append deck [kit::header $corner $mismatch $seed $kitfile]
     append deck [circuit $sizes $copies]
-    set handle [ngspice::open_session [dict get $corner name] $dir $deck]
+    set handle [ngspice::open_session [dict get $corner name] $dir $deck [rails::of $corner]]
     set code [catch {
         draws [ngspice::ask $handle "op\n[commands $sizes $copies]"] $sizes $copies
     } result options]

@@ -100,16 +100,50 @@ proc netlist::cell {sizing name} {
     return $text
 }
 
-# writes every cell's schematic into DIR, each through a temporary file
+# The benches' starting point for ngspice: VDRV and VCASC at the typical corner's predicted levels.
+# From there the first operating point converges without gmin stepping, which is the path by
+# which ngspice reached the res_xhigh_po model's states at about 300 V.
+proc netlist::nodeset {sizing} {
+    set text "* nodeset, written by bin/nascent-sizer netlist from the sizing record; do not edit\n"
+    append text [nodeset_line [levels $sizing] xdut.]
+}
+
+# the record's predicted VDRV and VCASC at tt
+proc netlist::levels {sizing} {
+    set levels {}
+    foreach net {vdrv vcasc} {
+        if {![dict exists $sizing predicted tt $net]} {
+            return -code error "sizing record has no predicted $net at tt to start ngspice from"
+        }
+        dict set levels $net [dict get $sizing predicted tt $net]
+    }
+    return $levels
+}
+
+# .nodeset of LEVELS ({NET VOLTS ...}), each net under PREFIX
+proc netlist::nodeset_line {levels prefix} {
+    set values {}
+    dict for {net value} $levels {
+        lappend values "v($prefix$net)=$value"
+    }
+    return ".nodeset [join $values]\n"
+}
+
+# writes every cell's schematic and the benches' nodeset into DIR, each through a temporary file
 proc netlist::write {recordfile dir} {
     variable cells
     set sizing [record::read $recordfile]
+    set texts {}
+    foreach name $cells {
+        dict set texts $name.spice [cell $sizing $name]
+    }
+    dict set texts nodeset.spice [nodeset $sizing]
     file mkdir $dir
     set written {}
-    foreach name $cells {
-        set path [file join $dir $name.spice]
+    dict for {name text} $texts {
+        set path [file join $dir $name]
         set channel [open $path.tmp w]
-        puts -nonewline $channel [cell $sizing $name]
+        puts -nonewline $channel $text
         close $channel
         file rename -force $path.tmp $path
         lappend written $path

@@ -1,5 +1,7 @@
 # ngspice sessions kept open over a pipe, one per corner, run side by side
 
+source [file join [file dirname [file normalize [info script]]] rails.tcl]
+
 namespace eval ngspice {
     # pipe: one ngspice -p per session, the models loaded once
     # batch: a fresh ngspice -b for every analysis, for the benchmark
@@ -46,7 +48,8 @@ proc ngspice::fail {handle message} {
 }
 
 # Starts a session NAME in DIR on DECK (a whole deck without .control and .end) and loads it.
-proc ngspice::open_session {name dir deck} {
+# With RAILS ({LOW HIGH}, see rails::guard) every op, dc and tran that a request runs is held to them.
+proc ngspice::open_session {name dir deck {rails {}}} {
     variable mode
     variable sessions
     variable count
@@ -56,7 +59,7 @@ proc ngspice::open_session {name dir deck} {
     set handle session[incr count]
     set log [file join $dir ngspice.log]
     set sessions($handle) [dict create name $name dir $dir deck $deck log $log \
-        channel "" serial 0 lines {} idle 0 asked 0]
+        channel "" serial 0 lines {} idle 0 asked 0 rails $rails]
     close [open $log w]
     set channel [open [file join $dir deck.sp] w]
     puts $channel $deck
@@ -137,6 +140,15 @@ proc ngspice::request {handle commands} {
     }
     incr busy
     dict set sessions($handle) asked 1
+    set files {}
+    set plots {}
+    if {[llength [dict get $sessions($handle) rails]]} {
+        lassign [rails::watched $commands rails] commands files plots
+        # a file left by an earlier request must not stand in for one that this request failed to write
+        foreach file $files {
+            file delete [file join [dict get $sessions($handle) dir] $file]
+        }
+    }
     set code [catch {
         if {$mode eq "batch"} {
             start_batch $handle $commands
@@ -144,7 +156,10 @@ proc ngspice::request {handle commands} {
             send $handle $commands
         }
         if {$cooperative} {
-            yield [list answer $handle]
+            set reply [yield [list answer $handle]]
+            if {[llength $reply]} {
+                return -options [lindex $reply 1] [lindex $reply 0]
+            }
         } else {
             wait $handle
         }
@@ -156,7 +171,14 @@ proc ngspice::request {handle commands} {
     if {$code} {
         return -options $options $message
     }
-    return [answer $handle]
+    set lines [answer $handle]
+    lassign [dict get $sessions($handle) rails] low high
+    foreach file $files plot $plots {
+        if {[catch {rails::guard [file join [dict get $sessions($handle) dir] $file] $low $high {} $plot} message]} {
+            fail $handle $message
+        }
+    }
+    return $lines
 }
 
 proc ngspice::send {handle commands} {
@@ -240,6 +262,10 @@ proc ngspice::poll {handle} {
         if {$mode eq "batch" && [dict get $sessions($handle) done]} {
             return 1
         }
+        set failure [failure [dict get $sessions($handle) lines]]
+        if {$failure ne ""} {
+            fail $handle "ended before it answered, after '$failure'"
+        }
         fail $handle "ended before it answered"
     }
     if {$mode eq "pipe" && [dict get $sessions($handle) done]} {
@@ -305,17 +331,37 @@ proc ngspice::batch {dir deck log} {
     set code [catch {exec ngspice -b $deck >& $log < /dev/null} message]
     cd $here
     set path [file join $dir $log]
+    set lines {}
+    if {[file readable $path]} {
+        set channel [open $path r]
+        set lines [split [read $channel] \n]
+        close $channel
+    }
+    set failure [failure $lines]
     if {$code} {
+        if {$failure ne ""} {
+            set message "$message, after '$failure'"
+        }
         return -code error "ngspice failed in $dir: $message (see $path)"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set failure [failure $lines]
     if {$failure ne ""} {
         return -code error "ngspice reported an error in $dir: $failure (see $path)"
     }
     return $lines
+}
+
+# ngspice::parallel with sessions in batch mode, where each request is a fresh ngspice -b that runs
+# a bench's own control lines, JOBS at a time
+proc ngspice::parallel_batch {tasks jobs} {
+    variable mode
+    set before [list $mode $ngspice::jobs]
+    set mode batch
+    set ngspice::jobs $jobs
+    try {
+        return [parallel $tasks]
+    } finally {
+        lassign $before mode ngspice::jobs
+    }
 }
 
 # Runs TASKS (a dict of name and a command prefix) as coroutines, at most $jobs analyses at a time.
@@ -382,16 +428,18 @@ proc ngspice::pool {next done} {
         set progress 0
         dict for {coroutine entry} $running {
             lassign $entry name state
+            set reply {}
             if {[lindex $state 0] eq "slot"} {
                 set resume [expr {$busy < $jobs}]
             } elseif {[catch {poll [lindex $state 1]} resume options]} {
-                cleanup_tasks [dict keys $running]
-                return -options $options $resume
+                # a session's failure is raised inside its task, which may catch it
+                set reply [list $resume $options]
+                set resume 1
             }
             if {!$resume} {
                 continue
             }
-            if {[catch {$coroutine} next_state options]} {
+            if {[catch {$coroutine $reply} next_state options]} {
                 dict unset running $coroutine
                 cleanup_tasks [dict keys $running]
                 return -options $options $next_state

@@ -95,7 +95,7 @@ proc oxide::corners {limitsfile names} {
 # include lines of the schematic in SPICEDIR, or of NETLIST (flat or hierarchical) if one is given
 proc oxide::cells {spicedir netlist} {
     if {$netlist eq ""} {
-        return [handcalc::cells $spicedir]
+        return [handcalc::cells $spicedir][handcalc::nodeset $spicedir]
     }
     if {![file readable $netlist]} {
         return -code error "netlist $netlist cannot be read"
@@ -106,23 +106,7 @@ proc oxide::cells {spicedir netlist} {
     if {![regexp -nocase -line {^\s*\.subckt\s+dac(\s|$)} $text]} {
         return -code error "netlist $netlist holds no subckt dac"
     }
-    return ".include [file normalize $netlist]\n"
-}
-
-# The bench split into the lines ahead of .control, its title first, and the control lines.
-proc oxide::split_bench {benchfile} {
-    if {![file readable $benchfile]} {
-        return -code error "bench $benchfile cannot be read"
-    }
-    set channel [open $benchfile r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set start [lsearch -regexp $lines {^\s*\.control\s*$}]
-    set end [lsearch -regexp $lines {^\s*\.endc\s*$}]
-    if {$start < 1 || $end < $start} {
-        return -code error "bench $benchfile has no .control ... .endc section after its title"
-    }
-    list [lrange $lines 0 $start-1] [join [lrange $lines $start+1 $end-1] \n]
+    return ".include [file normalize $netlist]\n[handcalc::nodeset $spicedir]"
 }
 
 # The figures of the bench's output. Every line of the form "name = ..." must carry exactly one
@@ -247,7 +231,7 @@ proc oxide::check {limitsfile names cells workdir jobs {benchfile ""} {progress 
         set benchfile [file join $root benches oxide.sp]
     }
     set corners [corners $limitsfile $names]
-    lassign [split_bench $benchfile] circuit commands
+    lassign [spice::split_bench $benchfile] circuit commands
 
     set tasks {}
     foreach corner $corners {
@@ -256,18 +240,7 @@ proc oxide::check {limitsfile names cells workdir jobs {benchfile ""} {progress 
         append deck [spice::header $corner] $cells [join [lrange $circuit 1 end] \n]
         dict set tasks $name [list oxide::run_corner $name $deck $commands [file join $workdir $name] $progress]
     }
-
-    # sessions in batch mode run the deck's own control lines in a fresh ngspice -b
-    set mode $ngspice::mode
-    set slots $ngspice::jobs
-    set ngspice::mode batch
-    set ngspice::jobs $jobs
-    try {
-        set results [ngspice::parallel $tasks]
-    } finally {
-        set ngspice::mode $mode
-        set ngspice::jobs $slots
-    }
+    set results [ngspice::parallel_batch $tasks $jobs]
 
     set rows {}
     foreach corner $corners {

@@ -34,6 +34,8 @@ proc sizer::parametric {devices margins} {
     dict set sizing devices bias_n l "{m1_l}"
     lassign [staged_parameters $sizing] parameters sizing
     dict set sizing parameters $parameters
+    dict set sizing nodeset [netlist::nodeset_line [dict create \
+        vdrv [dict get $margins nodeset_vdrv_v] vcasc [dict get $margins nodeset_vcasc_v]] ""]
     return $sizing
 }
 
@@ -91,7 +93,7 @@ proc sizer::deck {corner margins sizing seed {kitfile ""} {fit 0}} {
     }
     append deck ".param m1_w=4 m1_l=4\n" [dict get $sizing parameters]
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
-    append deck [handcalc::ratio_circuit]
+    append deck [handcalc::ratio_circuit [dict get $sizing nodeset]]
     append deck [copies $sizing [dict get $margins confirm_copies]]
     return $deck
 }
@@ -421,7 +423,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         foreach corner $corners {
             set name [dict get $corner name]
             dict set tasks $name [list ngspice::open_session $name [file join $work $name] [deck $corner $margins $sizing [corner_seed $margins $corners $name] \
-                $kitfile [expr {$name eq $typical}]]]
+                $kitfile [expr {$name eq $typical}]] [rails::of $corner]]
         }
         progress "loading [llength $corners] corners, $ngspice::jobs at a time"
         set sessions [ngspice::parallel $tasks]
@@ -457,7 +459,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         set tasks {}
         foreach corner $corners {
             set name [dict get $corner name]
-            dict set tasks $name [list ngspice::open_session "$name, later steps" [file join $work $name stage] [stage_deck $corner $sizing $kitfile]]
+            dict set tasks $name [list ngspice::open_session "$name, later steps" [file join $work $name stage] [stage_deck $corner $sizing $kitfile] [rails::of $corner]]
         }
         progress "loading [llength $corners] corners for the switches, cascode and bias"
         set stage_sessions [ngspice::parallel $tasks]
@@ -469,7 +471,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
         foreach corner $corners {
             set name [dict get $corner name]
             dict set tasks $name [list ngspice::open_session "$name, check" [file join $work $name check] \
-                [literal_deck $corner $sizing $m1 [dict get $chosen stage sizes] [dict get $margins bias_fraction] $kitfile]]
+                [literal_deck $corner $sizing $m1 [dict get $chosen stage sizes] [dict get $margins bias_fraction] $kitfile] [rails::of $corner]]
         }
         progress "checking the chosen sizes at every corner"
         dict set chosen stage figures [verify [ngspice::parallel $tasks] $margins $limit_figures $m1]

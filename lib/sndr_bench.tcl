@@ -1,7 +1,8 @@
 # sndr bench: the DAC's 16 levels in ngspice, then the behavioural loop
 
 source [file join [file dirname [file normalize [info script]]] loop.tcl]
-source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
 
 namespace eval sndr_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,12 +11,7 @@ namespace eval sndr_bench {
 # deck with the run's includes after its title
 proc sndr_bench::deck {header netlist} {
     variable root
-    set path [file join $root benches sndr_levels.sp]
-    if {[catch {open $path r} channel]} {
-        return -code error "bench deck $path cannot be read: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [spice::bench_text [file join $root benches sndr_levels.sp]] \n]
     set text [lindex $lines 0]\n
     append text ".include \"$header\"\n.include \"$netlist\"\n"
     append text [join [lrange $lines 1 end] \n]
@@ -87,4 +83,83 @@ proc sndr_bench::run {header netlist dir {label ""} {progress {}}} {
         {*}$progress "loop: codes through the 16 levels, spectrum and SNDR"
     }
     loop::run $levels
+}
+
+# One fresh mismatch draw of the 16 codes at CORNER: its _mm section with SEED, then INCLUDES (the
+# cells and the nodeset), in a batch session in DIR. Returns a dict: seed, and levels (uA) and the
+# rails guard's verdict, or failed with the message and outside 1 when the guard refused the point.
+proc sndr_bench::draw {corner seed includes dir} {
+    variable root
+    lassign [spice::split_bench [file join $root benches sndr_levels.sp]] circuit commands
+    set deck [lindex $circuit 0]\n
+    append deck [kit::header $corner 1 $seed] $includes [join [lrange $circuit 1 end] \n]
+    file delete -force [file join $dir levels.data]
+    set name "[dict get $corner name] seed $seed"
+    set code [catch {
+        set handle [ngspice::open_session $name $dir $deck]
+        try {
+            set lines [ngspice::ask $handle $commands]
+        } finally {
+            ngspice::close_session $handle
+        }
+    } message]
+    if {$code} {
+        return [dict create seed $seed failed $message outside [string match "*rails guard: outside:*" $message]]
+    }
+    set verdict [lsearch -inline -glob $lines "rails guard: *"]
+    if {$verdict eq ""} {
+        return [dict create seed $seed failed "the run printed no verdict of the rails guard" outside 0]
+    }
+    if {[catch {read_data [file join $dir levels.data]} levels]} {
+        return [dict create seed $seed failed $levels outside 0]
+    }
+    dict create seed $seed levels $levels rails [string range $verdict [string length "rails guard: "] end]
+}
+
+# FIRST ... FIRST + COUNT - 1 as seeds of fresh draws at CORNER, JOBS at a time, each in its own
+# folder under WORKDIR. Returns one draw's dict per seed, in seed order.
+proc sndr_bench::draws {corner first count includes workdir jobs {progress {}}} {
+    set tasks {}
+    for {set seed $first} {$seed < $first + $count} {incr seed} {
+        dict set tasks $seed [list apply {{corner seed includes dir progress} {
+            set result [sndr_bench::draw $corner $seed $includes $dir]
+            if {[llength $progress]} {
+                {*}$progress "draws: seed $seed [expr {[dict exists $result failed] ? "failed" : "done"}]"
+            }
+            return $result
+        }} $corner $seed $includes [file join $workdir seed$seed] $progress]
+    }
+    set results [ngspice::parallel_batch $tasks $jobs]
+    lmap seed [lsort -integer [dict keys $results]] {dict get $results $seed}
+}
+
+# a table of the draws, the message of each that failed, and the count of those that failed
+proc sndr_bench::draws_report {corner draws} {
+    set rows {}
+    set messages {}
+    set outside 0
+    set failed 0
+    foreach draw $draws {
+        set seed [dict get $draw seed]
+        if {[dict exists $draw failed]} {
+            incr failed
+            incr outside [dict get $draw outside]
+            set guard [expr {[dict get $draw outside] ? "outside" : "failed"}]
+            lappend rows [dict create seed $seed zero "" full "" guard $guard]
+            lappend messages "seed $seed: [dict get $draw failed]"
+        } else {
+            set levels [dict get $draw levels]
+            lappend rows [dict create seed $seed zero [format %.3f [lindex $levels 0]] \
+                full [format %.3f [lindex $levels 15]] guard [string trimright [lindex [dict get $draw rails] 0] :]]
+        }
+    }
+    set table [rst::table {
+        seed  Seed           %s
+        zero  "Code 0 (uA)"  %s
+        full  "Code 15 (uA)" %s
+        guard "Rails guard"  %s
+    } $rows]
+    set summary [format "%s: %d of %d draws outside the rails, %d failed otherwise" \
+        [dict get $corner name] $outside [llength $draws] [expr {$failed - $outside}]]
+    list [join [list $table {*}$messages $summary] \n] $failed
 }

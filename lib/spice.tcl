@@ -4,7 +4,9 @@ package require json
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
-namespace eval spice {}
+namespace eval spice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # the tables of one array (corner or spec) of the limits file, read through Python's tomllib.
 # A file that is not TOML gives one line with the parser's reason and position, never a traceback.
@@ -90,13 +92,48 @@ proc spice::header {corner} {
     kit::header $corner 0
 }
 
-# Runs DECK in DIR with one thread and returns the figures it printed as "name = value".
-proc spice::run {dir deck} {
+# Runs DECK in DIR with one thread and returns the figures it printed as "name = value". With
+# RAILS ({LOW HIGH}, see rails::guard) every op, dc and tran of its control section is held to them.
+proc spice::run {dir deck {rails {}}} {
     file mkdir $dir
+    set files {}
+    set plots {}
+    if {[llength $rails]} {
+        lassign [rails::watched_deck $deck rails] deck files plots
+        foreach file $files {
+            file delete [file join $dir $file]
+        }
+    }
     set channel [open [file join $dir run.sp] w]
     puts $channel $deck
     close $channel
-    ngspice::figures [ngspice::batch $dir run.sp run.log]
+    set figures [ngspice::figures [ngspice::batch $dir run.sp run.log]]
+    foreach file $files plot $plots {
+        rails::guard [file join $dir $file] {*}$rails {} $plot
+    }
+    return $figures
+}
+
+# A bench deck's text with $ROOT standing for the project's folder, as sign-off writes it.
+proc spice::bench_text {path} {
+    variable root
+    if {[catch {open $path r} channel]} {
+        return -code error "bench $path cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    string map [list {$ROOT} $root] $text
+}
+
+# The bench split into the lines ahead of .control, its title first, and the control lines.
+proc spice::split_bench {benchfile} {
+    set lines [split [bench_text $benchfile] \n]
+    set start [lsearch -regexp $lines {^\s*\.control\s*$}]
+    set end [lsearch -regexp $lines {^\s*\.endc\s*$}]
+    if {$start < 1 || $end < $start} {
+        return -code error "bench $benchfile has no .control ... .endc section after its title"
+    }
+    list [lrange $lines 0 $start-1] [join [lrange $lines $start+1 $end-1] \n]
 }
 
 # The figures of a run's log that must hold every one of NAMES; a line that reports an ngspice

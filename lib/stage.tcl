@@ -199,7 +199,7 @@ proc sizer::stage_deck {corner sizing {kitfile ""}} {
     append deck [kit::header $corner 0 "" $kitfile]
     append deck ".param m1_w=4 m1_l=4\n" [dict get $sizing parameters]
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
-    append deck [handcalc::ratio_circuit] [step_circuit]
+    append deck [handcalc::ratio_circuit [dict get $sizing nodeset]] [step_circuit]
     return $deck
 }
 
@@ -477,7 +477,7 @@ proc sizer::literal_deck {corner sizing m1 sizes fraction {kitfile ""}} {
     append deck [kit::header $corner 0 "" $kitfile]
     append deck ".param m1_w=$w m1_l=$l\n"
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
-    append deck [handcalc::ratio_circuit] [step_circuit]
+    append deck [handcalc::ratio_circuit [dict get $sizing nodeset]] [step_circuit]
     return $deck
 }
 

@@ -200,7 +200,7 @@ test command-quiet-ngspice "an ngspice that prints no figures fails" -body {
     set result [decoupling_fails --spice $spicedir --work [file join $work quiet]]
     set ::env(PATH) $path
     set result
-} -match glob -result {1 {nascent-sizer: corner tt: the VBN run printed no gm_id (log */quiet/tt/run.log)}}
+} -match glob -result {1 {nascent-sizer: raw file */quiet/tt/rails0.raw: was not written, so no operating point can be held to the rails}}
 
 test command-other-record "a record whose decap differs from the schematic's fails" -body {
     decoupling_fails --record [case record_other_sizes.tcl] --limits [case decoupling_limits_ff_cold.toml] \
@@ -212,7 +212,7 @@ set measured {}
 # the schematic's own copy without MC4, which the last tests run as well
 set nodecap [file join $work spice_without_mc4]
 file mkdir $nodecap
-foreach name {dac_unit dac_ref} {
+foreach name {dac_unit dac_ref nodeset} {
     file copy -force [file join $spicedir $name.spice] $nodecap
 }
 set channel [open [file join $spicedir dac.spice] r]

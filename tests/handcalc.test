@@ -6,6 +6,7 @@ set limits [file join $::root signoff dac.limits.toml]
 set spicedir [file join $::root build spice]
 set work [makeDirectory handcalc_work]
 exec tclsh [file join $::root bin nascent-sizer] netlist --out $spicedir
+set sizing [record::read [file join $::root design sizing.tcl]]
 
 proc corner {name} {
     spice::corner $::limits $name
@@ -44,7 +45,7 @@ test run-failed-simulation "a deck that ngspice cannot run fails" -body {
 test fullscale-hand-tt "fullscale bench at tt within 1% of 15 x ratio x 20 uA" -body {
     set corner [corner tt]
     set ::fullscale_tt [handcalc::bench [file join $::root benches fullscale.sp] $corner $spicedir [file join $work bench]]
-    set ::ratio_tt [spice::run [file join $work ratio] [handcalc::ratio_deck $corner $spicedir]]
+    set ::ratio_tt [spice::run [file join $work ratio] [handcalc::ratio_deck $corner $spicedir $sizing] [rails::of $corner]]
     set hand [handcalc::hand_full_scale $::ratio_tt]
     set error [expr {abs([dict get $::fullscale_tt ifs_ua] - $hand) / $hand}]
     list [expr {$error < 0.01}] [expr {abs([dict get $::ratio_tt ratio] - 1) < 0.05}]
@@ -73,7 +74,7 @@ test unit-ratio-corners "one unit within 1% of IREF at every corner" -body {
     set outside {}
     foreach corner [spice::corners $limits] {
         set name [dict get $corner name]
-        set ratio [dict get [spice::run [file join $work ratio_$name] [handcalc::ratio_deck $corner $spicedir]] ratio]
+        set ratio [dict get [spice::run [file join $work ratio_$name] [handcalc::ratio_deck $corner $spicedir $sizing] [rails::of $corner]] ratio]
         if {abs($ratio - 1) > 0.01} {
             lappend outside $name [format %.4f $ratio]
         }

@@ -3,6 +3,7 @@
 source [file join $::root lib extracted.tcl]
 source [file join $::root lib handcalc.tcl]
 source [file join $::root lib design.tcl]
+source [file join $::root tests extracted.tcl]
 
 set work [makeDirectory layout_extracted_work]
 set tech [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
@@ -13,46 +14,13 @@ proc case {name} {
     file join $::root tests cases $name
 }
 
-# The layouts and netlists of the committed record, drawn into the test folder, and the array
-# extracted by sign-off with and without wire resistance. Built once, on first use.
+# the array of the committed record, extracted by sign-off with and without wire resistance,
+# built once on first use
 proc built {} {
-    global work
-    if {[info exists ::extracted_views]} {
-        return $::extracted_views
+    if {![info exists ::extracted_views]} {
+        set ::extracted_views [extracted_views $::work {c rc}]
     }
-    set relative [string range $work [string length $::root]+1 end]
-    set magic [list magic -dnull -noconsole -rcfile \
-        [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
-    set here [pwd]
-    cd $::root
-    try {
-        exec tclsh bin/nascent-sizer netlist --out [file join $work spice]
-        foreach cell {dac_unit dac_ref dac} {
-            exec env LAYOUT_OUT=[file join $work layout] {*}$magic layout/$cell.tcl < /dev/null \
-                > [file join $work $cell.magic.log] 2>@1
-        }
-        set views {}
-        foreach parasitics {c rc} {
-            set config [file join $work $parasitics.toml]
-            set channel [open $config w]
-            puts $channel "include = \"signoff/dac.limits.toml\""
-            puts $channel "name = \"layout_extracted_$parasitics\""
-            puts $channel "\n\[library\]"
-            puts $channel "cells = \[\"dac_unit\", \"dac_ref\", \"dac\"\]"
-            puts $channel "layout = \"$relative/layout/{cell}.gds\""
-            puts $channel "schematic = \"$relative/spice/{cell}.spice\""
-            puts $channel "\n\[\[cell\]\]\nname = \"dac\"\nparasitics = \"$parasitics\""
-            close $channel
-            exec signoff extract $config dac 2>@1
-            set copy [file join $work dac_$parasitics.spice]
-            file copy -force [file join build extracted dac.spice] $copy
-            dict set views $parasitics $copy
-        }
-        dict set views drawn [file join $work layout dac.drawn]
-    } finally {
-        cd $here
-    }
-    set ::extracted_views $views
+    return $::extracted_views
 }
 
 # the fullscale bench's circuit on an extracted netlist at tt, with PRINTS after its operating point

@@ -394,9 +394,7 @@ test bench-tt "the sndr bench at tt prints its figures and writes 16 levels" -bo
 test bench-tt-fullscale "code 15's level equals the fullscale bench's current, and code 0's is its negative" -body {
     # a second simulation: benches/fullscale.sp on the same header and cells
     set deck ".title fullscale\n.include \"$header\"\n.include \"$cells\"\n"
-    set channel [open [file join $::root benches fullscale.sp] r]
-    append deck [join [lrange [split [read $channel] \n] 1 end] \n]
-    close $channel
+    append deck [join [lrange [split [spice::bench_text [file join $::root benches fullscale.sp]] \n] 1 end] \n]
     set figures [spice::run [file join $work fullscale_tt] $deck]
     set ifs [dict get $figures ifs_ua]
     set levels [loop::read_levels [file join $work bench_tt levels.txt]]

@@ -26,7 +26,7 @@ proc write_text {path text} {
 proc widened {cell factor} {
     set dir [file join $::work wide_$cell]
     file mkdir $dir
-    file copy -force [file join $::spicedir dac_ref.spice] $dir
+    file copy -force [file join $::spicedir dac_ref.spice] [file join $::spicedir nodeset.spice] $dir
     set unit [read_text [file join $::spicedir dac_unit.spice]]
     regexp {(?n)^XM1 n1 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=} $unit -> w
     set wide [string map [list "w=$w l=" "w=[expr {$w * $factor}] l=" ".subckt dac_unit " ".subckt dac_unit_wide " ".ends dac_unit" ".ends dac_unit_wide"] \

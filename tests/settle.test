@@ -23,7 +23,7 @@ proc settle_read {log} {
 
 # the bench's lines whose first word is one of NAMES, each of them present
 proc settle_bench_lines {names} {
-    set lines [split [settle_text $::bench] \n]
+    set lines [split [spice::bench_text $::bench] \n]
     set result {}
     foreach name $names {
         set found [lsearch -all -inline -regexp $lines "^[string map {. \\.} $name]\\s"]
@@ -36,7 +36,7 @@ proc settle_bench_lines {names} {
 }
 
 proc settle_control {} {
-    set text [settle_text $::bench]
+    set text [spice::bench_text $::bench]
     set start [string first .control $text]
     if {$start < 0} {
         return -code error "settle bench has no .control section"

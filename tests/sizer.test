@@ -402,7 +402,7 @@ test record-figures-second-simulation "the record's tt figures agree with a seco
     netlist::write [file join $::root design sizing.tcl] $spicedir
     set corner [spice::corner $limits tt]
     set point [spice::run [file join $work second_dac] [handcalc::dac_deck $corner $spicedir]]
-    set ratio [spice::run [file join $work second_ratio] [handcalc::ratio_deck $corner $spicedir]]
+    set ratio [spice::run [file join $work second_ratio] [handcalc::ratio_deck $corner $spicedir [record::read [file join $::root design sizing.tcl]]] [rails::of $corner]]
     set record [dict get [record::read [file join $::root design sizing.tcl]] predicted tt]
     list [expr {abs([dict get $ratio ratio] - [dict get $record ratio]) < 2e-4}] \
         [expr {abs([dict get $point gm_id] / [dict get $record gm_id] - 1) < 0.01}] \

@@ -41,3 +41,7 @@ oxide_margin_v     0.15
 # VBN's kick from the stepping nets
 vbn_coupling_ff    5
 vbn_kick_lsb       0.1
+
+# where ngspice starts VDRV and VCASC in the sizer's decks (V), near the levels the bias settles at
+nodeset_vdrv_v     1.5
+nodeset_vcasc_v    1.7

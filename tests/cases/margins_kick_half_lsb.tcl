@@ -44,3 +44,7 @@ oxide_margin_v     0.15
 # and the largest kick at the settling row's instant (LSB)
 vbn_coupling_ff    5
 vbn_kick_lsb       0.5
+
+# where ngspice starts VDRV and VCASC in the sizer's decks (V), near the levels the bias settles at
+nodeset_vdrv_v     1.5
+nodeset_vcasc_v    1.7

@@ -25,6 +25,12 @@ per corner against a fresh ngspice for every analysis, on two cores. `make figur
 `doc/figures/` from the sndr bench at tt, and `make pictures` the pictures of the drawn column
 and unit cell (KLayout's Python module, through `$PYTHON_EXE`). `make pending` prints the open items of sign-off.
 
+Every operating point that the sizer, the commands and the benches read is held to the supply
+rails, because the kit's res_xhigh_po model lets ngspice converge on states at about 300 V.
+`tclsh bin/nascent-sizer rails FILE` checks one ngspice raw file, and `make draws` steps the 16
+codes on 40 fresh mismatch draws at ss_hot and counts those outside the rails
+(`tclsh bin/nascent-sizer draws --help` for other corners and netlists).
+
 ## Tools
 
 The project needs these tools on PATH: tclsh with tcllib, python3 (3.11 or newer), ngspice,
