@@ -93,7 +93,10 @@ XBIAS IREF VCASC VDRV AVDD 0 dac_bias
 # the mirror ratio of one unit to the reference slot
 proc handcalc::ratio_deck {corner spicedir sizing} {
     set deck "* hand calculation, mirror ratio of one unit to the reference slot\n"
-    append deck [spice::header $corner] [cells $spicedir] [ratio_circuit [netlist::nodeset_line [netlist::levels $sizing] ""]]
+    set levels [netlist::levels $sizing]
+    set nodeset [netlist::nodeset_line [dict create IREF [dict get $levels vbn] \
+        VDRV [dict get $levels vdrv] VCASC [dict get $levels vcasc]]]
+    append deck [spice::header $corner] [cells $spicedir] [ratio_circuit $nodeset]
     append deck {.control
 set num_threads=1
 op

@@ -100,18 +100,20 @@ proc netlist::cell {sizing name} {
     return $text
 }
 
-# The benches' starting point for ngspice: VDRV and VCASC at the typical corner's predicted levels.
-# From there the first operating point converges without gmin stepping, which is the path by
-# which ngspice reached the res_xhigh_po model's states at about 300 V.
+# The benches' starting point for ngspice: VBN, VDRV and VCASC at the typical corner's predicted
+# levels. From there ngspice seldom needs gmin stepping, which is the path by which it reached the
+# res_xhigh_po model's states at about 300 V. VBN is the benches' node IREF.
 proc netlist::nodeset {sizing} {
+    set levels [levels $sizing]
     set text "* nodeset, written by bin/nascent-sizer netlist from the sizing record; do not edit\n"
-    append text [nodeset_line [levels $sizing] xdut.]
+    append text [nodeset_line [dict create iref [dict get $levels vbn] \
+        xdut.vdrv [dict get $levels vdrv] xdut.vcasc [dict get $levels vcasc]]]
 }
 
-# the record's predicted VDRV and VCASC at tt
+# the record's predicted VBN, VDRV and VCASC at tt
 proc netlist::levels {sizing} {
     set levels {}
-    foreach net {vdrv vcasc} {
+    foreach net {vbn vdrv vcasc} {
         if {![dict exists $sizing predicted tt $net]} {
             return -code error "sizing record has no predicted $net at tt to start ngspice from"
         }
@@ -120,11 +122,11 @@ proc netlist::levels {sizing} {
     return $levels
 }
 
-# .nodeset of LEVELS ({NET VOLTS ...}), each net under PREFIX
-proc netlist::nodeset_line {levels prefix} {
+# .nodeset of VOLTAGES ({NODE VOLTS ...})
+proc netlist::nodeset_line {voltages} {
     set values {}
-    dict for {net value} $levels {
-        lappend values "v($prefix$net)=$value"
+    dict for {node value} $voltages {
+        lappend values "v($node)=$value"
     }
     return ".nodeset [join $values]\n"
 }

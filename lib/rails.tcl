@@ -192,10 +192,20 @@ proc rails::verdict {result low high} {
     set rails "rails $low V ... $top with $margin V margin"
     set outside [dict get $result outside]
     if {[llength $outside]} {
-        set named [lmap entry [lrange $outside 0 2] {
+        # the farthest reading of each of the first three nodes
+        set named {}
+        set seen {}
+        foreach entry $outside {
             lassign $entry node value point
-            format "%s at %.4g V at point %d" $node $value $point
-        }]
+            if {$node in $seen} {
+                continue
+            }
+            lappend seen $node
+            lappend named [format "%s at %.4g V at point %d" $node $value $point]
+            if {[llength $named] == 3} {
+                break
+            }
+        }
         return [format "outside: %d readings of %d nodes at %d points lie outside the %s and the farthest are %s" \
             [llength $outside] [dict get $result checked] [dict get $result points] $rails [join $named " then "]]
     }

@@ -34,8 +34,10 @@ proc sizer::parametric {devices margins} {
     dict set sizing devices bias_n l "{m1_l}"
     lassign [staged_parameters $sizing] parameters sizing
     dict set sizing parameters $parameters
+    # VBN is left free, because it moves with the candidate M1: started at 1.25 V, a 2.5/3.5 um M1
+    # at ss_cold converged with IREF at 1961 V
     dict set sizing nodeset [netlist::nodeset_line [dict create \
-        vdrv [dict get $margins nodeset_vdrv_v] vcasc [dict get $margins nodeset_vcasc_v]] ""]
+        VDRV [dict get $margins nodeset_vdrv_v] VCASC [dict get $margins nodeset_vcasc_v]]]
     return $sizing
 }
 

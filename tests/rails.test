@@ -371,6 +371,32 @@ test nodeset-nodes-exist "both nodes of the nodeset are nodes of the schematic" 
     set raw [rails::read_raw [file join $work fullscale rails.raw]]
     set names [lmap variable [dict get $raw variables] {lindex $variable 0}]
     list $nodes [lmap node $nodes {expr {$node in $names}}]
-} -result {{v(xdut.vdrv) v(xdut.vcasc)} {1 1}}
+} -result {{v(iref) v(xdut.vdrv) v(xdut.vcasc)} {1 1 1}}
+
+# Every analysis of every bench that sign-off runs, and of the sndr bench's deck, is followed by
+# the guard, so a new bench or analysis without it fails here.
+test benches-guarded "every op, dc and tran of the sign-off benches sources the guard next" -body {
+    set config [read_text [file join $::root signoff dac.toml]]
+    set decks [regexp -all -inline -line {^deck = "([^"]+)"} $config]
+    set decks [concat [lmap {line deck} $decks {set deck}] benches/sndr_levels.sp]
+    set unguarded {}
+    set analyses 0
+    foreach deck $decks {
+        lassign [spice::split_bench [file join $::root $deck]] circuit commands
+        set lines [lsearch -all -inline -not -regexp [split $commands \n] {^\s*(\*|$)}]
+        if {![regexp -line {^set rails_root = "} $commands]} {
+            lappend unguarded "$deck sets no rails_root"
+        }
+        foreach line $lines next [lrange $lines 1 end] {
+            if {[regexp -nocase {^\s*(op|dc|tran)(\s|$)} $line]} {
+                incr analyses
+                if {[string trim $next] ne "source $::root/benches/rails_guard.ngspice"} {
+                    lappend unguarded "$deck: '[string trim $line]'"
+                }
+            }
+        }
+    }
+    list [llength $decks] $analyses $unguarded
+} -result {6 10 {}}
 
 cleanupTests

@@ -40,6 +40,20 @@ test draws-without-nodeset "seed 10 of the schematic without the nodeset is refu
     list $code $line [regexp {rails guard: outside: .* xdut.vdrv at 31\d\.\d V at point 1} $log]
 } -result {1 {ss_hot: 1 of 1 draws outside the rails, 0 failed otherwise} 1}
 
+# the extracted array started on the high state, so the guard reads the extracted netlist's names
+test draws-extracted-forced-high "a draw of the extracted array started at VDRV = 316 V is refused" -body {
+    set forced [file join $work forced]
+    file mkdir $forced
+    set channel [open [file join $forced nodeset.spice] w]
+    puts $channel ".nodeset v(xdut.vdrv)=316"
+    close $channel
+    lassign [draws --samples 1 --seed 1 --spice $forced --netlist [dict get $views c] --work [file join $work forced_run]] code line
+    set channel [open [file join $work forced_run seed1 ngspice.log] r]
+    set log [read $channel]
+    close $channel
+    list $code $line [regexp {rails guard: outside: .* xdut.vdrv at 3\d\d\.?\d* V at point \d+} $log]
+} -result {1 {ss_hot: 1 of 1 draws outside the rails, 0 failed otherwise} 1}
+
 test draws-bad-samples "a count of draws that is not a positive whole number fails" -body {
     draws --samples 0 --spice $spicedir --work [file join $work bad]
 } -result {1 {nascent-sizer: --samples needs a positive whole number, not '0'}}
