@@ -3,7 +3,7 @@ Design review findings
 
 This is the project's own table of the design review of the first plan, with the cases of
 the second review, of the review of the second-release plan, of the review runs on the sized
-current source and those found while sizing.
+current source and on the extracted array, and those found while sizing.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. Where that
 test belongs to a part not built yet, the row names the part and says that the test is not
@@ -84,7 +84,7 @@ Design review of the first plan
        undecoupled VCASC it took 7.3 to 9.3 ns.
      - high
      - The sizer caps the cascode's gate area from the settling of its smallest and largest
-       candidates (11.3 um2 for a target of 1.8 ns, set by ss_hot) and takes 2/0.5 um.
+       candidates (11.1 um2 for a target of 1.8 ns, set by ss_hot) and takes 2/0.5 um.
        VCASC has 400 um2 of thick-oxide gate as decoupling in the dac schematic.
      - In the sizer's own stepping deck an 8/2 um cascode settles in 2.18 ns at ss_hot and
        1.93 ns at fs and is rejected at both (test r5-cascode-rejected). The settle bench, in
@@ -216,6 +216,45 @@ Review runs on the schematic of the sized current source
        largest pair of any switch is 1.72 V at ss_hot and 1.71 V at ff_hot. On the extracted
        array (``signoff run`` on commit 82ddb7c) the largest pair is 1.71 V at ss_hot and
        1.70 V at ff_hot, and 1.73 V at fs, the worst corner.
+
+Review runs on the extracted array
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - At ss_hot, one of 40 draws of the schematic (code 0) and one of 40 of the extracted
+       array (code 13) settled on an operating point with VDRV at 316.6 and 312.9 V, so that
+       code's level read 162 and 90 uA off. The res_xhigh_po model's voltage coefficient
+       turns the VDRV load's resistance negative past about 290 V.
+     - high
+     - Every operating point that we read is held to the rails with 0.1 V of margin, and a
+       run outside fails with the nodes named: the sizer's sessions, ``match``,
+       ``hand-calc`` and ``decoupling`` in Tcl, and the benches fullscale, mismatch, settle,
+       rout, oxide and the sndr bench's levels in ngspice, through
+       ``benches/rails_guard.ngspice``. A ``.nodeset`` starts ngspice at the record's levels
+       of VBN, VDRV and VCASC in every bench, and at the margins' VDRV and VCASC in the
+       sizer's decks, which keeps most points out of the gmin stepping that led to the high
+       state ("Sizing of the output stage", States outside the rails).
+     - A bench forced onto the high state with ``.nodeset v(xdut.vdrv)=316`` at ss_hot fails
+       the guard naming xdut.vdrv (test bench-r12-outside). Nodes just inside and just past
+       the margin at both rails pass and fail (tests check-margin-top and
+       check-margin-bottom), and garbled or missing raw files fail (the reader- tests). With
+       the nodeset, 40 fresh draws of the 16 codes at ss_hot land inside the rails on the
+       schematic and on the extracted array (tests draws-schematic-ss-hot and
+       draws-extracted-ss-hot). Without it our seed 10 puts VDRV at 317 V at code 1 on the
+       schematic and the guard refuses the draw (test draws-without-nodeset). Over seeds 1 to
+       40 at all seven corners (``nascent-sizer draws``), the schematic had 1 of 280 draws
+       outside without the nodeset (commit c81b10f) and none with it (commit 3c1061c), and the
+       extracted array none either way. Seeds 41 to 240 at ss_hot gave one more outside on
+       the schematic without the nodeset (seed 70) and none of 400 with it.
 
 Found while sizing
 ------------------

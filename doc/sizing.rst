@@ -9,10 +9,13 @@ devices that the later steps size. ``make`` runs the sizer before it netlists an
 fresh run does not give the committed record.
 
 Unless a table says otherwise, its figures were printed by ``nascent-sizer size`` on the tree
-of commit 894f6c7, which is the run that wrote the committed record. That commit added the
-VBN decoupling MC4 to the bias. It gave the same sizes and matching fit as the run at commit
-cdb1112, but MC4's mismatch draws come ahead of the Monte Carlo copies, so the copies drew
-other values, and the later steps' settling and switch peaks moved by up to 3 ps and 2 mV.
+of commit c81b10f, whose run gives the committed record. That commit starts ngspice at VDRV
+and VCASC with a ``.nodeset`` in every deck (States outside the rails, below). It chose the
+same sizes and drew the same Monte Carlo copies as the same command on the tree of commit
+24bf7fa, and the converged points moved within ngspice's tolerance: by at most 2 mV in a bias
+level, a switch peak or an overdrive, 1 mV in M1's VDS and 0.1 Mohm in rout. The cascode table
+below had been printed at commit 894f6c7, and the 24bf7fa run already read up to 18 ps more
+for the 8/2 um cascode, with the same cap within 0.2 um2.
 The sign-off figures are those of the extracted array, from ``signoff run signoff/dac.toml``
 on commit 82ddb7c.
 
@@ -98,6 +101,8 @@ vbn_coupling_ff       5              coupling from the stepping nets into VBN th
                                      must stay under (fF)
 vbn_kick_lsb          0.1            greatest kick of a full-scale step on the output at the
                                      settling row's 2.5 ns (LSB)
+nodeset_vdrv_v        1.5            where ngspice starts VDRV in the sizer's decks (V)
+nodeset_vcasc_v       1.7            where ngspice starts VCASC in the sizer's decks (V)
 ===================== ============== ==========================================================
 
 The sigma target sits below the specification's 1.1% because the 95% bound of a sigma
@@ -161,13 +166,13 @@ width of 2 um.
 ======= ========== =================== ===================== ======= ========= =============== ===========
 Corner  gm/I (1/V) Predicted sigma (%) Monte Carlo sigma (%) VDS (V) VDSAT (V) VDS - VDSAT (V) Unit / IREF
 ======= ========== =================== ===================== ======= ========= =============== ===========
-tt      4.234      0.700               0.675                 0.516   0.347     0.169           1.0061
+tt      4.234      0.700               0.675                 0.515   0.347     0.169           1.0061
 ss_hot  3.261      0.539               0.589                 0.569   0.443     0.126           1.0067
 ss_cold 5.069      0.838               0.887                 0.388   0.285     0.104           1.0084
-ff_hot  3.384      0.559               0.513                 0.677   0.435     0.242           1.0047
+ff_hot  3.383      0.559               0.513                 0.677   0.435     0.242           1.0047
 ff_cold 5.273      0.871               0.826                 0.486   0.279     0.207           1.0056
-sf      4.285      0.708               0.670                 0.561   0.345     0.216           1.0041
-fs      4.155      0.687               0.644                 0.468   0.349     0.118           1.0094
+sf      4.284      0.708               0.670                 0.561   0.345     0.216           1.0041
+fs      4.155      0.687               0.644                 0.467   0.349     0.118           1.0094
 ======= ========== =================== ===================== ======= ========= =============== ===========
 
 ff_cold has the highest gm/I and predicts 0.871%, just under the target. At that gm/I the
@@ -315,16 +320,16 @@ smallest cap over the corners holds.
 ======= ======================= ===================== ================================================
 Corner  Settling, 2/0.5 um (ns) Settling, 8/2 um (ns) 8/2 um fails on
 ======= ======================= ===================== ================================================
-tt      0.915                   1.906                 M1 only 0.048 V above VDSAT, settles in 1.906 ns
-ss_hot  0.975                   2.181                 M1 only 0.032 V above VDSAT, settles in 2.181 ns
-ss_cold 0.951                   1.780                 M1 only 0.035 V above VDSAT
-ff_hot  0.905                   2.098                 M1 only 0.068 V above VDSAT, settles in 2.098 ns
-ff_cold 0.874                   1.698                 M1 only 0.060 V above VDSAT
-sf      0.893                   1.884                 M1 only 0.054 V above VDSAT, settles in 1.884 ns
-fs      0.942                   1.928                 M1 only 0.042 V above VDSAT, settles in 1.928 ns
+tt      0.916                   1.916                 M1 only 0.048 V above VDSAT, settles in 1.916 ns
+ss_hot  0.976                   2.199                 M1 only 0.032 V above VDSAT, settles in 2.199 ns
+ss_cold 0.952                   1.785                 M1 only 0.035 V above VDSAT
+ff_hot  0.905                   2.111                 M1 only 0.068 V above VDSAT, settles in 2.111 ns
+ff_cold 0.875                   1.701                 M1 only 0.060 V above VDSAT
+sf      0.893                   1.893                 M1 only 0.054 V above VDSAT, settles in 1.893 ns
+fs      0.945                   1.939                 M1 only 0.042 V above VDSAT, settles in 1.939 ns
 ======= ======================= ===================== ================================================
 
-The cap is 11.26 um2, set by ss_hot at 0.080 ns per um2, which is near the plan's 0.12 ns per
+The cap is 11.10 um2, set by ss_hot at 0.082 ns per um2, which is near the plan's 0.12 ns per
 um2 for the whole array. Under the cap the sizer takes the smallest candidate that keeps M1
 and the cascode 0.1 V above VDSAT, the unit ratio and twice the rout row at every corner. That
 is 2/0.5 um, the kit's least length. The 8/2 um cascode of review case R5 is above the cap and
@@ -357,21 +362,21 @@ lifts their source, and the same peaks.
 VDRV level diode (um) Least slack (V) Binding rule Corner
 ===================== =============== ============ ======
 1/3                   -0.119          drop         ff_hot
-1/4                   -0.036          drop         ff_hot
+1/4                   -0.037          drop         ff_hot
 1/5                   0.002           drop         ff_hot
-1/6                   -0.007          oxide        ff_hot
-1/8                   -0.158          oxide        ff_hot
+1/6                   -0.006          oxide        ff_hot
+1/8                   -0.157          oxide        ff_hot
 ===================== =============== ============ ======
 
 ================ =============== ============ ======
 VCASC diode (um) Least slack (V) Binding rule Corner
 ================ =============== ============ ======
-1/3              -1.000          ratio        ss_hot
-1/4              -1.000          ratio        ss_hot
-1/5              -1.000          ratio        ss_hot
+1/3              -1.000          ratio        tt
+1/4              -1.000          ratio        tt
+1/5              -1.000          ratio        tt
 1/6              0.002           drop         ff_hot
 1/8              -0.077          drop         ff_hot
-1/10             -0.188          drop         ff_hot
+1/10             -0.189          drop         ff_hot
 ================ =============== ============ ======
 
 Both steps keep their starting diodes, 1/5 um for VDRV and 1/6 um for VCASC. The window is
@@ -390,11 +395,11 @@ Corner  M1 VDS - VDSAT (V) VBN (V) VCASC (V) VDRV (V) Switch drop (V) Overdrive 
 ======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
 tt      0.173              1.231   1.660     1.529    0.030           0.188         0.915         1.673            up xs_m3_vgb 20.5
 ss_hot  0.140              1.243   1.783     1.577    0.046           0.206         0.974         1.718            up xs_m3_vgb 17.9
-ss_cold 0.114              1.265   1.621     1.486    0.022           0.199         0.951         1.627            up xs_m3_vgb 12.1
-ff_hot  0.239              1.187   1.728     1.578    0.047           0.176         0.906         1.714            up xs_m3_vgb 33.3
+ss_cold 0.114              1.265   1.621     1.486    0.022           0.199         0.951         1.627            up xs_m3_vgb 12.2
+ff_hot  0.239              1.187   1.728     1.576    0.047           0.175         0.906         1.713            up xs_m3_vgb 33.3
 ff_cold 0.202              1.214   1.567     1.473    0.022           0.160         0.876         1.614            up xs_m3_vgb 19.3
-sf      0.221              1.178   1.606     1.488    0.039           0.143         0.892         1.620            up xs_m3_vgb 32.2
-fs      0.122              1.285   1.717     1.569    0.024           0.236         0.944         1.727            up xs_m3_vgb 12.8
+sf      0.220              1.178   1.606     1.488    0.040           0.144         0.892         1.620            up xs_m3_vgb 32.3
+fs      0.121              1.285   1.717     1.567    0.024           0.234         0.944         1.725            up xs_m3_vgb 12.8
 ======= ================== ======= ========= ======== =============== ============= ============= ================ ============ ===========
 
 The largest pair at every corner is the gate of the stepping unit's M3 against its body in
@@ -525,6 +530,117 @@ The supply column is the whole current of the AVDD source in the bench, so it in
 20 uA of the ideal reference, which the bench draws from AVDD too. Without the reference the
 block and its loads draw 336 to 345 uA: 301 to 303 uA of signal, 13 to 18 uA of keep-alive
 current on both sides, and 20 to 25 uA of bias. That leaves room under the 0.4 mA stretch row.
+
+States outside the rails
+------------------------
+
+The load of the VDRV follower is one res_xhigh_po unit of 0.35 x 25 um. The kit models its
+body with a voltage coefficient that lowers the resistance as the voltage across it grows, and
+past about 290 V the resistance turns negative (214 kohm at 1 V, 6 kohm at 281 V and -23 kohm
+at 301 V at 125 C, review case R12). The bias then has a second solution with VDRV near 317 V,
+which no chip can reach, and ngspice can converge on it at the hot corners. Nothing in a
+bench's figures says so: the level of one code simply reads 100 uA or more off.
+
+Every operating point that we read is therefore held to the supply rails. After each op, dc
+sweep or transient whose DC point is used, the run writes its plot to a raw file, and every
+node voltage of every DC point must lie between -0.1 V and AVDD + 0.1 V. That is every point
+of an op or a sweep and the first point of a transient. A real DC point sits within leakage of
+the rails, while the states seen so far lie at 5 V and above, so the margin of 0.1 V
+(``rails::margin``) is far from both. The scale of a sweep and the benches' stimulus node CODE,
+which runs to 15 V, are left out. A node outside fails the run with the farthest nodes and
+their voltages.
+
+================================================ =====================================================
+Run                                              Guard
+================================================ =====================================================
+sizer sessions and ``nascent-sizer match``       every op, dc and tran of a request, against the
+                                                 corner's vdd (``ngspice::open_session``)
+``nascent-sizer hand-calc`` and ``decoupling``   every op of their decks, the same (``spice::run``)
+benches fullscale, mismatch, settle, rout, oxide the bench sources ``benches/rails_guard.ngspice``
+and the sndr bench's levels                      after each analysis, which runs ``nascent-sizer
+                                                 rails`` on the plot and quits with an error if a
+                                                 node is outside, so sign-off voids the run
+================================================ =====================================================
+
+The benches guard themselves, so the guard holds in sign-off and also where
+``nascent-sizer oxide``, ``loop bench`` and ``draws`` run them. The guard script takes the
+project's folder from sign-off's ``$ROOT``, which our own runners put into a bench's text in
+the same way.
+
+Without help, ngspice's first operating point of the DAC fails plain Newton iteration and
+falls back to gmin stepping, and in a DC sweep of the 16 codes most codes need it again,
+because each code switches a thermometer input at once. Gmin stepping is the path by which
+ngspice reached the high state: on the schematic at ss_hot with seed 10, 11 of the 16 codes
+went through gmin stepping and code 1 ended with VDRV at 317.1 V. A ``.nodeset`` of the three
+bias nodes near their levels lets Newton's method converge from the start, and the same draw
+then needs no gmin stepping at any code and stays inside the rails. The netlister writes
+``nodeset.spice`` beside the schematics with the record's predicted tt levels (VBN 1.231 V,
+VDRV 1.529 V and VCASC 1.660 V; VBN is the benches' node IREF), sign-off includes it in every
+simulation (``[spice] include`` of ``signoff/dac.toml``), and our own runs of the benches
+include it too. Note that ngspice ignores a ``.nodeset`` on a node that does not exist without
+a word, so the test nodeset-nodes-exist reads all three from a bench's operating point.
+
+The sizer's decks start VDRV and VCASC from the margins' ``nodeset_vdrv_v`` and
+``nodeset_vcasc_v`` (1.5 and 1.7 V), because the record does not exist before the sizer has
+run, and leave VBN free, because VBN moves with the candidate M1. A trial run of the sizer
+with VBN started at 1.25 V (not committed) stopped in the M1 search, when the guard found a
+candidate's operating point at ss_cold with IREF at 1961 V. A nodeset far from the solution
+can mislead ngspice as well as help it.
+
+The nodeset does not remove gmin stepping everywhere. Over seeds 1 to 40 at the seven corners
+(4480 code points of each netlist) the draws below counted these gmin steppings in their logs,
+without a nodeset and with VDRV and VCASC alone on commit c81b10f, and with all three on commit
+3c1061c. The remaining ones come at ss_cold and ff_hot, and at ss_hot on the extracted array.
+
+================================= ============ ==================
+Start                             Schematic    Extracted array
+================================= ============ ==================
+no nodeset                        3034         3135
+VDRV and VCASC                    835          771
+VBN, VDRV and VCASC               198          219
+================================= ============ ==================
+
+We chose the nodeset over a short power-up transient because it costs nothing, while a
+transient would have to run at each of the 16 codes of the static benches. A current sink in
+place of the follower's resistor would remove the second state from the design itself, but it
+would re-size and re-draw the bias for a hazard that the nodeset and the guard already hold,
+so the resistor stays.
+
+``nascent-sizer draws`` steps the 16 codes of the sndr bench's deck on fresh mismatch draws of a
+corner's ``_mm`` section, one ngspice run and folder each, and counts the draws that the guard
+refuses. These are its counts for seeds 1 to 40 at every corner, on the schematic and on the
+extracted array of the committed record, without the nodeset (commit c81b10f with a
+``nodeset.spice`` that holds no ``.nodeset`` line, as the benches ran before) and with it
+(commit 3c1061c).
+
+======= ==================== ==================== ==================== ====================
+Corner  Schematic, without   Schematic, with      Extracted, without   Extracted, with
+======= ==================== ==================== ==================== ====================
+tt      0 of 40              0 of 40              0 of 40              0 of 40
+ss_hot  1 of 40 (seed 10)    0 of 40              0 of 40              0 of 40
+ss_cold 0 of 40              0 of 40              0 of 40              0 of 40
+ff_hot  0 of 40              0 of 40              0 of 40              0 of 40
+ff_cold 0 of 40              0 of 40              0 of 40              0 of 40
+sf      0 of 40              0 of 40              0 of 40              0 of 40
+fs      0 of 40              0 of 40              0 of 40              0 of 40
+======= ==================== ==================== ==================== ====================
+
+Seeds 41 to 240 at ss_hot without the nodeset put one more draw of the schematic outside (seed
+70, VDRV at 314.7 V at code 7) and none of the extracted array, and with the nodeset none of
+200 of either netlist landed outside. Our seeds did not bring the extracted array onto the high
+state, though the review's did once in 40. Its guard reads the extracted netlist's own names,
+which the test draws-extracted-forced-high shows on a draw started at VDRV = 316 V.
+
+The nodeset moves every converged point within ngspice's tolerance, so figures can change in
+their last printed digit (the sizer's, above). ``signoff run signoff/dac.toml`` on commit
+3c1061c against the same run on commit 24bf7fa (one machine, the same extracted netlist) moved
+full scale by at most 2.5 nA (ss_hot), rout by 0.038 Mohm (19.452 to 19.490 Mohm at ss_hot),
+settling by 2.3 ps (tt), the largest switch pair by 0.6 mV (sf) and five of the 40 sndr samples
+by 0.018 dB at most. Every row's worst figure reads as before to the digits that these notes
+give (302.38 uA, 0.525%, 13.07 Mohm, 1.746 ns, 1.729 V, 49.043 dB and 47.483 dB), and sndr and
+the spur did not move. The guard read 164 plots in that run's benches (7 of fullscale, 40 of
+mismatch, 35 of oxide, 28 of settle, 7 of rout and 47 of the sndr bench's levels) and refused
+none.
 
 Sign-off benches on the extracted array
 ---------------------------------------
