@@ -640,7 +640,9 @@ by 0.018 dB at most. Every row's worst figure reads as before to the digits that
 give (302.38 uA, 0.525%, 13.07 Mohm, 1.746 ns, 1.729 V, 49.043 dB and 47.483 dB), and sndr and
 the spur did not move. The guard read 164 plots in that run's benches (7 of fullscale, 40 of
 mismatch, 35 of oxide, 28 of settle, 7 of rout and 47 of the sndr bench's levels) and refused
-none.
+none. On the same tree ``nascent-sizer hand-calc`` reads within 1 mV of the table under
+Operating points (VDRV 1 mV lower at ff_cold and sf), and ``nascent-sizer decoupling`` gives the
+table under VBN decoupling unchanged.
 
 Sign-off benches on the extracted array
 ---------------------------------------

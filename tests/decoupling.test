@@ -282,7 +282,7 @@ proc second_simulation {name cells with_decap} {
     set t [decoupling::settle_time $::limits]
     set coupling 15e-15
     set measured [decoupling::measure $corner $cells [file join $::work ${name}_ac] $with_decap]
-    set figures [spice::run [file join $::work ${name}_tran] [kick_deck $corner $cells $coupling 1e-9 $t]]
+    set figures [spice::run [file join $::work ${name}_tran] [kick_deck $corner $cells $coupling 1e-9 $t] [rails::of $corner]]
     foreach key {lsb move_lsb} {
         if {![dict exists $figures $key]} {
             return -code error "the transient printed no $key"

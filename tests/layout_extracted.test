@@ -41,7 +41,7 @@ proc full_scale_point {netlist folder prints} {
         append deck " $name"
     }
     append deck "\n.endc\n.end\n"
-    spice::run [file join $::work $folder] $deck
+    spice::run [file join $::work $folder] $deck [rails::of $corner]
 }
 
 proc inputs {} {

@@ -37,8 +37,8 @@ print drain_before drain_peak
 # drain sits on the OUTN side; the step only adds to it.
 test oxide-probe-sense "the probe reads the off switch's drain before the step" -body {
     set corner [spice::corner $limits tt]
-    set figures [spice::run [file join $work tt] [step_deck $corner]]
-    set point [spice::run [file join $work tt_point] [handcalc::dac_deck $corner $spicedir]]
+    set figures [spice::run [file join $work tt] [step_deck $corner] [rails::of $corner]]
+    set point [spice::run [file join $work tt_point] [handcalc::dac_deck $corner $spicedir] [rails::of $corner]]
     puts [format "    tt: off drain %.3f V before the step, %.3f V in the full-scale point" \
         [dict get $figures drain_before] [dict get $point off_drain]]
     list [expr {abs([dict get $figures drain_before] - [dict get $point off_drain]) < 0.02}] \
@@ -46,7 +46,8 @@ test oxide-probe-sense "the probe reads the off switch's drain before the step" 
 } -result {1 1}
 
 test oxide-probe-ff-hot "the off switch's drain stays under 1.95 V through the step at ff_hot" -body {
-    set figures [spice::run [file join $work ff_hot] [step_deck [spice::corner $limits ff_hot]]]
+    set corner [spice::corner $limits ff_hot]
+    set figures [spice::run [file join $work ff_hot] [step_deck $corner] [rails::of $corner]]
     expr {[dict get $figures drain_peak] <= 1.95 ? "under" : [format "%.2f V" [dict get $figures drain_peak]]}
 } -result under
 

@@ -41,7 +41,7 @@ test rout-ac-tt "the bench's rout at tt is within 2% of the AC impedance of the 
     set dir [file join $work bench_tt]
     handcalc::bench $bench $corner $spicedir $dir
     set figures [rout_read [file join $dir run.log]]
-    set ac [spice::run [file join $work ac_tt] [rout_ac_deck $corner]]
+    set ac [spice::run [file join $work ac_tt] [rout_ac_deck $corner] [rails::of $corner]]
     if {![dict exists $ac rout_ac_mohm]} {
         error "the AC run printed no rout_ac_mohm"
     }

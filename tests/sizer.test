@@ -401,7 +401,7 @@ test record-figures-second-simulation "the record's tt figures agree with a seco
     set spicedir [file join $work spice]
     netlist::write [file join $::root design sizing.tcl] $spicedir
     set corner [spice::corner $limits tt]
-    set point [spice::run [file join $work second_dac] [handcalc::dac_deck $corner $spicedir]]
+    set point [spice::run [file join $work second_dac] [handcalc::dac_deck $corner $spicedir] [rails::of $corner]]
     set ratio [spice::run [file join $work second_ratio] [handcalc::ratio_deck $corner $spicedir [record::read [file join $::root design sizing.tcl]]] [rails::of $corner]]
     set record [dict get [record::read [file join $::root design sizing.tcl]] predicted tt]
     list [expr {abs([dict get $ratio ratio] - [dict get $record ratio]) < 2e-4}] \
@@ -418,7 +418,7 @@ test record-figures-second-simulation "the record's tt figures agree with a seco
 test record-bias-ss-hot "the record's ss_hot bias nodes and M1 headroom agree with the netlist of the record" -body {
     set spicedir [file join $work spice]
     set corner [spice::corner $limits ss_hot]
-    set point [spice::run [file join $work second_dac_ss_hot] [handcalc::dac_deck $corner $spicedir]]
+    set point [spice::run [file join $work second_dac_ss_hot] [handcalc::dac_deck $corner $spicedir] [rails::of $corner]]
     set record [dict get [record::read [file join $::root design sizing.tcl]] predicted ss_hot]
     puts [format "    ss_hot: VCASC %.4f V in the record, %.4f V in the whole DAC" [dict get $record vcasc] [dict get $point vcasc]]
     list [expr {abs([dict get $point vcasc] - [dict get $record vcasc]) < 0.003}] \
