@@ -144,10 +144,7 @@ proc ngspice::request {handle commands} {
     set plots {}
     if {[llength [dict get $sessions($handle) rails]]} {
         lassign [rails::watched $commands rails] commands files plots
-        # a file left by an earlier request must not stand in for one that this request failed to write
-        foreach file $files {
-            file delete [file join [dict get $sessions($handle) dir] $file]
-        }
+        rails::clear [dict get $sessions($handle) dir] $files
     }
     set code [catch {
         if {$mode eq "batch"} {
@@ -172,11 +169,8 @@ proc ngspice::request {handle commands} {
         return -options $options $message
     }
     set lines [answer $handle]
-    lassign [dict get $sessions($handle) rails] low high
-    foreach file $files plot $plots {
-        if {[catch {rails::guard [file join [dict get $sessions($handle) dir] $file] $low $high {} $plot} message]} {
-            fail $handle $message
-        }
+    if {[catch {rails::judge [dict get $sessions($handle) dir] $files $plots [dict get $sessions($handle) rails]} message]} {
+        fail $handle $message
     }
     return $lines
 }

@@ -236,8 +236,7 @@ proc oxide::check {limitsfile names cells workdir jobs {benchfile ""} {progress 
     set tasks {}
     foreach corner $corners {
         set name [dict get $corner name]
-        set deck [lindex $circuit 0]\n
-        append deck [spice::header $corner] $cells [join [lrange $circuit 1 end] \n]
+        set deck [spice::bench_deck $circuit [spice::header $corner] $cells]
         dict set tasks $name [list oxide::run_corner $name $deck $commands [file join $workdir $name] $progress]
     }
     set results [ngspice::parallel_batch $tasks $jobs]

@@ -264,6 +264,23 @@ proc rails::watched_deck {deck prefix} {
     list "[string range $deck 0 $start-1]$control[string range $deck $end end]" $files $made
 }
 
+# Removes FILES from DIR ahead of a run, so that a file left by an earlier run cannot stand in
+# for one that this run failed to write.
+proc rails::clear {dir files} {
+    foreach file $files {
+        file delete [file join $dir $file]
+    }
+}
+
+# Guards each of FILES in DIR, which must hold the plot of the same place in PLOTS, against
+# RAILS ({LOW HIGH}).
+proc rails::judge {dir files plots rails} {
+    lassign $rails low high
+    foreach file $files plot $plots {
+        guard [file join $dir $file] $low $high {} $plot
+    }
+}
+
 # the rails of a corner of the limits file: ground and its vdd
 proc rails::of {corner} {
     list 0 [dict get $corner vdd]

@@ -91,8 +91,7 @@ proc sndr_bench::run {header netlist dir {label ""} {progress {}}} {
 proc sndr_bench::draw {corner seed includes dir} {
     variable root
     lassign [spice::split_bench [file join $root benches sndr_levels.sp]] circuit commands
-    set deck [lindex $circuit 0]\n
-    append deck [kit::header $corner 1 $seed] $includes [join [lrange $circuit 1 end] \n]
+    set deck [spice::bench_deck $circuit [kit::header $corner 1 $seed] $includes]
     file delete -force [file join $dir levels.data]
     set name "[dict get $corner name] seed $seed"
     set code [catch {

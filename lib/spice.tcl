@@ -100,17 +100,13 @@ proc spice::run {dir deck {rails {}}} {
     set plots {}
     if {[llength $rails]} {
         lassign [rails::watched_deck $deck rails] deck files plots
-        foreach file $files {
-            file delete [file join $dir $file]
-        }
+        rails::clear $dir $files
     }
     set channel [open [file join $dir run.sp] w]
     puts $channel $deck
     close $channel
     set figures [ngspice::figures [ngspice::batch $dir run.sp run.log]]
-    foreach file $files plot $plots {
-        rails::guard [file join $dir $file] {*}$rails {} $plot
-    }
+    rails::judge $dir $files $plots $rails
     return $figures
 }
 
@@ -134,6 +130,12 @@ proc spice::split_bench {benchfile} {
         return -code error "bench $benchfile has no .control ... .endc section after its title"
     }
     list [lrange $lines 0 $start-1] [join [lrange $lines $start+1 $end-1] \n]
+}
+
+# The lines ahead of a bench's .control (see split_bench) with HEADER and INCLUDES put in after its
+# title, as sign-off writes a bench's deck.
+proc spice::bench_deck {circuit header includes} {
+    string cat [lindex $circuit 0] \n $header $includes [join [lrange $circuit 1 end] \n]
 }
 
 # The figures of a run's log that must hold every one of NAMES; a line that reports an ngspice
