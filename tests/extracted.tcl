@@ -1,9 +1,12 @@
 # The dac drawn from the committed record and extracted by sign-off, for the test files that need it
 
 # Draws the layouts and netlists of the committed record into WORK and extracts the array once for
-# each of PARASITICS ("c" or "rc"). Returns a dict of each parasitics' netlist copy in WORK, and
-# drawn, the column's drawn sizes.
+# each of PARASITICS ("c" or "rc"). Returns a dict of each parasitics' netlist copy in WORK, drawn,
+# the column's drawn sizes, and spice, the folder of the schematic netlists.
 proc extracted_views {work parasitics} {
+    if {[string first $::root/ $work] != 0} {
+        error "extracted views are built under the project, and $work is not"
+    }
     set relative [string range $work [string length $::root]+1 end]
     set magic [list magic -dnull -noconsole -rcfile \
         [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
@@ -33,8 +36,55 @@ proc extracted_views {work parasitics} {
             dict set views $kind $copy
         }
         dict set views drawn [file join $work layout dac.drawn]
+        dict set views spice [file join $work spice]
     } finally {
         cd $here
     }
     return $views
+}
+
+# The suite's views, which tests/all.tcl builds once, before the files that declare "# needs: extracted",
+# under its build folder (NASCENT_TESTS_BUILD, default build/tests). Returns the same dict as
+# extracted_views, and fails when they are not built or lack one of PARASITICS.
+proc suite_views {parasitics} {
+    set build [file join $::root build tests]
+    if {[info exists ::env(NASCENT_TESTS_BUILD)]} {
+        set build $::env(NASCENT_TESTS_BUILD)
+    }
+    set file [file join $build shared extracted views.tcl]
+    if {![file exists $file]} {
+        error "the suite's extracted views are not built: $file is missing (tests/all.tcl builds them\
+            before the files that need them)"
+    }
+    set channel [open $file r]
+    set views [read $channel]
+    close $channel
+    foreach kind [list {*}$parasitics drawn spice] {
+        if {![dict exists $views $kind] || ![file exists [dict get $views $kind]]} {
+            error "the suite's extracted views in $file lack '$kind'"
+        }
+    }
+    return $views
+}
+
+# tclsh tests/extracted.tcl FOLDER PARASITICS ...: builds the views into FOLDER (emptied first) and
+# writes their dict to FOLDER/views.tcl last, so a run that fails leaves no views.tcl
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set ::root [file dirname [file dirname [file normalize [info script]]]]
+    if {[llength $::argv] < 2} {
+        puts stderr "usage: tclsh tests/extracted.tcl FOLDER c|rc ..."
+        exit 2
+    }
+    set folder [file normalize [lindex $::argv 0]]
+    file delete -force $folder
+    file mkdir $folder
+    if {[catch {extracted_views $folder [lrange $::argv 1 end]} views]} {
+        puts stderr "tests/extracted.tcl: $views"
+        exit 1
+    }
+    set channel [open [file join $folder views.tcl.part] w]
+    puts $channel $views
+    close $channel
+    file rename -force [file join $folder views.tcl.part] [file join $folder views.tcl]
+    puts "extracted views in $folder: [dict keys $views]"
 }

@@ -3,8 +3,8 @@
 source [file join $::root lib handcalc.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
-set spicedir [file join $::root build spice]
 set work [makeDirectory handcalc_work]
+set spicedir [file join $work spice]
 exec tclsh [file join $::root bin nascent-sizer] netlist --out $spicedir
 set sizing [record::read [file join $::root design sizing.tcl]]
 

@@ -1,4 +1,5 @@
 # Hand checks of the DAC's extracted view, and the reader behind them
+# needs: extracted
 
 source [file join $::root lib extracted.tcl]
 source [file join $::root lib handcalc.tcl]
@@ -15,12 +16,9 @@ proc case {name} {
 }
 
 # the array of the committed record, extracted by sign-off with and without wire resistance,
-# built once on first use
+# built once for the whole suite by tests/all.tcl
 proc built {} {
-    if {![info exists ::extracted_views]} {
-        set ::extracted_views [extracted_views $::work {c rc}]
-    }
-    return $::extracted_views
+    suite_views {c rc}
 }
 
 # the fullscale bench's circuit on an extracted netlist at tt, with PRINTS after its operating point

@@ -3,8 +3,8 @@
 source [file join $::root lib handcalc.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
-set spicedir [file join $::root build spice]
 set work [makeDirectory oxide_probe_work]
+set spicedir [file join $work spice]
 exec tclsh [file join $::root bin nascent-sizer] netlist --out $spicedir
 
 # every input stepped from 0 to VDDL at 20 ns, after 20 ns with OUTP switched off

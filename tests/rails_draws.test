@@ -1,11 +1,12 @@
 # The 16 codes on 40 fresh mismatch draws at ss_hot, each operating point held to the rails (review case R12)
+# needs: extracted
 
 source [file join $::root tests extracted.tcl]
 
 set work [makeDirectory rails_draws_work]
 set command [file join $::root bin nascent-sizer]
-set views [extracted_views $work c]
-set spicedir [file join $work spice]
+set views [suite_views c]
+set spicedir [dict get $views spice]
 
 # the command's exit code and its last line, after its progress
 proc draws {args} {

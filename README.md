@@ -25,6 +25,13 @@ per corner against a fresh ngspice for every analysis, on two cores. `make figur
 `doc/figures/` from the sndr bench at tt, and `make pictures` the pictures of the drawn column
 and unit cell (KLayout's Python module, through `$PYTHON_EXE`). `make pending` prints the open items of sign-off.
 
+`make test` runs the test files two at a time as separate processes, the longest first, and
+prints each file's output whole when it ends, with its wall time, then a table of the times and
+the total. `tclsh tests/all.tcl -file "sizer.test rout.test"` runs some of the files, and
+`-jobs N` sets how many run at once. The files that need the extracted DAC share one extraction,
+which the runner makes first into `build/tests/shared/`. The times are printed for reading, and no
+test judges them.
+
 Every operating point that the sizer, the commands and the benches read is held to the supply
 rails, because the kit's res_xhigh_po model lets ngspice converge on states at about 300 V.
 `tclsh bin/nascent-sizer rails FILE` checks one ngspice raw file, and `make draws` steps the 16
