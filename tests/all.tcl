@@ -4,9 +4,10 @@
 #   tclsh tests/all.tcl [-jobs N] [-file "a.test b.test"] [-testdir DIR] [-build DIR] [tcltest options]
 #
 # The files run as N child processes side by side (default 2), the longest first, each with its own
-# temporary folder under -build (default build/tests). A file that declares "# needs: extracted" in
-# its first 20 lines starts once the suite's extracted views are built, once for the whole suite
-# (tests/extracted.tcl). Each file's output is printed whole when it ends, with its wall time; the
+# temporary folder under -build (default build/tests). A file that declares "# needs: extracted" or
+# "# needs: schematic" in its first 20 lines starts once the suite's extracted views
+# (tests/extracted.tcl) or its runs on the committed schematic (tests/schematic.tcl) are made, each
+# once for the whole suite. Each file's output is printed whole when it ends, with its wall time; the
 # suite ends with a table of the times and the total. The times are reported, never judged.
 # -testdir (default this folder) holds the .test files and their misses.
 
@@ -15,11 +16,11 @@ package require tcltest 2
 set here [file dirname [file normalize [info script]]]
 set ::root [file dirname $here]
 
-# Files in the order they are started, heaviest first, from the times this runner printed for a
-# clean clone of 5556c9e under taskset -c 0,1; the rest follow by name. The order only balances the
-# processes, and every file runs whatever its place.
-set heaviest {sizer.test rails_draws.test oxide.test settle.test layout_extracted.test
-    oxide_probe.test decoupling.test stage.test modulator_cosim.test loop.test}
+# Files in the order they are started, heaviest first by the times this runner prints; the rest
+# follow by name. The order only balances the processes, and every file runs whatever its place. A
+# file that waits for a preparation is passed over until it is made.
+set heaviest {rails_draws.test sizer.test oxide.test settle.test layout_extracted.test
+    oxide_probe.test decoupling.test loop.test modulator_cosim.test stage.test}
 
 # runs one file in this process and ends with a line the parent reads: "result: PASSED {FAILED ...}"
 proc worker {file options} {
@@ -98,8 +99,9 @@ if {$worker_file ne ""} {
 set ::env(NASCENT_TESTS_BUILD) $build
 
 # the preparations that a file may name in "# needs: NAME ...", each a command run as a child
-set preparations [dict create extracted [list [info nameofexecutable] [file join $here extracted.tcl] \
-    [file join $build shared extracted] c rc]]
+set preparations [dict create \
+    extracted [list [info nameofexecutable] [file join $here extracted.tcl] [file join $build shared extracted] c rc] \
+    schematic [list [info nameofexecutable] [file join $here schematic.tcl] [file join $build shared schematic]]]
 
 # listed misses: NAME followed by its reason
 set misses {}

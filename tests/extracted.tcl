@@ -1,7 +1,7 @@
 # The dac drawn from the committed record and extracted by sign-off, for the test files that need it
 
 # Draws the layouts and netlists of the committed record into WORK and extracts the array once for
-# each of PARASITICS ("c" or "rc"). Returns a dict of each parasitics' netlist copy in WORK, drawn,
+# each of PARASITICS ("c" or "rc"). Returns a dict of each parasitics' netlist in WORK, drawn,
 # the column's drawn sizes, and spice, the folder of the schematic netlists.
 proc extracted_views {work parasitics} {
     if {[string first $::root/ $work] != 0} {
@@ -18,7 +18,8 @@ proc extracted_views {work parasitics} {
             exec env LAYOUT_OUT=[file join $work layout] {*}$magic layout/$cell.tcl < /dev/null \
                 > [file join $work $cell.magic.log] 2>@1
         }
-        set views {}
+        # the extractions run side by side, each with its own folders for sign-off's logs and netlist
+        set runs {}
         foreach kind $parasitics {
             set config [file join $work $kind.toml]
             set channel [open $config w]
@@ -30,10 +31,20 @@ proc extracted_views {work parasitics} {
             puts $channel "schematic = \"$relative/spice/{cell}.spice\""
             puts $channel "\n\[\[cell\]\]\nname = \"dac\"\nparasitics = \"$kind\""
             close $channel
-            exec signoff extract $config dac 2>@1
-            set copy [file join $work dac_$kind.spice]
-            file copy -force [file join build extracted dac.spice] $copy
-            dict set views $kind $copy
+            dict set runs $kind [open |[list signoff extract $config dac --out [file join $work signoff_$kind] \
+                --to [file join $work extracted_$kind] 2>@1] r]
+        }
+        set views {}
+        set failures {}
+        dict for {kind channel} $runs {
+            set output [read $channel]
+            if {[catch {close $channel}]} {
+                lappend failures "signoff extract ($kind) failed: [string trim $output]"
+            }
+            dict set views $kind [file join $work extracted_$kind dac.spice]
+        }
+        if {[llength $failures]} {
+            error [join $failures \n]
         }
         dict set views drawn [file join $work layout dac.drawn]
         dict set views spice [file join $work spice]
@@ -60,8 +71,11 @@ proc suite_views {parasitics} {
     set views [read $channel]
     close $channel
     foreach kind [list {*}$parasitics drawn spice] {
-        if {![dict exists $views $kind] || ![file exists [dict get $views $kind]]} {
+        if {![dict exists $views $kind]} {
             error "the suite's extracted views in $file lack '$kind'"
+        }
+        if {![file exists [dict get $views $kind]]} {
+            error "the suite's extracted view '$kind', [dict get $views $kind], is gone"
         }
     }
     return $views

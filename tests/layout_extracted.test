@@ -42,6 +42,25 @@ proc full_scale_point {netlist folder prints} {
     spice::run [file join $::work $folder] $deck [rails::of $corner]
 }
 
+# The full-scale point of the view with wire resistance at tt, with the sources of cells 1 and 15
+# printed, simulated once for the two tests that read it
+proc rc_full_scale {} {
+    if {![info exists ::rc_full_scale]} {
+        set views [built]
+        set netlist [extracted::read [dict get $views rc]]
+        set prints {}
+        foreach cell {xu1 xu15} {
+            set index 0
+            foreach node [extracted::sources $netlist sky130_fd_pr__nfet_g5v0d10v5 ${cell}_n1 IREF] {
+                lappend prints "let ${cell}_source$index = v(xdut.[string tolower $node])"
+                incr index
+            }
+        }
+        set ::rc_full_scale [full_scale_point [dict get $views rc] full_scale_rc $prints]
+    }
+    return $::rc_full_scale
+}
+
 proc inputs {} {
     lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat D $k}
 }
@@ -204,16 +223,7 @@ test extracted-stepping-coupling "the stepping nets couple less into VBN than th
 test extracted-vss-drop "the VSS bus drop from cell 1 to cell 15 at full scale agrees with the hand figure within 30%" -body {
     set views [built]
     set drawn [extracted::drawn [dict get $views drawn]]
-    set netlist [extracted::read [dict get $views rc]]
-    set prints {}
-    foreach cell {xu1 xu15} {
-        set index 0
-        foreach node [extracted::sources $netlist sky130_fd_pr__nfet_g5v0d10v5 ${cell}_n1 IREF] {
-            lappend prints "let ${cell}_source$index = v(xdut.[string tolower $node])"
-            incr index
-        }
-    }
-    set point [full_scale_point [dict get $views rc] vss_drop $prints]
+    set point [rc_full_scale]
     set average {{point cell} {
         set values [lmap key [dict keys $point ${cell}_source*] {dict get $point $key}]
         expr {[tcl::mathop::+ {*}$values] / [llength $values]}
@@ -237,7 +247,7 @@ test extracted-vss-drop "the VSS bus drop from cell 1 to cell 15 at full scale a
 # with and without it.
 test extracted-full-scale-rc "the full scale at tt with wire resistance is within 0.1% of the capacitance-only view" -body {
     set views [built]
-    set with [dict get [full_scale_point [dict get $views rc] full_scale_rc {}] ifs_ua]
+    set with [dict get [rc_full_scale] ifs_ua]
     set without [dict get [full_scale_point [dict get $views c] full_scale_c {}] ifs_ua]
     puts [format "    full scale at tt: %.3f uA with wire resistance, %.3f uA without" $with $without]
     expr {abs($with / $without - 1) < 1e-3}

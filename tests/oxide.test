@@ -1,7 +1,9 @@
 # The oxide check: worst pick and limit on plain figures, the bench on the schematic, and review case R2
+# needs: schematic
 
 source [file join $::root lib oxide.tcl]
 source [file join $::root lib netlist.tcl]
+source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set cases [file join $::root tests cases]
@@ -126,8 +128,11 @@ test oxide-missing-node "a probe of a node that does not exist fails the run" -b
     oxide::check $limits tt [oxide::cells $spicedir ""] [file join $work missing_node] 1 $variant
 } -returnCodes error -match glob -result {ngspice for tt: reported *xref.drain*}
 
+# the command at every corner, two at a time, run once for the suite (tests/schematic.tcl)
 test oxide-committed "the committed design passes with a worst pair at every corner" -body {
-    lassign [run_command oxide --spice $spicedir --work [file join $work committed] --jobs 2] code output
+    set run [suite_schematic oxide]
+    set code [dict get $run code]
+    set output [dict get $run output]
     set rows [table_rows $output]
     foreach line [split $output \n] {
         if {[regexp {^(={3,}|Corner|\w+ +X)} $line]} {
@@ -140,7 +145,7 @@ test oxide-committed "the committed design passes with a worst pair at every cor
 # The bench's signed DC figures at code 0 against an operating point of the same circuit with every
 # input tied low, in a second run. A node or sign swapped in the bench shows up here.
 test oxide-dc-against-op "the bench's DC figures at code 0 equal a separate operating point within 1 mV" -body {
-    set log [file join $work committed tt ngspice.log]
+    set log [file join [dict get [suite_schematic oxide] work] tt ngspice.log]
     set bench [oxide::figures [split [read_text $log] \n]]
     set point [handcalc::bench [file join $cases oxide_op_code0.sp] [spice::corner $limits tt] $spicedir \
         [file join $work op_code0]]

@@ -120,4 +120,61 @@ test runner-odd-options "an option without its value stops the suite" -body {
     status [list [info nameofexecutable] $runner -jobs]
 } -result {2 {{tests/all.tcl: options come in pairs, and '-jobs' has no value}}}
 
+# the readers of the suite's shared runs, on runs files written here
+source [file join $::root tests extracted.tcl]
+source [file join $::root tests schematic.tcl]
+
+# runs SCRIPT with the suite's build folder at FOLDER, and puts the old one back
+proc with_build {folder script} {
+    set saved [array get ::env NASCENT_TESTS_BUILD]
+    set ::env(NASCENT_TESTS_BUILD) $folder
+    try {
+        uplevel 1 $script
+    } finally {
+        unset ::env(NASCENT_TESTS_BUILD)
+        array set ::env $saved
+    }
+}
+
+proc write_runs {folder kind name text} {
+    file mkdir [file join $folder shared $kind]
+    set channel [open [file join $folder shared $kind $name] w]
+    puts $channel $text
+    close $channel
+}
+
+test runner-schematic-reads "a run that was made is read, and one that failed raises its message" -body {
+    set folder [file join $work schematic_runs]
+    write_runs $folder schematic runs.tcl [list spice [list ok /nowhere/spice] settle_tt [list failed "ngspice stopped"]]
+    with_build $folder {
+        list [suite_schematic spice] [catch {suite_schematic settle_tt} message] $message \
+            [catch {suite_schematic rout_tt} message] $message
+    }
+} -match glob -result {/nowhere/spice 1 {the suite's run settle_tt failed: ngspice stopped} 1 {the suite's schematic runs in * lack 'rout_tt'}}
+
+test runner-schematic-missing "schematic runs that were not made fail the reader" -body {
+    with_build [file join $work no_runs] {
+        suite_schematic spice
+    }
+} -returnCodes error -match glob -result {the suite's schematic runs are not made: */shared/schematic/runs.tcl is missing*}
+
+test runner-views-lacking "extracted views without the asked parasitics, or with a file gone, fail the reader" -body {
+    set folder [file join $work views]
+    set netlist [file join $work views_c.spice]
+    close [open $netlist w]
+    write_runs $folder extracted views.tcl [list c $netlist drawn $netlist spice $work]
+    with_build $folder {
+        set result [list [dict get [suite_views c] c]]
+        lappend result [catch {suite_views {c rc}} message] $message
+        file delete $netlist
+        lappend result [catch {suite_views c} message] $message
+    }
+} -match glob -result {*/views_c.spice 1 {*lack 'rc'} 1 {the suite's extracted view 'c', */views_c.spice, is gone}}
+
+test runner-views-missing "extracted views that were not built fail the reader" -body {
+    with_build [file join $work no_views] {
+        suite_views c
+    }
+} -returnCodes error -match glob -result {the suite's extracted views are not built: */shared/extracted/views.tcl is missing*}
+
 cleanupTests

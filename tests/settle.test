@@ -1,7 +1,9 @@
 # The settle bench's measurement on an ideal current step, and the bench itself at tt
+# needs: schematic
 
 source [file join $::root lib handcalc.tcl]
 source [file join $::root lib netlist.tcl]
+source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set cases [file join $::root tests cases]
@@ -141,9 +143,10 @@ test settle-reader-no-log "a missing log fails the reader" -body {
     settle_read [file join $cases settle_no_such.txt]
 } -returnCodes error -match glob -result {*cannot be read}
 
-# Doubling the window must leave the figure where it is, so the final approach lies inside it.
+# Doubling the window must leave the figure where it is, so the final approach lies inside it. The
+# bench as it stands is run once for the suite (tests/schematic.tcl); the longer window here.
 test settle-dac-tt "the dac at tt settles inside the row, the same in a window twice as long" -body {
-    set figures [settle_dac dac_tt $bench]
+    set figures [settle_read [file join [suite_schematic settle_tt] run.log]]
     set text [settle_text $bench]
     if {[regsub -all {(?n)^tran 2p 10n$} $text {tran 2p 20n} text] != 2} {
         error "the settle bench does not run two transients of 10 ns"

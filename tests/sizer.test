@@ -1,6 +1,8 @@
 # The sizer: design margins, the checks of a candidate, the search and the generated record
+# needs: schematic
 
 source [file join $::root lib sizer.tcl]
+source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set margins_file [file join $::root design margins.tcl]
@@ -430,12 +432,11 @@ test record-bias-ss-hot "the record's ss_hot bias nodes and M1 headroom agree wi
 # AVDD - 0.3 V. The benches run the whole DAC, so they differ a little, but a factor of 2, a
 # swapped step or a pair read on the wrong node would be far off.
 test record-step-figures-benches "the record's tt settling, switch peak and rout agree with the benches" -body {
-    set spicedir [file join $work spice]
-    set corner [spice::corner $limits tt]
     set record [dict get [record::read [file join $::root design sizing.tcl]] predicted tt]
-    set settle [handcalc::bench [file join $::root benches settle.sp] $corner $spicedir [file join $work bench_settle]]
-    set rout [handcalc::bench [file join $::root benches rout.sp] $corner $spicedir [file join $work bench_rout]]
-    set oxide [handcalc::bench [file join $::root benches oxide.sp] $corner $spicedir [file join $work bench_oxide]]
+    # the benches at tt, run once for the suite on the committed record's schematic (tests/schematic.tcl)
+    set settle [spice::log_figures [file join [suite_schematic settle_tt] run.log] {settle_ns}]
+    set rout [spice::log_figures [file join [suite_schematic rout_tt] run.log] {rout_mohm}]
+    set oxide [spice::log_figures [file join [dict get [suite_schematic oxide] work] tt ngspice.log] {vmax_v}]
     puts [format "    tt: settling %.3f ns in the record, %.3f ns in the bench; peak %.3f V and %.3f V; rout %.1f Mohm and %.1f Mohm" \
         [dict get $record settle_ns] [dict get $settle settle_ns] [dict get $record vmax_v] [dict get $oxide vmax_v] \
         [dict get $record rout_mohm] [dict get $rout rout_mohm]]

@@ -28,9 +28,11 @@ and unit cell (KLayout's Python module, through `$PYTHON_EXE`). `make pending` p
 `make test` runs the test files two at a time as separate processes, the longest first, and
 prints each file's output whole when it ends, with its wall time, then a table of the times and
 the total. `tclsh tests/all.tcl -file "sizer.test rout.test"` runs some of the files, and
-`-jobs N` sets how many run at once. The files that need the extracted DAC share one extraction,
-which the runner makes first into `build/tests/shared/`. The times are printed for reading, and no
-test judges them.
+`-jobs N` sets how many run at once. Runs that several files read are made once for the suite into
+`build/tests/shared/` before the files that need them: the extraction of the DAC with and without
+wire resistance (`tests/extracted.tcl`), and on the committed schematic the oxide command at every
+corner and the settle and rout benches at tt (`tests/schematic.tcl`). The times are printed for
+reading, and no test judges them.
 
 Every operating point that the sizer, the commands and the benches read is held to the supply
 rails, because the kit's res_xhigh_po model lets ngspice converge on states at about 300 V.
