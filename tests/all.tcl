@@ -214,7 +214,7 @@ proc collect {channel} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$kind eq "prepare"} {
         if {$code} {
-            puts "== preparation $name failed, so the files that need it fail:\n$output$message"
+            puts "== preparation $name failed, so the tests that read it fail:\n$output$message"
         } else {
             puts "== preparation $name made in [format %.1f $seconds] s"
             puts -nonewline $output

@@ -1,5 +1,7 @@
 # The dac drawn from the committed record and extracted by sign-off, for the test files that need it
 
+source [file join [file dirname [file normalize [info script]]] shared.tcl]
+
 # Draws the layouts and netlists of the committed record into WORK and extracts the array once for
 # each of PARASITICS ("c" or "rc"). Returns a dict of each parasitics' netlist in WORK, drawn,
 # the column's drawn sizes, and spice, the folder of the schematic netlists.
@@ -58,18 +60,8 @@ proc extracted_views {work parasitics} {
 # under its build folder (NASCENT_TESTS_BUILD, default build/tests). Returns the same dict as
 # extracted_views, and fails when they are not built or lack one of PARASITICS.
 proc suite_views {parasitics} {
-    set build [file join $::root build tests]
-    if {[info exists ::env(NASCENT_TESTS_BUILD)]} {
-        set build $::env(NASCENT_TESTS_BUILD)
-    }
-    set file [file join $build shared extracted views.tcl]
-    if {![file exists $file]} {
-        error "the suite's extracted views are not built: $file is missing (tests/all.tcl builds them\
-            before the files that need them)"
-    }
-    set channel [open $file r]
-    set views [read $channel]
-    close $channel
+    set file [file join [suite_shared extracted] views.tcl]
+    set views [suite_read $file "extracted views"]
     foreach kind [list {*}$parasitics drawn spice] {
         if {![dict exists $views $kind]} {
             error "the suite's extracted views in $file lack '$kind'"

@@ -103,7 +103,7 @@ test runner-preparation-fails "a failed preparation fails the files that need it
         -build [file join $folder build]]] code lines
     list $code [lindex $lines end] [llength [lsearch -all -glob $lines "== preparation extracted failed*"]] \
         [llength [lsearch -all -exact $lines "==== runner-needs-views FAILED"]] \
-        [expr {[lsearch -glob $lines "*the suite's extracted views are not built*"] >= 0}]
+        [expr {[lsearch -glob $lines "*the suite's extracted views are not made*"] >= 0}]
 } -result {1 {2 passed, 1 failed} 1 1 1}
 
 test runner-no-file "a pattern that picks no file stops the suite" -body {
@@ -175,6 +175,6 @@ test runner-views-missing "extracted views that were not built fail the reader" 
     with_build [file join $work no_views] {
         suite_views c
     }
-} -returnCodes error -match glob -result {the suite's extracted views are not built: */shared/extracted/views.tcl is missing*}
+} -returnCodes error -match glob -result {the suite's extracted views are not made: */shared/extracted/views.tcl is missing*}
 
 cleanupTests

@@ -6,26 +6,13 @@
 # Each run is made fresh in every suite. A run that fails is recorded with its message, and only
 # the tests that read it fail.
 
-# the folder of the suite's schematic runs (NASCENT_TESTS_BUILD, default build/tests)
-proc suite_schematic_folder {} {
-    set build [file join $::root build tests]
-    if {[info exists ::env(NASCENT_TESTS_BUILD)]} {
-        set build $::env(NASCENT_TESTS_BUILD)
-    }
-    file join $build shared schematic
-}
+source [file join [file dirname [file normalize [info script]]] shared.tcl]
 
 # ITEM of the suite's schematic runs: spice (the netlist folder), oxide (a dict of code, output and
 # work), settle_tt or rout_tt (the run's folder). A run that failed raises its message here.
 proc suite_schematic {item} {
-    set file [file join [suite_schematic_folder] runs.tcl]
-    if {![file exists $file]} {
-        error "the suite's schematic runs are not made: $file is missing (tests/all.tcl makes them\
-            before the files that need them)"
-    }
-    set channel [open $file r]
-    set runs [read $channel]
-    close $channel
+    set file [file join [suite_shared schematic] runs.tcl]
+    set runs [suite_read $file "schematic runs"]
     if {![dict exists $runs $item]} {
         error "the suite's schematic runs in $file lack '$item'"
     }
