@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
+.PHONY: all size netlist draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
 
 all: netlist layout cosim signoff
 
@@ -41,7 +41,7 @@ bench-sizer:
 	taskset -c 0,1 tclsh bin/nascent-sizer size-benchmark --jobs 2 --work build/bench-sizer
 
 # the scripts are cheap, so every cell is redrawn each time
-layout: netlist
+draw: netlist
 	mkdir -p $(LAYOUT_OUT)
 	for cell in $(LAYOUT_CELLS); do \
 		echo "drawing $$cell"; \
@@ -49,6 +49,10 @@ layout: netlist
 			|| { tail -n 30 $(LAYOUT_OUT)/$$cell.magic.log; exit 1; }; \
 		test -s $(LAYOUT_OUT)/$$cell.gds || { echo "no $(LAYOUT_OUT)/$$cell.gds"; exit 1; }; \
 	done
+
+# every build checks the column's order, its dummies and its guard ring
+layout: draw
+	tclsh bin/nascent-sizer layout-check --gds $(LAYOUT_OUT)/dac.gds
 
 signoff: netlist layout
 	signoff run signoff/dac.toml

@@ -19,7 +19,11 @@ corner and prints the worst switch pair of each (`tclsh bin/nascent-sizer oxide 
 runs it on another netlist). `make decoupling` prints the kick of a full-scale step on VBN at
 every corner against the design's margins. `make netlist`,
 `make layout` and `make cosim` (the modulator's Verilator library for ngspice's d_cosim) build
-the parts alone into `build/`, and `make netlist` sizes first. `make match` runs the matching
+the parts alone into `build/`, and `make netlist` sizes first. `make layout` ends with the
+layout check (`tclsh bin/nascent-sizer layout-check`), which traces each unit cell's D input through
+the drawn wiring, prints the column, the guard ring and the gradient error of the cell order, and
+fails the build on a column out of order, a missing dummy or an open ring. `make draw` draws
+without it. `make match` runs the matching
 fit of nfet_g5v0d10v5 alone, and `make bench-sizer` times the sizing with one ngspice session
 per corner against a fresh ngspice for every analysis, on two cores. `make figures` redraws the spectrum picture in
 `doc/figures/` from the sndr bench at tt, and `make pictures` the pictures of the drawn column
@@ -59,7 +63,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is st
 | `lib/` | the Tcl package: ngspice sessions, the kit's sections, design margins, matching fit, sizer, record reader, netlister, modulator model and proofs, behavioural loop |
 | `rtl/` | Verilog of the look-ahead MASH 1-1 modulator and its loop-unrolled reference |
 | `design/` | the sizer's margins (`margins.tcl`), the devices it does not size and the starting sizes of those it does (`devices.tcl`), and the generated sizing record that schematics and layouts are drawn from |
-| `layout/` | Magic Tcl scripts for each cell and for the array (`dac.tcl`), and `picture.py`, which draws a GDS to a PNG |
+| `layout/` | Magic Tcl scripts for each cell and for the array (`dac.tcl`), `check.py`, the layout check's reading of the GDS, and `picture.py`, which draws a GDS to a PNG |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `doc/` | sizing notes, the layout, the modulator, the behavioural loop and the design review table |
