@@ -178,8 +178,9 @@ Design review of the second-release plan
        into VBN against 1.546 fF from the drawn crossings (test extracted-d-vbn-coupling),
        and all the stepping nets 3.86 fF (test extracted-stepping-coupling). The settle bench
        on the extracted array settles in 1.49 ns at ff_cold and 1.75 ns at ss_hot, the worst
-       corner (``signoff run`` on commit 82ddb7c). The layout check of the next issue will
-       report the coupling as well.
+       corner (``signoff run`` on commit 82ddb7c). ``nascent-sizer layout-check --extracted``
+       reports the D-to-VBN coupling as well and fails at the 5 fF budget (test
+       layout-check-built, 1.270 fF on commit 1036a49).
    * - R10
      - An off switch's drain floats up slowly, so a back step taken 20 ns after the forward
        step peaked at 1.73 V against 2.21 V after a long hold, and one cell stepping alone

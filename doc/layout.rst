@@ -106,6 +106,59 @@ out of extraction with made-up names. The unit cell labels the nets that the oxi
 (n1, n2p, n2n, gp, gn), and the top cell labels those of each dummy again (``xdummya_gp`` and so
 on), because labels inside a subcell do not survive the flattening before extraction.
 
+The layout check
+----------------
+
+``make layout`` ends with ``nascent-sizer layout-check``, which reads ``build/layout/dac.gds``
+with KLayout (``layout/check.py``) and fails the build when the column is not as drawn above.
+It traces every net of li and met1 to met4 through their contacts and vias and places each
+instance of ``dac_unit`` and ``dac_ref`` in a slot of the row by its centre. A unit cell's number
+is the D port that its own D pin reaches through the drawn wiring, so the check does not read the
+instance names. A unit whose D and VBN pins both reach VSS is a dummy. The check then asks for:
+
+* a dummy in the first and last slot and none between;
+* each of D1 ... D15 driving exactly one unit;
+* the reference with 7 units on one side and 8 on the other, the odd cells running outwards
+  from it on one side (1, 3, ..., 15) and the even cells on the other (2, 4, ..., 14), either
+  way round;
+* one p+ tap ring (tap under psdm) that is closed, with li and met1 over all of it, tied to
+  VSS and with every diff, tap, poly and nwell shape of the block inside it.
+
+A cell off the row or off the pitch, a D pin that reaches no port or more than one, a gap in
+the ring (reported with its side and corners), a missing or unreadable GDS and an unparsed line
+of the script's report each fail with a message. With ``--extracted`` and a netlist extracted
+from the same layout, the check also sums the capacitance from D1 ... D15 into VBN (the IREF
+net), which must stay under the 5 fF that the margins give all the stepping nets together.
+
+The check prints the first-order error that a linear gradient along the column gives in each
+order, as endpoint INL in units of the gradient per pitch, with input k high from code k on.
+Cell k at x(k) pitches from the reference gives sum(x(k), k <= c) - c / 15 * sum(x(k), all k)
+at code c. In our order the partial sums are 0 at every even code, so the error grows only with
+the centroid's offset of 8/15 pitch and peaks at code 14. In index order, with the reference at
+one end, it is c (c - 15) / 2.
+
+==== ============ ============
+Code This order   Index order
+==== ============ ============
+1    0.467        -7.000
+2    -1.067       -13.000
+4    -2.133       -22.000
+7    0.267        -28.000
+8    -4.267       -28.000
+12   -6.400       -18.000
+13   0.067        -13.000
+14   -7.467       -7.000
+==== ============ ============
+
+The worst is 7.47 gradients per pitch at code 14 against 28.00 at code 7, a factor of 3.7. With
+a gradient of 0.1% per pitch that is 0.007 LSB against 0.028 LSB. The figures are taken from
+what ``make layout`` printed on commit 1036a49, which lists all 16 codes and every slot.
+
+Two planted faults test the check in sign-off. ``dummy_removed`` leaves the east dummy out of
+``layout/dac.tcl`` and ``ring_segment_removed`` the east side of the ring. The layout check
+catches both. LVS also fails on the first, because the schematic still holds the dummy, while
+DRC and LVS both pass on the second, which only the layout check sees.
+
 Extraction
 ----------
 
