@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
+.PHONY: all size netlist cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
 
 all: netlist layout cosim signoff
 
@@ -40,8 +40,11 @@ draws: netlist
 bench-sizer:
 	taskset -c 0,1 tclsh bin/nascent-sizer size-benchmark --jobs 2 --work build/bench-sizer
 
-# the scripts are cheap, so every cell is redrawn each time
-draw: netlist
+# The scripts read the committed record and are cheap, so every cell is redrawn each time. The
+# planted faults redraw with cells alone, which leaves the sizer out.
+draw: netlist cells
+
+cells:
 	mkdir -p $(LAYOUT_OUT)
 	for cell in $(LAYOUT_CELLS); do \
 		echo "drawing $$cell"; \

@@ -8,7 +8,6 @@ import os
 import klayout.db as db
 
 GENERATOR = "tests/cases/layout_check/generate.py"
-UNITS = 15
 
 DIFF = (65, 20)
 TAP = (65, 44)

@@ -23,7 +23,7 @@ the parts alone into `build/`, and `make netlist` sizes first. `make layout` end
 layout check (`tclsh bin/nascent-sizer layout-check`), which traces each unit cell's D input through
 the drawn wiring, prints the column, the guard ring and the gradient error of the cell order, and
 fails the build on a column out of order, a missing dummy or an open ring. `make draw` draws
-without it. `make match` runs the matching
+without it, and `make cells` redraws the GDS from the committed record without sizing first. `make match` runs the matching
 fit of nfet_g5v0d10v5 alone, and `make bench-sizer` times the sizing with one ngspice session
 per corner against a fresh ngspice for every analysis, on two cores. `make figures` redraws the spectrum picture in
 `doc/figures/` from the sndr bench at tt, and `make pictures` the pictures of the drawn column
