@@ -231,8 +231,14 @@ proc layout_check::column {facts} {
     set centre [lindex $references 0]
 
     # the reference between the even and the odd cells
-    set west [llength [lsearch -all [lmap row $rows {expr {[string is integer [lindex $row 2]] && [lindex $row 0] < $centre}}] 1]]
-    set east [llength [lsearch -all [lmap row $rows {expr {[string is integer [lindex $row 2]] && [lindex $row 0] > $centre}}] 1]]
+    set west 0
+    set east 0
+    foreach row $rows {
+        lassign $row slot - what
+        if {[string is integer -strict $what]} {
+            incr [expr {$slot < $centre ? "west" : "east"}]
+        }
+    }
     if {[lsort -integer [list $west $east]] ne [list [expr {$units / 2}] [expr {$units - $units / 2}]]} {
         lappend failures "the reference is not at the centre: $west unit cells west of it and $east east"
     }

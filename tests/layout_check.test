@@ -4,7 +4,7 @@
 source [file join $::root lib layout_check.tcl]
 source [file join $::root tests extracted.tcl]
 
-set command [file join $::root bin nascent-sizer]
+source [file join $::root tests command.tcl]
 set work [makeDirectory layout_check_work]
 set python [layout_check::python]
 
@@ -13,13 +13,6 @@ exec $python [file join $::root tests cases layout_check generate.py] $work
 
 proc case {name} {
     file join $::work $name.gds
-}
-
-# exit code and output (stderr included) of the command
-proc run_command {args} {
-    set code [catch {exec tclsh $::command {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    list $code $output
 }
 
 proc check_case {name} {

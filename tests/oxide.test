@@ -7,7 +7,7 @@ source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set cases [file join $::root tests cases]
-set command [file join $::root bin nascent-sizer]
+source [file join $::root tests command.tcl]
 set work [makeDirectory oxide_work]
 set spicedir [file join $work spice]
 netlist::write [file join $::root design sizing.tcl] $spicedir
@@ -24,13 +24,6 @@ proc write_text {path text} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $path.tmp $path
-}
-
-# exit code and output (stderr included) of the command
-proc run_command {args} {
-    set code [catch {exec tclsh $::command {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    list $code $output
 }
 
 # Every figure of the bench at 1.5 V, with PAIRS changed, and vmax_v and vmax_ANALYSIS at the largest.

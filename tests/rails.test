@@ -4,6 +4,7 @@ source [file join $::root lib handcalc.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set command [file join $::root bin nascent-sizer]
+source [file join $::root tests command.tcl]
 set work [makeDirectory rails_work]
 
 proc case {name} {
@@ -30,13 +31,6 @@ proc failure {script} {
         return [list passed $message]
     }
     list [dict get $options -errorcode] $message
-}
-
-# exit code and output (stderr included) of the command
-proc run_command {args} {
-    set code [catch {exec tclsh $::command {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    list $code $output
 }
 
 # an operating point of NODE VALUE pairs, as read_raw returns it
