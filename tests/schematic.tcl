@@ -33,6 +33,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     source [file join $::root lib handcalc.tcl]
     source [file join $::root lib netlist.tcl]
+    source [file join $::root tests command.tcl]
     set folder [file normalize [lindex $::argv 0]]
     set limits [file join $::root signoff dac.limits.toml]
     file delete -force $folder
@@ -47,9 +48,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     # the command at every corner, two at a time as the oxide tests ran it; a design that fails
     # exits 1, which is a result and not a failed run
     set work [file join $folder oxide]
-    set code [catch {exec [info nameofexecutable] [file join $::root bin nascent-sizer] oxide --spice $spicedir \
-        --work $work --jobs 2 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
+    lassign [run_command oxide --spice $spicedir --work $work --jobs 2] code output
     puts $output
     dict set runs oxide [list ok [dict create code $code output $output work $work]]
 
