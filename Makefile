@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
+.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
 
 all: netlist layout cosim signoff
 
@@ -43,6 +43,11 @@ bench-sizer:
 # The scripts read the committed record and are cheap, so every cell is redrawn each time. The
 # planted faults redraw with cells alone, which leaves the sizer out.
 draw: netlist cells
+
+# netlists and GDS from the committed record as it stands, for the planted faults that patch it
+redraw:
+	tclsh bin/nascent-sizer netlist --out build/spice
+	$(MAKE) cells
 
 cells:
 	mkdir -p $(LAYOUT_OUT)

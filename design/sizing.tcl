@@ -52,3 +52,13 @@ predicted ff_hot  headroom 0.239 vbn 1.187 vcasc 1.728 vdrv 1.576 von 0.047 over
 predicted ff_cold headroom 0.202 vbn 1.214 vcasc 1.567 vdrv 1.473 von 0.022 overdrive 0.160 settle_ns 0.876 vmax_v 1.614 rout_mohm 19.3
 predicted sf      headroom 0.220 vbn 1.178 vcasc 1.606 vdrv 1.488 von 0.040 overdrive 0.144 settle_ns 0.892 vmax_v 1.620 rout_mohm 32.3
 predicted fs      headroom 0.121 vbn 1.285 vcasc 1.717 vdrv 1.567 von 0.024 overdrive 0.234 settle_ns 0.944 vmax_v 1.725 rout_mohm 12.8
+# the same point's currents from AVDD (uA): the bias's branches through the mirror's diode,
+# into VCASC, into the follower's gate and through the VDRV follower, and the keep-alive
+# currents of the unit that is on, on its on and off sides
+predicted tt      i_mirror_ua 4.754 i_vcasc_ua 4.900 i_vgate_ua 4.474 i_follower_ua 8.300 keep_on_ua 0.523 keep_off_ua 0.528
+predicted ss_hot  i_mirror_ua 4.645 i_vcasc_ua 4.684 i_vgate_ua 4.052 i_follower_ua 7.458 keep_on_ua 0.484 keep_off_ua 0.489
+predicted ss_cold i_mirror_ua 4.602 i_vcasc_ua 4.614 i_vgate_ua 3.916 i_follower_ua 7.033 keep_on_ua 0.438 keep_off_ua 0.444
+predicted ff_hot  i_mirror_ua 4.908 i_vcasc_ua 5.211 i_vgate_ua 4.914 i_follower_ua 10.237 keep_on_ua 0.607 keep_off_ua 0.611
+predicted ff_cold i_mirror_ua 4.899 i_vcasc_ua 5.154 i_vgate_ua 4.794 i_follower_ua 9.411 keep_on_ua 0.580 keep_off_ua 0.585
+predicted sf      i_mirror_ua 4.843 i_vcasc_ua 4.972 i_vgate_ua 4.626 i_follower_ua 8.080 keep_on_ua 0.569 keep_off_ua 0.574
+predicted fs      i_mirror_ua 4.686 i_vcasc_ua 4.850 i_vgate_ua 4.317 i_follower_ua 8.744 keep_on_ua 0.481 keep_off_ua 0.488

@@ -112,7 +112,8 @@ The layout check
 ``make layout`` ends with ``nascent-sizer layout-check``, which reads ``build/layout/dac.gds``
 with KLayout (``layout/check.py``) and fails the build when the column is not as drawn above.
 It traces every net of li and met1 to met4 through their contacts and vias and places each
-instance of ``dac_unit`` and ``dac_ref`` in a slot of the row by its centre. A unit cell's number
+instance of ``dac_ref`` and of a unit cell (``dac_unit`` or a unit of its own size, ``dac_unit_7``
+for example) in a slot of the row by its centre. A unit cell's number
 is the D port that its own D pin reaches through the drawn wiring, so the check does not read the
 instance names. A unit whose D and VBN pins both reach VSS is a dummy. The check then asks for:
 
@@ -158,6 +159,27 @@ Two planted faults test the check in sign-off. ``dummy_removed`` leaves the east
 ``layout/dac.tcl`` and ``ring_segment_removed`` the east side of the ring. The layout check
 catches both. LVS also fails on the first, because the schematic still holds the dummy, while
 DRC and LVS both pass on the second, which only the layout check sees.
+
+A unit of its own size
+----------------------
+
+The sizing record can give one unit of the array sizes of its own with an instance line, for
+example ``instance 8 m1 w 3.75``, which halves the width of unit 8's M1 and keeps its length and
+fingers. The planted fault ``unit_w_halved`` adds exactly this line (review case R8). The
+netlister then writes a subcircuit ``dac_unit_8`` with the unit cell's ports into ``dac.spice``
+beside ``dac_bias``, and XU8 instantiates it. ``layout/dac.tcl`` draws the same cell from the
+record as unit 8 sees it and places it in unit 8's slot, centred on the slot and with its M1 in
+line with the other units' M1. Every other cell is drawn as before, and the cell ``dac_unit``
+itself does not change. An instance line names a unit from 1 to 15 and a device of the unit
+cell, and its sizes are held to the same grid and minimum as the record's devices.
+
+With that line the unit cell is 1.3 um lower (19.51 against 20.82 um) and as wide as the
+others, and the layout check places it in slot 4 as it does XU8 (test layout-check-own-unit).
+DRC and LVS pass on the array with it (``signoff run signoff/dac.toml --only drc,lvs`` on a copy
+of the tree of this change with the line added), and LVS fails when only the schematic keeps the
+shared size, naming XU8/XM1. Note that Magic's generator draws the 1.875 um fingers of that M1
+as 1.88 um, so the extracted device is 3.76 um wide, which LVS accepts within its 1%. The
+record's own check of finger widths is on the kit's 5 nm grid and does not see this.
 
 Extraction
 ----------

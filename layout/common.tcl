@@ -128,11 +128,15 @@ proc layout::name {name layer x y} {
     label $name c $layer
 }
 
-proc layout::begin {name} {
+# starts cell NAME, with the ports of the schematic's cell PORTS_OF (default NAME itself)
+proc layout::begin {name {ports_of ""}} {
     variable ports
     variable cell
+    if {$ports_of eq ""} {
+        set ports_of $name
+    }
     set cell $name
-    set ports [dict get $netlist::ports $cell]
+    set ports [dict get $netlist::ports $ports_of]
     cellname create $cell
     load $cell
     units microns
@@ -352,7 +356,11 @@ proc layout::main {cell} {
         return
     }
     run {
-        set sizing [record::read design/sizing.tcl]
+        set record design/sizing.tcl
+        if {[info exists ::env(LAYOUT_RECORD)] && $::env(LAYOUT_RECORD) ne ""} {
+            set record $::env(LAYOUT_RECORD)
+        }
+        set sizing [record::read $record]
         layout::$cell $sizing
         layout::finish $cell
     }

@@ -83,9 +83,14 @@ proc layout::dac {sizing} {
     variable frames
     set frames {}
 
-    # the cells, each drawn once
+    # the cells, each drawn once, and every unit that the record sizes apart as a cell of its own
     foreach cell {dac_unit dac_ref dac_bias} {
         layout::$cell $sizing
+        dict set frames $cell [bounds $cell]
+    }
+    foreach unit [record::own_units $sizing] {
+        set cell [netlist::unit_cell $sizing $unit]
+        layout::dac_unit [record::unit_sizing $sizing $unit] $cell
         dict set frames $cell [bounds $cell]
     }
     begin dac
@@ -121,8 +126,13 @@ proc layout::dac {sizing} {
             set bottom [expr {$ry1 - $uy1}]
         } else {
             set cell dac_unit
-            set left $x
-            set bottom 0
+            if {[regexp {^XU(\d+)$} $instance -> unit]} {
+                set cell [netlist::unit_cell $sizing $unit]
+            }
+            # a unit of its own size keeps its centre on the pitch and its M1 in line
+            lassign [dict get $frames $cell] cx1 cy1 cx2
+            set left [expr {$x + ($ux2 - $ux1 - ($cx2 - $cx1)) / 2.0}]
+            set bottom [expr {$cy1 - $uy1}]
         }
         set left [ongrid $left]
         put $cell $instance $left $bottom
@@ -228,7 +238,7 @@ proc layout::dac {sizing} {
     # every unit's slot, so that the two run in parallel along the column.
     dict for {instance entry} $origins {
         lassign $entry cell origin
-        if {$cell ne "dac_unit"} {
+        if {![string match dac_unit* $cell]} {
             continue
         }
         lassign $origin ox

@@ -2,8 +2,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-proc layout::dac_unit {sizing} {
-    layout::begin dac_unit
+# the unit cell, or with NAME a unit of the array that the record sizes apart
+proc layout::dac_unit {sizing {name dac_unit}} {
+    layout::begin $name dac_unit
 
     # clearances between device outlines
     # The two cascodes stay far enough apart that their thick-oxide markers keep

@@ -149,11 +149,15 @@ proc handcalc::table {limitsfile recordfile spicedir workdir} {
     return $rows
 }
 
-# A bench deck run outside signoff on the schematic: its title line kept, the header and cells added after it.
-proc handcalc::bench {benchfile corner spicedir workdir} {
+# A bench deck run outside signoff on the schematic: its title line kept, the header and cells added
+# after it. HEADER, for example a mismatch section with its seed, stands for the corner's plain one.
+proc handcalc::bench {benchfile corner spicedir workdir {header ""}} {
     set lines [split [spice::bench_text $benchfile] \n]
     set deck [lindex $lines 0]\n
-    append deck [spice::header $corner] [cells $spicedir] [nodeset $spicedir]
+    if {$header eq ""} {
+        set header [spice::header $corner]
+    }
+    append deck $header [cells $spicedir] [nodeset $spicedir]
     append deck [join [lrange $lines 1 end] \n]
     return [spice::run $workdir $deck]
 }
@@ -177,4 +181,22 @@ proc handcalc::format_table {rows} {
         iavdd_ua   "AVDD (uA)"      %.1f
     }
     return [rst::table $columns $rows]
+}
+
+# The 3.3 V supply current at CORNER as the sizing record's operating point gives it, in uA: the
+# loads carry 15 units, each its M1 current (ratio x 20 uA) and both keep-alive currents, and the
+# bias carries its four branches. Returns a dict of loads_ua, bias_ua and total_ua.
+proc handcalc::supply_from_record {sizing corner {units 15} {iref_ua 20.0}} {
+    set figures {}
+    foreach key {ratio keep_on_ua keep_off_ua i_mirror_ua i_vcasc_ua i_vgate_ua i_follower_ua} {
+        if {![dict exists $sizing predicted $corner $key]} {
+            return -code error "sizing record has no predicted $key at $corner"
+        }
+        dict set figures $key [dict get $sizing predicted $corner $key]
+    }
+    dict with figures {
+        set loads [expr {$units * ($ratio * $iref_ua + $keep_on_ua + $keep_off_ua)}]
+        set bias [expr {$i_mirror_ua + $i_vcasc_ua + $i_vgate_ua + $i_follower_ua}]
+    }
+    dict create loads_ua $loads bias_ua $bias total_ua [expr {$loads + $bias}]
 }

@@ -24,16 +24,21 @@ proc netlist::device {sizing instance role terminals} {
     return "X$instance $terminals sky130_fd_pr__$kind w=$w l=$l"
 }
 
-proc netlist::subckt {name body} {
+# a subcircuit NAME with the ports of CELL (default NAME itself)
+proc netlist::subckt {name body {cell ""}} {
     variable ports
-    set text ".subckt $name [dict get $ports $name]\n"
+    if {$cell eq ""} {
+        set cell $name
+    }
+    set text ".subckt $name [dict get $ports $cell]\n"
     append text [join $body \n] \n
     append text ".ends $name\n"
     return $text
 }
 
-proc netlist::dac_unit {sizing} {
-    subckt dac_unit [list \
+# the unit cell, or with NAME a unit of the array that the record sizes apart
+proc netlist::dac_unit {sizing {name dac_unit}} {
+    subckt $name [list \
         [device $sizing M1 m1      "n1 VBN VSS VSS"] \
         [device $sizing M2 switch  "n2p gp n1 VSS"] \
         [device $sizing M3 switch  "n2n gn n1 VSS"] \
@@ -48,7 +53,12 @@ proc netlist::dac_unit {sizing} {
         [device $sizing MD1N drv_n "gp db VSS VSS"] \
         [device $sizing MD1P drv_p "gp db VDRV VDRV"] \
         [device $sizing MD2N drv_n "gn dd VSS VSS"] \
-        [device $sizing MD2P drv_p "gn dd VDRV VDRV"]]
+        [device $sizing MD2P drv_p "gn dd VDRV VDRV"]] dac_unit
+}
+
+# the cell that unit UNIT of the array is drawn as
+proc netlist::unit_cell {sizing unit} {
+    expr {$unit in [record::own_units $sizing] ? "dac_unit_$unit" : "dac_unit"}
 }
 
 # copy of M1 under an always-on replica switch and a replica cascode, gate from the top of the stack
@@ -75,11 +85,12 @@ proc netlist::dac_bias {sizing} {
         [device $sizing MC4 vbn_cap     "VSS IREF VSS VSS"]]
 }
 
-# 15 units, a dummy at each end with its gates at VSS, the reference slot and the bias
+# 15 units, a dummy at each end with its gates at VSS, the reference slot and the bias. A unit
+# that the record sizes apart gets a subcircuit of its own.
 proc netlist::dac {sizing} {
     set body [list "XREF IREF VCASC VDRV VSS dac_ref"]
     for {set k 1} {$k <= 15} {incr k} {
-        lappend body "XU$k D$k OUTP OUTN IREF VCASC VDRV VDDL VSS dac_unit"
+        lappend body "XU$k D$k OUTP OUTN IREF VCASC VDRV VDDL VSS [unit_cell $sizing $k]"
     }
     foreach side {A B} {
         lappend body "XDUMMY$side VSS OUTP OUTN VSS VCASC VDRV VDDL VSS dac_unit"
@@ -87,6 +98,9 @@ proc netlist::dac {sizing} {
     lappend body "XBIAS IREF VCASC VDRV AVDD VSS dac_bias"
     set text [subckt dac $body]
     append text \n [dac_bias $sizing]
+    foreach unit [record::own_units $sizing] {
+        append text \n [dac_unit [record::unit_sizing $sizing $unit] dac_unit_$unit]
+    }
     return $text
 }
 

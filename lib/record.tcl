@@ -18,6 +18,10 @@ namespace eval record {
         vdrv_level vdrv_follow vdrv_load vdrv_cap vbn_cap
     }
     variable corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}
+
+    # the devices of a unit cell, which an instance line may size apart, and the units of the array
+    variable unit_roles {m1 switch cascode keepalive buf_n buf_p drv_n drv_p}
+    variable units 15
 }
 
 proc record::fail {file message} {
@@ -25,7 +29,8 @@ proc record::fail {file message} {
 }
 
 # Reads FILE in a safe interpreter and returns a dict:
-#   kit KIT devices {NAME {kind K w W l L nf NF}} predicted {CORNER {FIGURE VALUE}}
+#   kit KIT devices {NAME {kind K w W l L nf NF}} instances {UNIT {ROLE {kind K w W l L nf NF}}}
+#   predicted {CORNER {FIGURE VALUE}}
 proc record::read {file} {
     if {![file readable $file]} {
         fail $file "cannot be read"
@@ -45,14 +50,19 @@ proc record::parse {text file} {
             $interp hide $command
         }
     }
-    set state [dict create kit "" devices {} predicted {} version ""]
+    set state [dict create kit "" devices {} instances {} predicted {} version ""]
     $interp alias record  ::record::Record $file
     $interp alias device  ::record::Device $file
+    $interp alias instance ::record::Instance $file
     $interp alias predicted ::record::Predicted $file
     variable Current $state
-    set code [catch {$interp eval $text} message]
+    set code [catch {$interp eval $text} message options]
     interp delete $interp
     if {$code} {
+        # a line that the record's own commands refused already says why
+        if {[dict get $options -errorcode] eq {RECORD INVALID}} {
+            return -code error -errorcode {RECORD INVALID} $message
+        }
         fail $file "cannot be read: $message"
     }
     variable Current
@@ -67,6 +77,15 @@ proc record::parse {text file} {
     foreach name $required {
         if {![dict exists $result devices $name]} {
             fail $file "device '$name' is missing"
+        }
+    }
+
+    # a unit's own sizes take the rest of their fields from the shared device
+    dict for {unit roles} [dict get $result instances] {
+        dict for {role fields} $roles {
+            set sizes [dict merge [dict remove [dict get $result devices $role] kind] $fields]
+            dict set result instances $unit $role \
+                [sized $file "unit $unit's $role" [dict get $result devices $role kind] $sizes]
         }
     }
     return $result
@@ -96,34 +115,70 @@ proc record::Record {file version args} {
 proc record::Device {file name kind args} {
     variable Current
     variable kinds
-    variable grid
     if {[dict exists $Current devices $name]} {
         fail $file "device '$name' is given twice"
     }
     if {![dict exists $kinds $kind]} {
         fail $file "device '$name' has unknown kind '$kind'"
     }
-    if {[llength $args] % 2} {
-        fail $file "device '$name' has an odd number of fields"
-    }
-    set sizes [dict create nf 1]
-    dict for {key value} $args {
-        if {$key ni {w l nf}} {
-            fail $file "device '$name' has an unknown field '$key'"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            fail $file "device '$name' has $key = '$value', not a positive number"
-        }
-        dict set sizes $key $value
-    }
+    set sizes [fields $file "device '$name'" $args]
+    dict set sizes nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
     foreach key {w l} {
         if {![dict exists $sizes $key]} {
             fail $file "device '$name' has no size $key"
         }
     }
+    dict set Current devices $name [sized $file "device '$name'" $kind $sizes]
+    return
+}
+
+# an instance line: unit UNIT of the array with its own size of ROLE, for example
+#   instance 7 m1 w 3.75
+proc record::Instance {file unit role args} {
+    variable Current
+    variable unit_roles
+    variable units
+    if {![regexp {^[1-9][0-9]*$} $unit] || $unit > $units} {
+        fail $file "instance '$unit' is not a unit cell of the array (1 ... $units)"
+    }
+    if {$role ni $unit_roles} {
+        fail $file "instance $unit: a unit cell has no device '$role' (it holds [join $unit_roles {, }])"
+    }
+    if {[dict exists $Current instances $unit $role]} {
+        fail $file "instance $unit: $role is sized twice"
+    }
+    if {![llength $args]} {
+        fail $file "instance $unit: $role is given no size"
+    }
+    dict set Current instances $unit $role [fields $file "instance $unit: $role" $args]
+    return
+}
+
+# the w, l and nf fields of a line as a dict; WHAT names the line in messages
+proc record::fields {file what values} {
+    if {[llength $values] % 2} {
+        fail $file "$what has an odd number of fields"
+    }
+    set sizes {}
+    dict for {key value} $values {
+        if {$key ni {w l nf}} {
+            fail $file "$what has an unknown field '$key'"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            fail $file "$what has $key = '$value', not a positive number"
+        }
+        dict set sizes $key $value
+    }
+    return $sizes
+}
+
+# SIZES (w, l, nf) of a device of KIND held to the kit's grid and minimum, as a record entry
+proc record::sized {file what kind sizes} {
+    variable kinds
+    variable grid
     set nf [dict get $sizes nf]
     if {![string is integer -strict $nf]} {
-        fail $file "device '$name' has nf = '$nf', not a whole number"
+        fail $file "$what has nf = '$nf', not a whole number"
     }
     lassign [dict get $kinds $kind] wmin lmin
     set w [dict get $sizes w]
@@ -132,14 +187,13 @@ proc record::Device {file name kind args} {
     foreach {key value minimum} [list w [expr {double($w) / $nf}] $wmin l $l $lmin] {
         set steps [expr {$value / $grid}]
         if {abs($steps - round($steps)) > 1e-6} {
-            fail $file "device '$name' has $key = $value um per finger, off the kit's ${grid} um grid"
+            fail $file "$what has $key = $value um per finger, off the kit's ${grid} um grid"
         }
         if {$value < $minimum - 1e-9} {
-            fail $file "device '$name' has $key = $value um per finger, below the kit's minimum of $minimum um for $kind"
+            fail $file "$what has $key = $value um per finger, below the kit's minimum of $minimum um for $kind"
         }
     }
-    dict set Current devices $name [dict create kind $kind w $w l $l nf $nf]
-    return
+    dict create kind $kind w $w l $l nf $nf
 }
 
 proc record::Predicted {file corner args} {
@@ -166,4 +220,22 @@ proc record::device {sizing name} {
         return -code error -errorcode {RECORD INVALID} "sizing record has no device '$name'"
     }
     dict get $sizing devices $name
+}
+
+# the units that the record sizes apart, in order
+proc record::own_units {sizing} {
+    if {![dict exists $sizing instances]} {
+        return {}
+    }
+    lsort -integer [dict keys [dict get $sizing instances]]
+}
+
+# the record as unit UNIT sees it: its own sizes in place of the shared devices
+proc record::unit_sizing {sizing unit} {
+    if {[dict exists $sizing instances $unit]} {
+        dict for {role fields} [dict get $sizing instances $unit] {
+            dict set sizing devices $role $fields
+        }
+    }
+    return $sizing
 }

@@ -560,6 +560,15 @@ proc sizer::record_text {result limits margins_file devices_file} {
             [dict get $row vdrv] [dict get $row von] [dict get $row overdrive] [dict get $row settle_ns] \
             [dict get $row vmax_v] [dict get $row rout_mohm]]
     }
+    append text "# the same point's currents from AVDD (uA): the bias's branches through the mirror's diode,\n"
+    append text "# into VCASC, into the follower's gate and through the VDRV follower, and the keep-alive\n"
+    append text "# currents of the unit that is on, on its on and off sides\n"
+    foreach name [dict get $result corners] {
+        set row [dict get $result stage figures $name]
+        append text [format "predicted %-7s i_mirror_ua %.3f i_vcasc_ua %.3f i_vgate_ua %.3f i_follower_ua %.3f keep_on_ua %.3f keep_off_ua %.3f\n" \
+            $name [dict get $row i_mirror_ua] [dict get $row i_vcasc_ua] [dict get $row i_vgate_ua] \
+            [dict get $row i_follower_ua] [dict get $row keep_on_ua] [dict get $row keep_off_ua]]
+    }
     return $text
 }
 

@@ -19,6 +19,17 @@ namespace eval sizer {
     variable window 6e-9
 
     variable switch_model msky130_fd_pr__nfet_01v8
+
+    # AVDD's branches in the bias (the mirror's diode, VCASC, the follower's gate, the VDRV
+    # follower) and the keep-alive devices of the unit that is on, by the figure each gives
+    variable supply_branches {
+        i_mirror_ua   xbias.xmp1.msky130_fd_pr__pfet_g5v0d10v5
+        i_vcasc_ua    xbias.xmp2.msky130_fd_pr__pfet_g5v0d10v5
+        i_vgate_ua    xbias.xmp3.msky130_fd_pr__pfet_g5v0d10v5
+        i_follower_ua xbias.xmf1.msky130_fd_pr__nfet_g5v0d10v5
+        keep_on_ua    xu1.xm6.msky130_fd_pr__nfet_g5v0d10v5
+        keep_off_ua   xu1.xm7.msky130_fd_pr__nfet_g5v0d10v5
+    }
 }
 
 # the sizes of the staged devices as parameters of the deck
@@ -54,6 +65,17 @@ proc sizer::step_circuit {} {
         append text "CS$side S$side 0 [expr {$load_farad / $units}]\n"
     }
     return $text
+}
+
+# Control lines that print the currents drawn from AVDD by the bias's branches and a unit's
+# keep-alive currents, in uA. The record keeps them, and the supply bench is checked against them.
+proc sizer::supply_lines {} {
+    variable supply_branches
+    set lines {}
+    dict for {name device} $supply_branches {
+        lappend lines "let $name = abs(@m.$device\[id\]) * 1e6"
+    }
+    lappend lines "print [join [dict keys $supply_branches]]"
 }
 
 # the six terminal pairs of a switch as ngspice expressions, body at node 0
@@ -108,6 +130,7 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
     variable m1
     variable switch_model
     variable window
+    variable supply_branches
     # every request sets all sizes again, so that it holds alone, as a fresh ngspice -b needs
     set setup [list "alterparam m1_w=$w" "alterparam m1_l=$l"]
     dict for {name value} $parameters {
@@ -121,7 +144,8 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
         "let vbn = v(IREF)" "let vcasc = v(VCASC)" "let vdrv = v(VDRV)" \
         "let von = v(xu1.n2p) - v(xu1.n1)" "let overdrive = $switch\[vgs\] - $switch\[vth\]" \
         "let casc_vds = $cascode\[vds\]" "let casc_vdsat = $cascode\[vdsat\]" \
-        "print vds vdsat ratio vbn vcasc vdrv von overdrive casc_vds casc_vdsat" {*}[oxide_lines dc]
+        "print vds vdsat ratio vbn vcasc vdrv von overdrive casc_vds casc_vdsat" {*}[supply_lines] \
+        {*}[oxide_lines dc]
     if {$rout} {
         lappend commands "let low = v(OUTP) - 0.005" "let high = v(OUTP) + 0.005" \
             "dc vout \$&low \$&high 0.01" \
@@ -139,6 +163,7 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
         }
     }
     set names {vds vdsat ratio vbn vcasc vdrv von overdrive casc_vds casc_vdsat}
+    lappend names {*}[dict keys $supply_branches]
     foreach name $names {
         if {![dict exists $figures $name]} {
             return -code error "the operating point printed no $name"

@@ -309,3 +309,53 @@ test layout-check-built "the drawn DAC passes, and its D lines stay under VBN's 
     puts $output
     list $code [regexp -line -inline {^worst: .*$} $output] [lindex [split $output \n] end]
 } -result {0 {{worst: 7.47 at code 14 in this order, 28.00 at code 7 in index order}} {layout-check: passed}}
+
+# Review case R8: a unit that the record sizes apart is drawn as a cell of its own in its slot, and
+# the check still finds the column in order. Its M1 is half as wide, so the device is shorter.
+proc own_unit_gds {} {
+    set dir [file join $::work own_unit]
+    file mkdir $dir
+    set channel [open [file join $::root design sizing.tcl] r]
+    set text [read $channel]
+    close $channel
+    set record [file join $dir sizing.tcl]
+    set channel [open $record w]
+    puts -nonewline $channel "$text\ninstance 8 m1 w 3.75\n"
+    close $channel
+    set here [pwd]
+    cd $::root
+    try {
+        exec env LAYOUT_RECORD=$record LAYOUT_OUT=$dir magic -dnull -noconsole \
+            -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] layout/dac.tcl \
+            < /dev/null > [file join $dir magic.log] 2>@1
+    } finally {
+        cd $here
+    }
+    file join $dir dac.gds
+}
+
+set own_unit_script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+for instance in top.each_inst():
+    if instance.property(61) in ("XU7", "XU8", "XU9"):
+        print(instance.property(61), instance.cell.name)
+for name in ("dac_unit", "dac_unit_8"):
+    cell = layout.cell(name)
+    for instance in cell.each_inst():
+        if instance.property(61) == "M1":
+            print(name, "M1", round(instance.dbbox().height(), 3))
+}
+
+test layout-check-own-unit "unit 8 of its own size sits in its slot as dac_unit_8, and the column passes" -body {
+    set gds [own_unit_gds]
+    lassign [run_command layout-check --gds $gds] code output
+    set row [regexp -line -inline {^\s+4\s.*$} $output]
+    set cells [exec $python -c $own_unit_script $gds]
+    lassign [regexp -all -inline -line {^dac_unit\S* M1 (\S+)$} $cells] - shared - own
+    list $code [regexp {\s8\s+D8\s+IREF\s+XU8$} [lindex $row 0]] [lindex [split $output \n] end] \
+        [lsort [regexp -all -inline -line {^XU\d+ \S+$} $cells]] [expr {$own < $shared - 1.5}]
+} -result {0 1 {layout-check: passed} {{XU7 dac_unit} {XU8 dac_unit_8} {XU9 dac_unit}} 1}

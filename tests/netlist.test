@@ -113,4 +113,37 @@ test netlist-command-unknown "an unknown option fails" -body {
     exec tclsh [file join $::root bin nascent-sizer] netlist --colour red
 } -returnCodes error -match glob -result {*unknown option '--colour'*}
 
+# Review case R8: one unit of its own size is the only instance that differs. The unit cell's own
+# schematic stays as it is, the array's XU7 takes dac_unit_7, and dac_unit_7 is dac_unit but for M1.
+test netlist-own-unit "only the unit that the record sizes apart differs" -body {
+    set plain [record::read [file join $::root tests cases record_other_sizes.tcl]]
+    set own [record::read [file join $::root tests cases record_instance_own_m1.tcl]]
+    set unit_same [expr {[netlist::cell $plain dac_unit] eq [netlist::cell $own dac_unit]}]
+    set before [split [netlist::cell $plain dac] \n]
+    set after [split [netlist::cell $own dac] \n]
+    set start [lsearch -exact $after ".subckt dac_unit_7 D OUTP OUTN VBN VCASC VDRV VDDL VSS"]
+    set changed {}
+    foreach old $before new [lrange $after 0 [llength $before]-1] {
+        if {$old ne $new} {
+            lappend changed $new
+        }
+    }
+    set body [lrange $after $start+1 end-2]
+    set shared [lrange [split [netlist::cell $plain dac_unit] \n] 2 end-2]
+    set differs {}
+    foreach old $shared new $body {
+        if {$old ne $new} {
+            lappend differs $new
+        }
+    }
+    list $unit_same $changed [expr {$start == [llength $before]}] [lindex $after end-1] $differs
+} -result {1 {{XU7 D7 OUTP OUTN IREF VCASC VDRV VDDL VSS dac_unit_7}} 1 {.ends dac_unit_7} {{XM1 n1 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.55 l=4.35}}}
+
+test netlist-command-bad-instance "a record with an instance that does not exist stops the netlister" -body {
+    set dir [makeDirectory netlist_bad_instance]
+    set code [catch {exec tclsh [file join $::root bin nascent-sizer] netlist --out $dir \
+        --record [file join $::root tests cases record_instance_unknown_unit.tcl]} message]
+    list $code [string match "*instance '16' is not a unit cell of the array*" $message] [glob -nocomplain -directory $dir *]
+} -result {1 1 {}}
+
 cleanupTests

@@ -85,4 +85,56 @@ test record-at-minimum "sizes exactly at the kit's minimum read" -body {
     set message
 } -match glob -result {*device 'm1' is missing}
 
+# a unit of its own size
+
+proc case_text {name} {
+    set channel [open [case $name] r]
+    set text [read $channel]
+    close $channel
+    string trim $text
+}
+
+test record-instance "a unit's own width takes its length and fingers from the shared M1" -body {
+    set sizing [record::read [case record_instance_own_m1.tcl]]
+    list [record::own_units $sizing] [dict get $sizing instances 7 m1] \
+        [dict get [record::device [record::unit_sizing $sizing 7] m1] w] \
+        [dict get [record::device [record::unit_sizing $sizing 8] m1] w] \
+        [dict get [record::device $sizing m1] w]
+} -result {7 {kind nfet_g5v0d10v5 w 4.55 l 4.35 nf 1} 4.55 9.1 9.1}
+
+test record-instance-none "the design's record sizes no unit apart" -body {
+    record::own_units [record::read [file join $::root design sizing.tcl]]
+} -result {}
+
+test record-instance-unknown-unit "an instance past the array's 15 units fails" -body {
+    record::read [case record_instance_unknown_unit.tcl]
+} -returnCodes error -match glob -result {*record_instance_unknown_unit.tcl: instance '16' is not a unit cell of the array (1 ... 15)}
+
+test record-instance-unknown-device "an instance of a device that a unit cell lacks fails" -body {
+    record::read [case record_instance_unknown_device.tcl]
+} -returnCodes error -match glob -result {*instance 7: a unit cell has no device 'bias_p' (it holds m1, switch, cascode, keepalive, buf_n, buf_p, drv_n, drv_p)}
+
+test record-instance-garbled "a garbled size of an instance fails" -body {
+    record::read [case record_instance_garbled_size.tcl]
+} -returnCodes error -match glob -result {*instance 7: m1 has w = '4.5.5', not a positive number}
+
+test record-instance-off-grid "an instance's width off the grid fails like a device's" -body {
+    record::read [case record_instance_off_grid.tcl]
+} -returnCodes error -match glob -result {*unit 7's m1 has w = 4.551 um per finger, off the kit's 0.005 um grid}
+
+test record-instance-twice "one unit's device sized twice fails" -body {
+    set file [makeFile "[case_text record_instance_own_m1.tcl]\ninstance 7 m1 l 5\n" record_twice.tcl]
+    record::read $file
+} -returnCodes error -match glob -result {*instance 7: m1 is sized twice}
+
+test record-instance-no-size "an instance with no size fails" -body {
+    set file [makeFile "[case_text record_other_sizes.tcl]\ninstance 3 cascode\n" record_bare.tcl]
+    record::read $file
+} -returnCodes error -match glob -result {*instance 3: cascode is given no size}
+
+test record-instance-leading-zero "a unit number with a leading zero fails" -body {
+    set file [makeFile "[case_text record_other_sizes.tcl]\ninstance 07 m1 w 4.55\n" record_zero.tcl]
+    record::read $file
+} -returnCodes error -match glob -result {*instance '07' is not a unit cell of the array (1 ... 15)}
+
 cleanupTests

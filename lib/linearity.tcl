@@ -1,0 +1,105 @@
+# DNL and INL of the 16 DAC levels with the endpoint LSB, and the static bench's levels
+
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
+namespace eval linearity {
+    variable codes 16
+}
+
+proc linearity::number {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+# LEVELS (codes 0 ... 15 in order, any unit) to a dict: lsb, dnl and inl (a value per code, dnl
+# from code 1), dnl_lsb and inl_lsb (the largest magnitudes) and dnl_code and inl_code (where they
+# lie, the higher code on a tie)
+proc linearity::of {levels} {
+    variable codes
+    if {[llength $levels] != $codes} {
+        return -code error "[llength $levels] levels, not $codes"
+    }
+    foreach level $levels {
+        if {![number $level]} {
+            return -code error "level '$level' is not a number"
+        }
+    }
+    set lsb [expr {([lindex $levels end] - [lindex $levels 0]) / double($codes - 1)}]
+    if {$lsb <= 0} {
+        return -code error "the levels do not rise from code 0 to code [expr {$codes - 1}], so there is no endpoint LSB"
+    }
+    set dnl {}
+    set inl {}
+    set result [dict create lsb $lsb dnl_lsb 0.0 dnl_code 0 inl_lsb 0.0 inl_code 0]
+    for {set code 0} {$code < $codes} {incr code} {
+        set level [lindex $levels $code]
+        set error [expr {($level - [lindex $levels 0]) / $lsb - $code}]
+        lappend inl $error
+        if {abs($error) >= [dict get $result inl_lsb]} {
+            dict set result inl_lsb [expr {abs($error)}]
+            dict set result inl_code $code
+        }
+        if {$code == 0} {
+            continue
+        }
+        set error [expr {($level - [lindex $levels $code-1]) / $lsb - 1}]
+        lappend dnl $error
+        if {abs($error) >= [dict get $result dnl_lsb]} {
+            dict set result dnl_lsb [expr {abs($error)}]
+            dict set result dnl_code $code
+        }
+    }
+    dict set result dnl $dnl
+    dict set result inl $inl
+    return $result
+}
+
+# The figures of the static bench's log: the 16 levels (uA) it printed as levelK_ua, and its own
+# dnl_lsb, inl_lsb, lsb_ua, dnl_code and inl_code. A missing, doubled or garbled line fails.
+proc linearity::bench_log {log} {
+    variable codes
+    if {![file readable $log]} {
+        return -code error "log $log cannot be read"
+    }
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set failure [ngspice::failure $lines]
+    if {$failure ne ""} {
+        return -code error "$log reports '$failure'"
+    }
+    set found {}
+    foreach line $lines {
+        if {![regexp {^\s*(level\d+_ua|dnl_lsb|inl_lsb|lsb_ua|dnl_code|inl_code)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            return -code error "$log prints $name twice"
+        }
+        if {![number $value]} {
+            return -code error "$log prints $name = '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    set levels {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $found level${code}_ua]} {
+            return -code error "$log printed no level${code}_ua"
+        }
+        lappend levels [dict get $found level${code}_ua]
+    }
+    set figures [dict create levels $levels]
+    foreach name {dnl_lsb inl_lsb lsb_ua dnl_code inl_code} {
+        if {![dict exists $found $name]} {
+            return -code error "$log printed no $name"
+        }
+        dict set figures $name [dict get $found $name]
+    }
+    foreach name {dnl_code inl_code} {
+        set code [dict get $figures $name]
+        if {$code != round($code) || $code < 0 || $code >= $codes} {
+            return -code error "$log prints $name = $code, not a code"
+        }
+        dict set figures $name [expr {int(round($code))}]
+    }
+    return $figures
+}

@@ -23,7 +23,9 @@ the parts alone into `build/`, and `make netlist` sizes first. `make layout` end
 layout check (`tclsh bin/nascent-sizer layout-check`), which traces each unit cell's D input through
 the drawn wiring, prints the column, the guard ring and the gradient error of the cell order, and
 fails the build on a column out of order, a missing dummy or an open ring. `make draw` draws
-without it, and `make cells` redraws the GDS from the committed record without sizing first. `make match` runs the matching
+without it, `make cells` redraws the GDS from the committed record without sizing first, and
+`make redraw` writes the netlists and the GDS from the record as it stands, which is how the
+planted faults that patch the record rebuild. `make match` runs the matching
 fit of nfet_g5v0d10v5 alone, and `make bench-sizer` times the sizing with one ngspice session
 per corner against a fresh ngspice for every analysis, on two cores. `make figures` redraws the spectrum picture in
 `doc/figures/` from the sndr bench at tt, and `make pictures` the pictures of the drawn column
@@ -37,6 +39,16 @@ the total. `tclsh tests/all.tcl -file "sizer.test rout.test"` runs some of the f
 wire resistance (`tests/extracted.tcl`), and on the committed schematic the oxide command at every
 corner and the settle and rout benches at tt (`tests/schematic.tcl`). The times are printed for
 reading, and no test judges them.
+
+The record can give one unit of the array sizes of its own, for example `instance 8 m1 w 3.75`
+after the `device` lines. The netlister then writes a subcircuit `dac_unit_8` for that unit and
+the array script draws it in unit 8's slot, so the schematic and the layout change alike.
+
+The sign-off benches are ngspice decks in `benches/`. Besides full scale, mismatch, settling,
+output resistance, the switches' oxide and the sndr levels, `benches/static.sp` steps the 16 codes
+into the loads and prints the DNL and INL with the endpoint LSB (and the 16 levels), and
+`benches/supply.sp` prints the 3.3 V supply current at the code that draws the most, with the
+loads' and the bias's shares.
 
 Every operating point that the sizer, the commands and the benches read is held to the supply
 rails, because the kit's res_xhigh_po model lets ngspice converge on states at about 300 V.
