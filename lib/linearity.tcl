@@ -1,6 +1,6 @@
 # DNL and INL of the 16 DAC levels with the endpoint LSB, and the static bench's levels
 
-source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval linearity {
     variable codes 16
@@ -57,18 +57,8 @@ proc linearity::of {levels} {
 # dnl_lsb, inl_lsb, lsb_ua, dnl_code and inl_code. A missing, doubled or garbled line fails.
 proc linearity::bench_log {log} {
     variable codes
-    if {![file readable $log]} {
-        return -code error "log $log cannot be read"
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set failure [ngspice::failure $lines]
-    if {$failure ne ""} {
-        return -code error "$log reports '$failure'"
-    }
     set found {}
-    foreach line $lines {
+    foreach line [spice::log_lines $log] {
         if {![regexp {^\s*(level\d+_ua|dnl_lsb|inl_lsb|lsb_ua|dnl_code|inl_code)\s*=\s*(\S*)\s*$} $line -> name value]} {
             continue
         }

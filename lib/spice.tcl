@@ -138,9 +138,8 @@ proc spice::bench_deck {circuit header includes} {
     string cat [lindex $circuit 0] \n $header $includes [join [lrange $circuit 1 end] \n]
 }
 
-# The figures of a run's log that must hold every one of NAMES; a line that reports an ngspice
-# failure, a missing figure or one that is not a number fails.
-proc spice::log_figures {log names} {
+# the lines of a run's log; a log that cannot be read or that reports an ngspice failure fails
+proc spice::log_lines {log} {
     if {![file readable $log]} {
         return -code error "log $log cannot be read"
     }
@@ -151,6 +150,13 @@ proc spice::log_figures {log names} {
     if {$failure ne ""} {
         return -code error "$log reports '$failure'"
     }
+    return $lines
+}
+
+# The figures of a run's log that must hold every one of NAMES; a line that reports an ngspice
+# failure, a missing figure or one that is not a number fails.
+proc spice::log_figures {log names} {
+    set lines [log_lines $log]
     set figures [ngspice::figures $lines]
     foreach name $names {
         if {![dict exists $figures $name]} {

@@ -1,6 +1,7 @@
 # SPICE netlister
 
 source [file join $::root lib netlist.tcl]
+source [file join $::root tests records.tcl]
 
 # instance, record role and terminal count of every kit device in each cell
 set devices {
@@ -117,7 +118,7 @@ test netlist-command-unknown "an unknown option fails" -body {
 # schematic stays as it is, the array's XU7 takes dac_unit_7, and dac_unit_7 is dac_unit but for M1.
 test netlist-own-unit "only the unit that the record sizes apart differs" -body {
     set plain [record::read [file join $::root tests cases record_other_sizes.tcl]]
-    set own [record::read [file join $::root tests cases record_instance_own_m1.tcl]]
+    set own [record::read [instance_record record_instance_own_m1.tcl [temporaryDirectory]]]
     set unit_same [expr {[netlist::cell $plain dac_unit] eq [netlist::cell $own dac_unit]}]
     set before [split [netlist::cell $plain dac] \n]
     set after [split [netlist::cell $own dac] \n]
@@ -142,7 +143,7 @@ test netlist-own-unit "only the unit that the record sizes apart differs" -body 
 test netlist-command-bad-instance "a record with an instance that does not exist stops the netlister" -body {
     set dir [makeDirectory netlist_bad_instance]
     set code [catch {exec tclsh [file join $::root bin nascent-sizer] netlist --out $dir \
-        --record [file join $::root tests cases record_instance_unknown_unit.tcl]} message]
+        --record [instance_record record_instance_unknown_unit.tcl [temporaryDirectory]]} message]
     list $code [string match "*instance '16' is not a unit cell of the array*" $message] [glob -nocomplain -directory $dir *]
 } -result {1 1 {}}
 

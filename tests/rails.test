@@ -391,6 +391,6 @@ test benches-guarded "every op, dc and tran of the sign-off benches sources the 
         }
     }
     list [llength $decks] $analyses $unguarded
-} -result {6 10 {}}
+} -result {8 12 {}}
 
 cleanupTests

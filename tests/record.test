@@ -1,6 +1,7 @@
 # Sizing record reader
 
 source [file join $::root lib record.tcl]
+source [file join $::root tests records.tcl]
 
 proc case {name} {
     file join $::root tests cases $name
@@ -95,7 +96,7 @@ proc case_text {name} {
 }
 
 test record-instance "a unit's own width takes its length and fingers from the shared M1" -body {
-    set sizing [record::read [case record_instance_own_m1.tcl]]
+    set sizing [record::read [instance_record record_instance_own_m1.tcl [temporaryDirectory]]]
     list [record::own_units $sizing] [dict get $sizing instances 7 m1] \
         [dict get [record::device [record::unit_sizing $sizing 7] m1] w] \
         [dict get [record::device [record::unit_sizing $sizing 8] m1] w] \
@@ -107,23 +108,23 @@ test record-instance-none "the design's record sizes no unit apart" -body {
 } -result {}
 
 test record-instance-unknown-unit "an instance past the array's 15 units fails" -body {
-    record::read [case record_instance_unknown_unit.tcl]
+    record::read [instance_record record_instance_unknown_unit.tcl [temporaryDirectory]]
 } -returnCodes error -match glob -result {*record_instance_unknown_unit.tcl: instance '16' is not a unit cell of the array (1 ... 15)}
 
 test record-instance-unknown-device "an instance of a device that a unit cell lacks fails" -body {
-    record::read [case record_instance_unknown_device.tcl]
+    record::read [instance_record record_instance_unknown_device.tcl [temporaryDirectory]]
 } -returnCodes error -match glob -result {*instance 7: a unit cell has no device 'bias_p' (it holds m1, switch, cascode, keepalive, buf_n, buf_p, drv_n, drv_p)}
 
 test record-instance-garbled "a garbled size of an instance fails" -body {
-    record::read [case record_instance_garbled_size.tcl]
+    record::read [instance_record record_instance_garbled_size.tcl [temporaryDirectory]]
 } -returnCodes error -match glob -result {*instance 7: m1 has w = '4.5.5', not a positive number}
 
 test record-instance-off-grid "an instance's width off the grid fails like a device's" -body {
-    record::read [case record_instance_off_grid.tcl]
+    record::read [instance_record record_instance_off_grid.tcl [temporaryDirectory]]
 } -returnCodes error -match glob -result {*unit 7's m1 has w = 4.551 um per finger, off the kit's 0.005 um grid}
 
 test record-instance-twice "one unit's device sized twice fails" -body {
-    set file [makeFile "[case_text record_instance_own_m1.tcl]\ninstance 7 m1 l 5\n" record_twice.tcl]
+    set file [makeFile "[case_text record_other_sizes.tcl]\n[case_text record_instance_own_m1.tcl]\ninstance 7 m1 l 5\n" record_twice.tcl]
     record::read $file
 } -returnCodes error -match glob -result {*instance 7: m1 is sized twice}
 
@@ -137,4 +138,14 @@ test record-instance-leading-zero "a unit number with a leading zero fails" -bod
     record::read $file
 } -returnCodes error -match glob -result {*instance '07' is not a unit cell of the array (1 ... 15)}
 
+
+
+test record-command-own-unit "check-record lists a unit of its own size after the devices" -body {
+    set output [exec tclsh [file join $::root bin nascent-sizer] check-record [instance_record record_instance_own_m1.tcl [temporaryDirectory]]]
+    lindex [split $output \n] end
+} -result {unit 7 m1    nfet_g5v0d10v5     w 4.55   l 4.35  nf 1}
+
+test record-command-bad-instance "check-record fails on an instance of a device that a unit cell lacks" -body {
+    exec tclsh [file join $::root bin nascent-sizer] check-record [instance_record record_instance_unknown_device.tcl [temporaryDirectory]]
+} -returnCodes error -match glob -result {*a unit cell has no device 'bias_p'*}
 cleanupTests

@@ -230,9 +230,8 @@ proc short_unit_schematic {unit width} {
     return $spicedir
 }
 
-# The short unit's own ratio R comes from the levels, R = 15 s / (L15 - L0 - s + 15 s) with s the
-# other units' step, so the hand figures are checked at the R that the unit has, and against a
-# 10% short unit within 0.01 LSB.
+# The short unit's ratio R is its step over another unit's step, so the hand figures are checked
+# at the R that the unit has, and against a unit exactly 10% short within 0.01 LSB.
 proc schematic_case {unit} {
     set corner [spice::corner $::limits tt]
     set dir [file join $::work schematic_$unit]
