@@ -156,11 +156,16 @@ Design review of the second-release plan
        so the unit_w_halved patch would halve M1 everywhere. The mirror ratio stays at 1 and
        the fault goes uncaught. Halving one cell alone should give about -0.48 LSB.
      - high
-     - The record carries a per-instance size. The netlister writes a separate subcircuit
-       for that instance and the array script places it in its slot.
-     - A netlist test that only the named instance differs, and the unit_w_halved fault
-       failing spec:dnl. Both belong to the array and the static bench, which are not built,
-       so neither is written yet.
+     - The record gives one unit sizes of its own with an instance line (``instance 8 m1 w
+       3.75``). The netlister writes a subcircuit ``dac_unit_8`` for it and the array script
+       draws that cell in unit 8's slot ("Layout of the DAC", A unit of its own size).
+     - Only XU8's line and the new subcircuit differ in the netlist, whose M1 line is the only
+       one apart from the unit cell's (test netlist-own-unit). The layout check places
+       ``dac_unit_8`` in slot 4 and passes (test layout-check-own-unit). A unit past 15, a device
+       that a unit cell lacks and a garbled size fail with their messages (tests
+       record-instance-unknown-unit, -unknown-device and -garbled). The unit_w_halved fault
+       halves unit 8's M1 and fails spec:dnl at every corner of the extracted array, 0.496 to
+       0.519 LSB (sign-off's faults check in the CI run on commit e013951).
    * - R9
      - VBN sees 9.6 to 15.2 kohm into about 1.2 pF of M1 gates (11 to 17 ns). With 15 fF of
        coupling from the D lines a full-scale step at ff_cold is still 0.67 LSB off 2.5 ns
@@ -238,8 +243,8 @@ Review runs on the extracted array
      - high
      - Every operating point that we read is held to the rails with 0.1 V of margin, and a
        run outside fails with the nodes named: the sizer's sessions, ``match``,
-       ``hand-calc`` and ``decoupling`` in Tcl, and the benches fullscale, mismatch, settle,
-       rout, oxide and the sndr bench's levels in ngspice, through
+       ``hand-calc`` and ``decoupling`` in Tcl, and the benches fullscale, mismatch, static,
+       supply, settle, rout, oxide and the sndr bench's levels in ngspice, through
        ``benches/rails_guard.ngspice``. A ``.nodeset`` starts ngspice at the record's levels
        of VBN, VDRV and VCASC in every bench, and at the margins' VDRV and VCASC in the
        sizer's decks, which keeps most points out of the gmin stepping that led to the high

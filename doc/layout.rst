@@ -176,8 +176,8 @@ cell, and its sizes are held to the same grid and minimum as the record's device
 With that line the unit cell is 1.3 um lower (19.51 against 20.82 um) and as wide as the
 others, and the layout check places it in slot 4 as it does XU8 (test layout-check-own-unit).
 DRC and LVS pass on the array with it (``signoff run signoff/dac.toml --only drc,lvs`` on a copy
-of the tree of this change with the line added), and LVS fails when only the schematic keeps the
-shared size, naming XU8/XM1. Note that Magic's generator draws the 1.875 um fingers of that M1
+of the tree with the line added, whose scripts are those of commit cad047f), and LVS fails when
+only the schematic keeps the shared size, naming XU8/XM1. Note that Magic's generator draws the 1.875 um fingers of that M1
 as 1.88 um, so the extracted device is 3.76 um wide, which LVS accepts within its 1%. The
 record's own check of finger widths is on the kit's 5 nm grid and does not see this.
 

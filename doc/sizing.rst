@@ -556,8 +556,8 @@ Run                                              Guard
 sizer sessions and ``nascent-sizer match``       every op, dc and tran of a request, against the
                                                  corner's vdd (``ngspice::open_session``)
 ``nascent-sizer hand-calc`` and ``decoupling``   every op of their decks, the same (``spice::run``)
-benches fullscale, mismatch, settle, rout, oxide the bench sources ``benches/rails_guard.ngspice``
-and the sndr bench's levels                      after each analysis, which runs ``nascent-sizer
+benches fullscale, mismatch, static, supply,     the bench sources ``benches/rails_guard.ngspice``
+settle, rout, oxide and the sndr bench's levels  after each analysis, which runs ``nascent-sizer
                                                  rails`` on the plot and quits with an error if a
                                                  node is outside, so sign-off voids the run
 ================================================ =====================================================
@@ -726,3 +726,100 @@ against the mean of 15 spreads sqrt(14/15) = 0.966 times as much as one cell alo
 last column applies that to the sizer's prediction for M1. The bench reads within 3% of it at
 every corner. This is the Monte Carlo of whole unit cells, with their switches, cascodes and
 keep-alive devices, while the sizer's own check runs copies of M1 alone.
+
+Static linearity
+----------------
+
+``benches/static.sp`` sweeps the code from 0 to 15 in one DC analysis into the 1 kohm loads,
+with input k high from code k on, as the modulator drives the inputs. The level of a code is the
+differential output current (V(OUTN) - V(OUTP)) / 1 kohm, and the endpoint LSB is a fifteenth
+of the span from code 0 to code 15. That is about 40.2 uA, twice the unit current, because a unit
+leaves one side as it joins the other. The DNL of code k is its step over the LSB less one, and
+the INL is the level against the line through the end points. The bench prints the largest
+magnitude of each (``dnl_lsb`` and ``inl_lsb``), the code where it lies and the 16 levels. A
+level that falls from code 0 to code 15 would give the same magnitudes from an output of the
+wrong sense, so the bench stops with an error there instead.
+
+These are the figures of ``signoff run signoff/dac.toml`` in the CI run on commit e013951. The
+nominal array has no mismatch, and its DNL and INL stay under 1.2e-4 LSB at every corner
+(ff_cold is the worst). The rows that matter are the mismatch rows. Sign-off runs their 40
+samples at tt, and the sizer's binding corner for sigma(I)/I is ff_cold (0.871% predicted), so
+the same 40 samples ran there too with ``signoff sim signoff/dac.toml static --corner ff_cold
+--samples 40`` and ``signoff sim signoff/dac.toml mismatch --corner ff_cold --samples 40`` on
+the tree of commit cad047f, whose cells and benches are those of commit e013951.
+
+======= ========================= ============= ============= ===================
+Corner  Unit mismatch, sigma (%)  Worst DNL     Worst INL     Run
+                                  (LSB)         (LSB)
+======= ========================= ============= ============= ===================
+tt      0.525                     0.0221 (7)    0.0340 (36)   ``signoff run``
+ff_cold 0.648                     0.0269 (7)    0.0418 (36)   ``signoff sim``
+======= ========================= ============= ============= ===================
+
+The sample that gives the worst figure is in parentheses. Both corners stay under the 0.25 LSB
+rows by about a factor of six. As a check of scale, a unit sigma of 0.65% gives each code's DNL a
+sigma of about 0.0065 LSB, and the worst of 15 codes over 40 samples lies near four sigma, about
+0.027 LSB. The INL of the middle codes spreads sqrt(7 x 8 / 15) = 1.9 times as much, so its worst
+of 40 lies near 0.04 LSB.
+
+``tests/static.test`` holds the bench to a calculation in Tcl (``linearity::of``) from the
+levels that it prints, and these are its figures in the CI run on commit e013951. On an ideal
+DAC of switched currents with one unit 10% short, the bench gives 0.9 / (14.9 / 15) - 1 =
+-0.0940 LSB at the short unit's code and an INL of 0.0940 LSB, at code 1 when the short unit is
+unit 1 and at code 14 when it is unit 15. On the schematic at tt, unit 1 and then unit 15 get an
+M1 of 6.75 um through the record's own size for one unit, which carries 0.8999 of a unit, and
+the bench reads 0.0941 LSB of DNL at code 1 and code 15 and the same INL at code 1 and code 14.
+One mismatch draw of the extracted array at tt (seed 7) reads 0.0221 LSB of DNL at code 10 and
+0.0296 LSB of INL at code 8, in ngspice and in Tcl alike.
+
+The planted fault ``unit_w_halved`` gives unit 8 an M1 of half the width, in the schematic and
+the layout alike (review case R8). In the same CI run sign-off's faults check read a DNL of
+0.496 to 0.519 LSB over the corners on the extracted array with it (0.519 LSB at ss_cold), so
+spec:dnl catches it at every corner. The review expected about 0.48 LSB. We also ran the static
+bench on the schematic of the fault's record at tt, ss_hot and ff_cold (our own ngspice runs on
+the tree of commit cad047f, not part of the suite). At tt it read a DNL of 0.4996 LSB, so the
+halved unit carries 0.483 of a unit rather than 0.5. We expect that the model's width offset,
+which is a larger share of a narrower finger, makes the difference, but no run has separated it.
+Unit 8 is the mid-scale unit, where a short unit moves the INL least, because half its shortfall
+lies on each side of the endpoint line. In those runs that INL was 0.248 to 0.251 LSB, at the
+edge of its row, so the catch rests on the DNL.
+
+Supply current
+--------------
+
+``benches/supply.sp`` sweeps the 16 codes into the loads and reads the current of the 3.3 V
+source, with the ideal reference on a supply of its own so that its 20 uA stays out. Two ammeters
+split the current between the loads and the block's own AVDD pin, which feeds only the bias.
+``iavdd_ma`` is the largest over the codes, and the split is printed at that code. The current
+moves by only 0.07 to 0.17 uA with the code, because every unit's current flows through one load
+or the other.
+
+The sizer's record holds the branches of its own operating point from device probes, with one
+unit on at AVDD - 0.3 V: the four branches of the bias from AVDD, and a unit's M1 current and
+keep-alive currents. The loads then carry 15 x (ratio x 20 uA + both keep-alive currents). In the
+CI run on commit e013951 the test supply-schematic-against-record ran the bench on the schematic
+at tt and read 340.13 uA (317.70 uA in the loads and 22.43 uA in the bias) against 340.02 uA
+(317.59 and 22.43 uA) from the record.
+
+======= ============= ============= ============ ======================================
+Corner  AVDD (mA)     Loads (mA)    Bias (mA)    Record: mirror, VCASC, gate, VDRV (uA)
+======= ============= ============= ============ ======================================
+tt      0.3414        0.3183        0.0231       4.75, 4.90, 4.47, 8.30
+ss_hot  0.3387        0.3171        0.0216       4.65, 4.68, 4.05, 7.46
+ss_cold 0.3371        0.3162        0.0209       4.60, 4.61, 3.92, 7.03
+ff_hot  0.3460        0.3203        0.0257       4.91, 5.21, 4.91, 10.24
+ff_cold 0.3448        0.3199        0.0248       4.90, 5.15, 4.79, 9.41
+sf      0.3421        0.3190        0.0231       4.84, 4.97, 4.63, 8.08
+fs      0.3411        0.3179        0.0232       4.69, 4.85, 4.32, 8.74
+======= ============= ============= ============ ======================================
+
+The first three columns are the extracted array's in ``signoff run`` (CI run on commit e013951),
+the last the record's branches on the schematic: the mirror's diode MP1, MP2 into VCASC's diode,
+MP3 into the follower's gate and the follower MF1 into VDRV's load. The worst is 0.346 mA at
+ff_hot, under the 0.4 mA stretch row. The VDRV follower is the largest branch of the bias and
+the one that grows most at ff_hot, where VDRV is highest and the load's resistance lowest. The
+extracted bias draws 0.5 to 1 uA more than the schematic's branches add up to, and the loads 0.6
+to 0.7 uA more.
+
+In ``signoff sim`` on two cores (``taskset -c 2,3``, while a CI run held cores 0 and 1) the
+static bench with its 40 samples took 79 s and the supply bench 20 s, each with its extraction.

@@ -42,7 +42,8 @@ reading, and no test judges them.
 
 The record can give one unit of the array sizes of its own, for example `instance 8 m1 w 3.75`
 after the `device` lines. The netlister then writes a subcircuit `dac_unit_8` for that unit and
-the array script draws it in unit 8's slot, so the schematic and the layout change alike.
+the array script draws it in unit 8's slot, so the schematic and the layout change alike
+(`LAYOUT_RECORD=FILE` has the layout scripts draw from another record than `design/sizing.tcl`).
 
 The sign-off benches are ngspice decks in `benches/`. Besides full scale, mismatch, settling,
 output resistance, the switches' oxide and the sndr levels, `benches/static.sp` steps the 16 codes
