@@ -184,9 +184,10 @@ proc handcalc::format_table {rows} {
 }
 
 # The 3.3 V supply current at CORNER as the sizing record's operating point gives it, in uA: the
-# loads carry 15 units, each its M1 current (ratio x 20 uA) and both keep-alive currents, and the
+# loads carry every unit, each its M1 current (ratio x IREF) and both keep-alive currents, and the
 # bias carries its four branches. Returns a dict of loads_ua, bias_ua and total_ua.
-proc handcalc::supply_from_record {sizing corner {units 15} {iref_ua 20.0}} {
+proc handcalc::supply_from_record {sizing corner {iref_ua 20.0}} {
+    set units $record::units
     set figures {}
     foreach key {ratio keep_on_ua keep_off_ua i_mirror_ua i_vcasc_ua i_vgate_ua i_follower_ua} {
         if {![dict exists $sizing predicted $corner $key]} {

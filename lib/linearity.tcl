@@ -57,39 +57,32 @@ proc linearity::of {levels} {
 # dnl_lsb, inl_lsb, lsb_ua, dnl_code and inl_code. A missing, doubled or garbled line fails.
 proc linearity::bench_log {log} {
     variable codes
-    set found {}
-    foreach line [spice::log_lines $log] {
-        if {![regexp {^\s*(level\d+_ua|dnl_lsb|inl_lsb|lsb_ua|dnl_code|inl_code)\s*=\s*(\S*)\s*$} $line -> name value]} {
-            continue
-        }
-        if {[dict exists $found $name]} {
+    set lines [spice::log_lines $log]
+    set figures [ngspice::figures $lines]
+    set names {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend names level${code}_ua
+    }
+    lappend names dnl_lsb inl_lsb lsb_ua dnl_code inl_code
+    foreach name $names {
+        set count [llength [lsearch -all -regexp $lines "^\\s*$name\\s*="]]
+        if {$count > 1} {
             return -code error "$log prints $name twice"
         }
-        if {![number $value]} {
-            return -code error "$log prints $name = '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    set levels {}
-    for {set code 0} {$code < $codes} {incr code} {
-        if {![dict exists $found level${code}_ua]} {
-            return -code error "$log printed no level${code}_ua"
-        }
-        lappend levels [dict get $found level${code}_ua]
-    }
-    set figures [dict create levels $levels]
-    foreach name {dnl_lsb inl_lsb lsb_ua dnl_code inl_code} {
-        if {![dict exists $found $name]} {
+        if {![dict exists $figures $name]} {
             return -code error "$log printed no $name"
         }
-        dict set figures $name [dict get $found $name]
+    }
+    set result [dict create levels [lmap name [lrange $names 0 $codes-1] {dict get $figures $name}]]
+    foreach name {dnl_lsb inl_lsb lsb_ua} {
+        dict set result $name [dict get $figures $name]
     }
     foreach name {dnl_code inl_code} {
         set code [dict get $figures $name]
         if {$code != round($code) || $code < 0 || $code >= $codes} {
             return -code error "$log prints $name = $code, not a code"
         }
-        dict set figures $name [expr {int(round($code))}]
+        dict set result $name [expr {int(round($code))}]
     }
-    return $figures
+    return $result
 }

@@ -5,6 +5,7 @@ source [file join $::root lib layout_check.tcl]
 source [file join $::root tests extracted.tcl]
 
 source [file join $::root tests command.tcl]
+source [file join $::root tests records.tcl]
 set work [makeDirectory layout_check_work]
 set python [layout_check::python]
 
@@ -314,14 +315,7 @@ test layout-check-built "the drawn DAC passes, and its D lines stay under VBN's 
 # the check still finds the column in order. Its M1 is half as wide, so the device is shorter.
 proc own_unit_gds {} {
     set dir [file join $::work own_unit]
-    file mkdir $dir
-    set channel [open [file join $::root design sizing.tcl] r]
-    set text [read $channel]
-    close $channel
-    set record [file join $dir sizing.tcl]
-    set channel [open $record w]
-    puts -nonewline $channel "$text\ninstance 8 m1 w 3.75\n"
-    close $channel
+    set record [own_m1_record 8 3.75 $dir]
     set here [pwd]
     cd $::root
     try {

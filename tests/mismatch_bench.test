@@ -2,6 +2,7 @@
 
 source [file join $::root lib handcalc.tcl]
 source [file join $::root lib netlist.tcl]
+source [file join $::root tests records.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set work [makeDirectory mismatch_bench_work]
@@ -9,35 +10,11 @@ set bench [file join $::root benches mismatch.sp]
 set spicedir [file join $work spice]
 netlist::write [file join $::root design sizing.tcl] $spicedir
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# A copy of the schematic in which cell CELL's M1 is wider by FACTOR, through its own subcircuit.
+# A copy of the schematic in which cell CELL's M1 is wider by FACTOR, through its own size in the record.
 proc widened {cell factor} {
     set dir [file join $::work wide_$cell]
-    file mkdir $dir
-    file copy -force [file join $::spicedir dac_ref.spice] [file join $::spicedir nodeset.spice] $dir
-    set unit [read_text [file join $::spicedir dac_unit.spice]]
-    regexp {(?n)^XM1 n1 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=} $unit -> w
-    set wide [string map [list "w=$w l=" "w=[expr {$w * $factor}] l=" ".subckt dac_unit " ".subckt dac_unit_wide " ".ends dac_unit" ".ends dac_unit_wide"] \
-        [lindex [regexp -inline {(?s)\.subckt dac_unit .*?\.ends dac_unit\n} $unit] 0]]
-    write_text [file join $dir dac_unit.spice] "$unit\n$wide"
-    set dac [read_text [file join $::spicedir dac.spice]]
-    set count [regsub "(?n)^(XU$cell D$cell .*) dac_unit$" $dac {\1 dac_unit_wide} dac]
-    if {$count != 1} {
-        error "cell $cell is not in the schematic"
-    }
-    write_text [file join $dir dac.spice] $dac
+    set w [format %.4g [expr {[dict get [record::device [record::read [file join $::root design sizing.tcl]] m1] w] * $factor}]]
+    netlist::write [own_m1_record $cell $w $dir] $dir
     return $dir
 }
 

@@ -147,4 +147,10 @@ test netlist-command-bad-instance "a record with an instance that does not exist
     list $code [string match "*instance '16' is not a unit cell of the array*" $message] [glob -nocomplain -directory $dir *]
 } -result {1 1 {}}
 
+
+# The record accepts an instance line for exactly the devices that the unit cell is netlisted from.
+test netlist-unit-roles "the record's unit roles are the unit cell's devices" -body {
+    set roles [lsort -unique [lmap {instance role} [dict get $devices dac_unit] {set role}]]
+    list [expr {$roles eq [lsort $record::unit_roles]}] [llength $roles]
+} -result {1 8}
 cleanupTests

@@ -5,6 +5,7 @@ source [file join $::root lib handcalc.tcl]
 source [file join $::root lib netlist.tcl]
 source [file join $::root lib linearity.tcl]
 source [file join $::root tests extracted.tcl]
+source [file join $::root tests records.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set bench [file join $::root benches static.sp]
@@ -136,7 +137,7 @@ test bench-log-garbled "a level that is not a number fails" -body {
     set text [read_text [ideal_log {}]]
     set file [makeFile [string map {"level7_ua = -20" "level7_ua = -2o"} $text] static_log.txt $work]
     linearity::bench_log $file
-} -returnCodes error -match glob -result {*prints level7_ua = '-2o', not a number}
+} -returnCodes error -match glob -result {*printed level7_ua = '-2o', not a number}
 
 test bench-log-missing-level "a log without one level fails" -body {
     set text [read_text [ideal_log {}]]
@@ -220,13 +221,8 @@ test static-ideal-no-dac "a bench with no dac fails" -body {
 # the bench on the schematic, with unit UNIT's M1 at WIDTH through the record's own size for it
 
 proc short_unit_schematic {unit width} {
-    set record [file join $::work record_$unit.tcl]
-    set channel [open $record w]
-    puts -nonewline $channel [read_text [file join $::root design sizing.tcl]]
-    puts $channel "instance $unit m1 w $width"
-    close $channel
     set spicedir [file join $::work spice_$unit]
-    netlist::write $record $spicedir
+    netlist::write [own_m1_record $unit $width $::work] $spicedir
     return $spicedir
 }
 
