@@ -5,9 +5,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws
+.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws views lef datasheet va-model
 
-all: netlist layout cosim signoff
+all: netlist layout cosim views signoff
 
 # A fresh sizing run must give the committed record, which the netlists and layouts are drawn from.
 SIZING := build/sizing/sizing.tcl
@@ -62,8 +62,28 @@ cells:
 layout: draw
 	tclsh bin/nascent-sizer layout-check --gds $(LAYOUT_OUT)/dac.gds
 
-signoff: netlist layout
+signoff: netlist layout views
 	signoff run signoff/dac.toml
+
+# hand-over views: the LEF abstract read back from the built GDS, and the Verilog-A model's OSDI
+VIEWS_OUT := build/views
+LEF_OUT := build/lef
+
+views: lef $(VIEWS_OUT)/dac.osdi
+
+lef: layout
+	mkdir -p $(LEF_OUT)
+	LAYOUT_OUT=$(LAYOUT_OUT) SPICE_OUT=build/spice LEF_OUT=$(LEF_OUT) $(MAGIC) layout/lef.tcl < /dev/null \
+		> $(LEF_OUT)/lef.magic.log 2>&1 || { tail -n 30 $(LEF_OUT)/lef.magic.log; exit 1; }
+	tail -n 1 $(LEF_OUT)/lef.magic.log
+
+# OpenVAF names its output after -o; written beside the target and renamed, so a failed compile
+# leaves no library behind
+$(VIEWS_OUT)/dac.osdi: views/dac.va
+	mkdir -p $(VIEWS_OUT)
+	rm -f $@ $@.part
+	openvaf views/dac.va -o $@.part > $(VIEWS_OUT)/openvaf.log 2>&1 || { cat $(VIEWS_OUT)/openvaf.log; exit 1; }
+	mv $@.part $@
 
 test:
 	tclsh tests/all.tcl
@@ -100,6 +120,16 @@ pictures: layout
 	mkdir -p $(FIGURES)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac.gds $(FIGURES)/dac_column.png --width 3200
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac_unit.gds $(FIGURES)/dac_unit.png --width 900
+
+# the Verilog-A model's card from the extracted dac at tt
+va-model: netlist layout
+	signoff extract signoff/dac.toml dac
+	tclsh bin/nascent-sizer va-model --corner tt --netlist build/extracted/dac.spice --spice build/spice \
+		--out views/dac_va.spice --work build/va-model
+
+# doc/datasheet.rst from a whole sign-off run, with its spectrum and DNL and INL pictures in doc/
+datasheet: signoff pictures
+	tclsh bin/nascent-sizer datasheet
 
 pending:
 	@cat signoff/pending

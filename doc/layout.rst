@@ -106,6 +106,19 @@ out of extraction with made-up names. The unit cell labels the nets that the oxi
 (n1, n2p, n2n, gp, gn), and the top cell labels those of each dummy again (``xdummya_gp`` and so
 on), because labels inside a subcell do not survive the flattening before extraction.
 
+The LEF abstract
+----------------
+
+``make lef`` reads the built ``dac.gds`` back into Magic and writes ``build/lef/dac.lef`` with
+``lef write -hide``. The GDS keeps the labels but not Magic's port numbers, so the script first
+numbers them in the schematic's order with ``readspice``, and it fails unless the abstract's pins
+are exactly the schematic's ports in that order. Each pin is the metal under its label (the
+table above), and every other shape of the block lies under an obstruction that covers the cell
+on each layer, with the pins cut out. The committed copy in ``views/`` must equal the one just
+built (sign-off's rebuilt check), and sign-off's lef check holds it to the layout. In ``signoff run signoff/dac.toml`` on the
+work tree of the commit that added this section, the check read 21 pins, no metal outside a pin
+or an obstruction, and a size of 376.07 by 48.17 um.
+
 The layout check
 ----------------
 

@@ -61,7 +61,8 @@ codes on 40 fresh mismatch draws at ss_hot and counts those outside the rails
 
 The project needs these tools on PATH: tclsh with tcllib, python3 (3.11 or newer), ngspice,
 Magic, Netgen, KLayout, Yosys, Verilator with g++, Icarus Verilog, gnuplot (for the spectrum
-pictures) and `signoff`, with the sky130A PDK under `$PDK_ROOT`.
+pictures), xschem and OpenVAF (for the hand-over views) and `signoff`, with the sky130A PDK
+under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off command. `signoff run signoff/dac.toml` runs DRC, LVS,
 extraction and every bench of the specification, and its last line is the verdict. Only
@@ -76,8 +77,47 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is st
 | `lib/` | the Tcl package: ngspice sessions, the kit's sections, design margins, matching fit, sizer, record reader, netlister, modulator model and proofs, behavioural loop |
 | `rtl/` | Verilog of the look-ahead MASH 1-1 modulator and its loop-unrolled reference |
 | `design/` | the sizer's margins (`margins.tcl`), the devices it does not size and the starting sizes of those it does (`devices.tcl`), and the generated sizing record that schematics and layouts are drawn from |
-| `layout/` | Magic Tcl scripts for each cell and for the array (`dac.tcl`), `check.py`, the layout check's reading of the GDS, and `picture.py`, which draws a GDS to a PNG |
+| `layout/` | Magic Tcl scripts for each cell and for the array (`dac.tcl`), `lef.tcl`, which writes the LEF abstract from the built GDS, `check.py`, the layout check's reading of the GDS, and `picture.py`, which draws a GDS to a PNG |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | sizing notes, the layout, the modulator, the behavioural loop and the design review table |
+| `views/` | the hand-over views: the xschem symbol and its testbench, the LEF abstract, the Verilog-A model and its generated parameters |
+| `doc/` | the generated datasheet, sizing notes, the layout, the modulator, the behavioural loop and the design review table |
 | `tests/` | tcltest suites, our own `cases/`, `fixtures/` taken from elsewhere, planted `faults/` |
+
+## Hand-over views
+
+A chip that reuses the DAC takes it as the views in `views/` and reads `doc/datasheet.rst`
+first. `make views` builds the LEF abstract (`build/lef/dac.lef`, read back from the built GDS
+by `layout/lef.tcl`) and the model's OSDI library (`build/views/dac.osdi`). Sign-off's lef check
+runs on the abstract, and CI fails when the committed `views/dac.lef` is no longer the one just
+built.
+
+In xschem, add the project's `views` folder to `XSCHEM_LIBRARY_PATH` (for example
+`append XSCHEM_LIBRARY_PATH :/path/to/nascent-sizer/views` in your xschemrc) and place
+`dac.sym`. It netlists as one line, `X1 D1 ... D15 OUTP OUTN IREF AVDD VDDL VSS dac`, and never
+descends, so the deck includes the cells that `nascent-sizer netlist` writes
+(`build/spice/dac_unit.spice`, `dac_ref.spice` and `dac.spice`, with `nodeset.spice` to help the
+operating point) or the extracted `dac.spice`, and the PDK's models of the corner.
+`views/dac_tb.sch` is the full-scale testbench that `tests/xschem_symbol.test` netlists and runs.
+Its code block uses `$ROOT` for the rails guard, as the benches do, so set it in ngspice before
+running the testbench from the GUI.
+
+`views/dac.va` is a behavioural model of the DAC for system simulations. `make views` compiles
+it with OpenVAF into `build/views/dac.osdi` (or `openvaf views/dac.va -o dac.osdi`). Load it with
+`pre_osdi build/views/dac.osdi` at the top of the deck's `.control` section and include
+`views/dac_va.spice` instead of the extracted netlist. That file's `dac` subcircuit has the DAC's
+ports, so the benches run on it unchanged. Its card holds the figures that `make va-model`
+measures on the extracted DAC at tt: the unit and full-scale currents, the output resistance and
+capacitance, IREF's voltage, the bias's current from AVDD and one settling time constant. The
+model steps its currents through a single pole, so it settles about 9% slower than the
+extracted DAC (`tests/verilog_a.test` prints both), and it has no mismatch.
+
+The LEF abstract is a block (CLASS BLOCK) with every port as a pin on the metal that carries it
+(the D inputs on met2, OUTP, OUTN, IREF and VDDL on met3, AVDD on met2 and VSS on met1) and every
+other shape under an obstruction, so a router reaches the pins and nothing else. Place the GDS
+of the same commit under it.
+
+`make datasheet` runs sign-off whole and writes `doc/datasheet.rst` from its table, its values
+and the sizing record (`tclsh bin/nascent-sizer datasheet` on an earlier run). The datasheet
+names the commit and command of the run behind its figures, and prints every pending row as
+unmet with its reason.
