@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws views lef datasheet va-model
+.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws views lef datasheet va-model respin
 
 all: netlist layout cosim views signoff
 
@@ -120,6 +120,26 @@ pictures: layout
 	mkdir -p $(FIGURES)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac.gds $(FIGURES)/dac_column.png --width 3200
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac_unit.gds $(FIGURES)/dac_unit.png --width 900
+
+# A respin: the limits file and the operating conditions in SPEC (dac.limits.toml and
+# conditions.tcl) sized, netlisted, drawn, checked and signed off in build/respin
+SPEC ?= tests/cases/respin
+RESPIN := build/respin
+
+respin:
+	@test -f $(SPEC)/dac.limits.toml -a -f $(SPEC)/conditions.tcl \
+		|| { echo "a respin needs $(SPEC)/dac.limits.toml and $(SPEC)/conditions.tcl"; exit 1; }
+	mkdir -p $(RESPIN)
+	tclsh bin/nascent-sizer size --limits $(SPEC)/dac.limits.toml --conditions $(SPEC)/conditions.tcl \
+		--out $(RESPIN)/sizing.tcl --work $(RESPIN)/sizing
+	tclsh bin/nascent-sizer netlist --record $(RESPIN)/sizing.tcl --out $(RESPIN)/spice
+	LAYOUT_RECORD=$(RESPIN)/sizing.tcl $(MAKE) cells LAYOUT_OUT=$(RESPIN)/layout
+	tclsh bin/nascent-sizer layout-check --gds $(RESPIN)/layout/dac.gds
+	mkdir -p $(RESPIN)/lef
+	LAYOUT_OUT=$(RESPIN)/layout SPICE_OUT=$(RESPIN)/spice LEF_OUT=$(RESPIN)/lef $(MAGIC) layout/lef.tcl < /dev/null \
+		> $(RESPIN)/lef/lef.magic.log 2>&1 || { tail -n 30 $(RESPIN)/lef/lef.magic.log; exit 1; }
+	tclsh bin/nascent-sizer respin-config --spec $(SPEC) --build $(RESPIN) --out $(RESPIN)/dac-respin.toml
+	signoff run $(RESPIN)/dac-respin.toml
 
 # the Verilog-A model's card from the extracted dac at tt
 va-model: netlist layout

@@ -1,4 +1,4 @@
-* fullscale: differential current with all 15 cells steered to OUTP, 1 kohm per side to AVDD, ideal 20 uA into IREF
+* fullscale: differential current with all 15 cells steered to OUTP, the loads per side to AVDD, ideal reference current into IREF
 
 * supplies
 VAVDD AVDD 0 {vdd}
@@ -6,9 +6,9 @@ VVDDL VDDL 0 {vddl}
 VHIGH DHIGH 0 {vddl}
 
 * ideal reference and loads
-IREF AVDD IREF 20u
-RP AVDD OUTP 1k
-RN AVDD OUTN 1k
+IREF AVDD IREF {iunit}
+RP AVDD OUTP {rload}
+RN AVDD OUTN {rload}
 
 XDUT DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH DHIGH
 + OUTP OUTN IREF AVDD VDDL 0 dac
@@ -20,8 +20,8 @@ set rails_except = ""
 op
 source $ROOT/benches/rails_guard.ngspice
 * every unit's keep-alive current flows on both sides, so it leaves the differential current
-let ioutp_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
-let ioutn_ua = (v(AVDD) - v(OUTN)) / 1k * 1e6
+let ioutp_ua = (v(AVDD) - v(OUTP)) / @rp[resistance] * 1e6
+let ioutn_ua = (v(AVDD) - v(OUTN)) / @rn[resistance] * 1e6
 let ifs_ua = ioutp_ua - ioutn_ua
 print ifs_ua ioutp_ua ioutn_ua
 .endc

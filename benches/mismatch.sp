@@ -23,7 +23,7 @@ BD14 D14 0 V = {vddl} * u(V(CODE) - 14 + 0.5)
 BD15 D15 0 V = {vddl} * u(V(CODE) - 15 + 0.5)
 
 * ideal reference; both outputs held at the output common mode
-IREF AVDD IREF 20u
+IREF AVDD IREF {iunit}
 VOUTP OUTP 0 {vdd - 0.15}
 VOUTN OUTN 0 {vdd - 0.15}
 

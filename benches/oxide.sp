@@ -28,11 +28,11 @@ BD14 D14 0 V = {vddl} * (u(V(CODE) + from_code - 14 + 0.5) * (1 - V(RAMP)) + u(t
 BD15 D15 0 V = {vddl} * (u(V(CODE) + from_code - 15 + 0.5) * (1 - V(RAMP)) + u(to_code - 15 + 0.5) * V(RAMP))
 
 * ideal reference, loads
-IREF AVDD IREF 20u
-RP AVDD OUTP 1k
-RN AVDD OUTN 1k
-CP OUTP 0 200f
-CN OUTN 0 200f
+IREF AVDD IREF {iunit}
+RP AVDD OUTP {rload}
+RN AVDD OUTN {rload}
+CP OUTP 0 {cload}
+CN OUTN 0 {cload}
 
 XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL 0 dac
 

@@ -10,7 +10,7 @@ VVDDL VDDL 0 {vddl}
 VHIGH DHIGH 0 {vddl}
 
 * ideal reference, and OUTP held by VOUTP on top of the swept VMOVE
-IREF AVDD IREF 20u
+IREF AVDD IREF {iunit}
 VMOVE HOLD 0 0
 VOUTP OUTP HOLD {vdd - 0.15}
 VOUTN OUTN 0 {vdd - 0.15}

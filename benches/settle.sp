@@ -1,4 +1,4 @@
-* settle: full-scale steps 0 to 15 and 15 to 0 into 1 kohm and 200 fF per side, each from the DC point of its starting code
+* settle: full-scale steps 0 to 15 and 15 to 0 into the loads per side, each from the DC point of its starting code
 
 * supplies
 VAVDD AVDD 0 {vdd}
@@ -24,11 +24,11 @@ BD14 D14 0 V = {vddl} * (u({code_from} - 13.5) + (u({code_to} - 13.5) - u({code_
 BD15 D15 0 V = {vddl} * (u({code_from} - 14.5) + (u({code_to} - 14.5) - u({code_from} - 14.5)) * V(RAMP))
 
 * ideal reference and loads
-IREF AVDD IREF 20u
-RP AVDD OUTP 1k
-RN AVDD OUTN 1k
-CP OUTP 0 200f
-CN OUTN 0 200f
+IREF AVDD IREF {iunit}
+RP AVDD OUTP {rload}
+RN AVDD OUTN {rload}
+CP OUTP 0 {cload}
+CN OUTN 0 {cload}
 
 XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL 0 dac
 

@@ -1,4 +1,4 @@
-* static: DNL and INL over the 16 codes with the endpoint LSB, 1 kohm per side to AVDD, ideal 20 uA into IREF
+* static: DNL and INL over the 16 codes with the endpoint LSB, the loads per side to AVDD, ideal reference current into IREF
 
 * supplies
 VAVDD AVDD 0 {vdd}
@@ -23,9 +23,9 @@ BD14 D14 0 V = {vddl} * u(V(CODE) - 14 + 0.5)
 BD15 D15 0 V = {vddl} * u(V(CODE) - 15 + 0.5)
 
 * ideal reference and loads
-IREF AVDD IREF 20u
-RP AVDD OUTP 1k
-RN AVDD OUTN 1k
+IREF AVDD IREF {iunit}
+RP AVDD OUTP {rload}
+RN AVDD OUTN {rload}
 
 XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF AVDD VDDL 0 dac
 
@@ -37,7 +37,7 @@ dc VCODE 0 15 1
 source $ROOT/benches/rails_guard.ngspice
 
 * differential output current in uA, rising with the code
-let level_ua = (v(OUTN) - v(OUTP)) / 1k * 1e6
+let level_ua = (v(OUTN) - v(OUTP)) / @rp[resistance] * 1e6
 if length(level_ua) <> 16
   echo error: static: the sweep gave no 16 codes
   quit 1

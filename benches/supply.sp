@@ -1,6 +1,6 @@
-* supply: current from the 3.3 V supply into the block and its 1 kohm loads over the 16 codes, at the code that draws the most
+* supply: current from the 3.3 V supply into the block and its loads over the 16 codes, at the code that draws the most
 
-* supplies; the ideal reference has a supply of its own, so that its 20 uA stays out of the figure
+* supplies; the ideal reference has a supply of its own, so that its current stays out of the figure
 VAVDD AVDD 0 {vdd}
 VREFSUPPLY REFSUPPLY 0 {vdd}
 VVDDL VDDL 0 {vddl}
@@ -24,11 +24,11 @@ BD14 D14 0 V = {vddl} * u(V(CODE) - 14 + 0.5)
 BD15 D15 0 V = {vddl} * u(V(CODE) - 15 + 0.5)
 
 * ideal reference, and the loads and the block's AVDD pin each behind an ammeter
-IREF REFSUPPLY IREF 20u
+IREF REFSUPPLY IREF {iunit}
 VLOADS AVDD LOADS 0
 VBLOCK AVDD BLOCK 0
-RP LOADS OUTP 1k
-RN LOADS OUTN 1k
+RP LOADS OUTP {rload}
+RN LOADS OUTN {rload}
 
 XDUT D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OUTP OUTN IREF BLOCK VDDL 0 dac
 

@@ -1,7 +1,8 @@
 # Targets and margins of the sizer, which the specification leaves to the design
 
 # current source M1
-sigma_target_pct  0.9
+# predicted sigma(I)/I at the worst corner, as a fraction of the unit_mismatch row (0.9% of 1.1%)
+sigma_fraction    0.818
 headroom_v        0.1
 ratio_pct         1.0
 m1_lengths        {3 3.5 4 4.5 5 5.5 6}
@@ -28,12 +29,13 @@ vdrv_lengths       {3 4 5 6 8}
 switch_overdrive_v 0.1
 
 # switches, nfet_01v8 at the kit's least length: widths tried (um) and the largest on-voltage (V)
-switch_widths      {0.5 3 0.25}
+switch_widths      {0.5 8 0.25}
 switch_von_v       0.05
 
-# cascode: W/L pairs (um), the settling target (ns) and rout over the specification's minimum
+# cascode: W/L pairs (um), the stepping unit's settling as a fraction of the settling row
+# (1.8 ns of 2.5 ns), and the least rout as a multiple of the rout row's minimum
 cascode_sizes      {{2 0.5} {3 0.5} {4 0.5} {2 1} {3 1} {4 1} {4 2} {8 2}}
-settle_target_ns   1.8
+settle_fraction    0.72
 rout_factor        2
 
 # VCASC, from the length of its diode (um), between M1's headroom and the switch peaks

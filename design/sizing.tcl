@@ -1,5 +1,6 @@
-# Written by nascent-sizer size from signoff/dac.limits.toml, design/margins.tcl and design/devices.tcl; do not edit
+# Written by nascent-sizer size from signoff/dac.limits.toml, design/conditions.tcl, design/margins.tcl and design/devices.tcl; do not edit
 record 1 kit sky130A
+conditions unit_current_ua 20 load_ohm 1000 load_ff 200 sample_rate_mhz 200
 
 # current source, and the bias branch that copies it at 0.25 of its width
 device m1     nfet_g5v0d10v5 w 7.5 l 3.5 nf 2

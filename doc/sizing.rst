@@ -68,14 +68,18 @@ run with the 100 copies of commit cdb1112. Tests ran on two other cores of the m
 Targets and margins
 -------------------
 
-The specification's limits stay in the limits file. The sizer reads the rows it holds the
-design to (switch_oxide, rout and settling) from there, and its own targets from
-``design/margins.tcl``.
+The specification's limits stay in the limits file, and its operating conditions (the unit
+current, the load resistance and capacitance per side and the sample rate) in
+``design/conditions.tcl``. The sizer reads the rows it holds the design to (unit_mismatch,
+switch_oxide, rout and settling) from the limits file, and its own targets from
+``design/margins.tcl``. The targets that follow a row are written as a share of that row, so a
+new limits file moves them.
 
 ===================== ============== ==========================================================
 Key                   Value          Meaning
 ===================== ============== ==========================================================
-sigma_target_pct      0.9            predicted sigma(I)/I of a unit at the worst corner (%)
+sigma_fraction        0.818          predicted sigma(I)/I of a unit at the worst corner, as a
+                                     share of the unit_mismatch row (0.9% of 1.1%)
 headroom_v            0.1            least VDS of M1, and of the cascode, above VDSAT (V)
 ratio_pct             1.0            each unit within this of IREF with OUTP at AVDD - 0.3 V (%)
 m1_lengths            3 ... 6        lengths tried, in steps of 0.5 um
@@ -90,11 +94,13 @@ fit_sizes, fit_copies 1/1, 2/2, 4/4  100 copies at each size for the matching fi
 fit_tolerance_pct     10             greatest distance of the fitted A_VT from the model's (%)
 vdrv_lengths          3 ... 8        lengths of the 1 um level diode that sets VDRV (um)
 switch_overdrive_v    0.1            least VGS - VT of the on switch (V)
-switch_widths         0.5 ... 3      switch widths tried at 0.15 um, in steps of 0.25 um
+switch_widths         0.5 ... 8      switch widths tried at 0.15 um, in steps of 0.25 um
 switch_von_v          0.05           greatest drop across the on switch (V)
 cascode_sizes         2/0.5 ... 8/2  cascode sizes tried, from 1 to 16 um2
-settle_target_ns      1.8            settling of the stepping unit, against the row's 2.5 ns
-rout_factor           2              least rout of a unit over the row's minimum
+settle_fraction       0.72           settling of the stepping unit, as a share of the settling
+                                     row (1.8 ns of 2.5 ns)
+rout_factor           2              least rout of a unit, as a multiple of the rout row's
+                                     minimum
 vcasc_lengths         3 ... 10       lengths of the 1 um diode that sets VCASC (um)
 oxide_margin_v        0.15           room kept under the switch_oxide row's 1.95 V (V)
 vbn_coupling_ff       5              coupling from the stepping nets into VBN that the layout
@@ -105,11 +111,25 @@ nodeset_vdrv_v        1.5            where ngspice starts VDRV in the sizer's de
 nodeset_vcasc_v       1.7            where ngspice starts VCASC in the sizer's decks (V)
 ===================== ============== ==========================================================
 
-The sigma target sits below the specification's 1.1% because the 95% bound of a sigma
-estimated from 40 samples lies 18% above the true value. The settling target leaves 0.7 ns
-of the row for what the schematic does not hold: junction capacitance, the wiring, and the
-coupling of the D lines into VBN (review case R9). Every width and length of the grids is a
-multiple of the kit's 5 nm grid.
+The sigma target sits below the unit_mismatch row because the 95% bound of a sigma
+estimated from 40 samples lies 18% above the true value, which is a share of the row whatever
+its value. The settling target leaves 28% of the row for what the schematic does not hold:
+junction capacitance, the wiring, and the coupling of the D lines into VBN (review case R9).
+Every width and length of the grids is a multiple of the kit's 5 nm grid.
+
+The other margins stay absolute because they rest on the devices and not on a row. The
+headroom of M1 and the cascode, the switch's drop and overdrive, and the room under the oxide
+row are voltages set by the transistors' saturation and the thin oxide, which no new current or
+load moves. The unit ratio comes from the plan's bias rule (each unit within 1% of IREF), the
+VBN kick is already in LSB, and the coupling budget is the layout's. The grids are where the
+search looks, so a respin whose devices fall outside them is refused as infeasible rather than
+sized there.
+
+A candidate M1 that is too small to carry IREF pushes the ideal reference's node above the
+supply, and the rails guard refuses that operating point. When IREF's node is the only one
+outside the rails, the search counts the candidate as failing (for example ``2.5/5.5 um fails
+at ss_hot: VBN at 3.120 V, above the supply of 3.0 V`` in the respin's sizing at 40 uA), and any
+other node outside the rails stops the run as before (review case R12).
 
 Matching fit
 ------------
@@ -823,3 +843,62 @@ to 0.7 uA more.
 
 In ``signoff sim`` on two cores (``taskset -c 2,3``, while a CI run held cores 0 and 1) the
 static bench with its 40 samples took 79 s and the supply bench 20 s, each with its extraction.
+
+A respin
+--------
+
+A respin changes the specification's operating conditions and its limits, and nothing else.
+The conditions live in ``design/conditions.tcl`` (unit current, load resistance and capacitance
+per side, sample rate). The sizer copies them into the record's ``conditions`` line, and the
+netlister writes them into ``conditions.spice`` as ``.param iunit rload cload tsample``, which
+every bench takes through sign-off's ``[spice] include``. The array script draws the VSS and
+output buses at 150 and 200 uA of full-scale current per um of width, which gives the 2.0 and
+1.5 um of the committed layout and keeps the drop along the column the same share of the output.
+On the work tree of the commit that moved the conditions into that file, a fresh sizing wrote
+the committed record with only the header and the conditions line added.
+
+``make respin SPEC=tests/cases/respin`` sizes, netlists, draws, checks and signs off a second
+specification of ours: 15 uA units into 1.2 kohm and 150 fF per side at 200 MS/s, with a full
+scale of 225 uA within 5% and the other rows of the DAC's table. It took 7 min 55 s under
+``taskset -c 4-7`` on the same work tree. The sizer chose M1 at 10.5/4 um (the DAC's is
+7.5/3.5 um, because a smaller current gives a higher gm/I and so more mismatch for the same
+area), and the same switches, cascode and bias diodes as the DAC. Sign-off on the extracted
+respin gave:
+
+=============== ============================== ==========
+Row             Worst (where)                  Limit
+=============== ============================== ==========
+full_scale      226.88 uA (fs)                 213.75 ... 236.25
+unit_mismatch   0.838% (tt, 40 samples)        1.1
+dnl, inl        8.3e-5, 1.5e-4 LSB (ff_cold)   0.25
+dnl_mismatch    0.0249 LSB (tt sample 31)      0.25
+inl_mismatch    0.0429 LSB (tt sample 16)      0.25
+rout            17.9 Mohm (ff_cold)            2
+settling        1.896 ns (ss_hot)              2.5
+sndr            49.04 dB (ss_hot)              40
+sndr_mismatch   47.26 dB (tt sample 28)        40
+switch_oxide    1.672 V (fs)                   1.95
+sndr_transient  not measured (no system bench) 40
+=============== ============================== ==========
+
+DRC, LVS, extraction and the LEF check passed, and the stretch rows read 18777 um2, 0.2585 mA
+and 45.5 dB.
+
+Three other specifications did not size, and each stopped with its reason:
+
+* 40 uA into 500 ohm and 150 fF: switches of 7.75 um hold their drop, but no VDRV level diode
+  keeps the switches' oxide peak under the sizer's 1.8 V ceiling at ff_hot (the best misses by
+  0.289 V) while it keeps their overdrive at ss_hot. A larger current puts M1's drain and VCASC
+  higher, and the cascode stays at its smallest size, so the window between overdrive and oxide
+  closes.
+* 25 uA into 800 ohm and 250 fF: the VDRV that keeps the oxide peak leaves the switch drop 25 mV
+  over its 50 mV margin at ff_hot, because the switch width is chosen before VDRV.
+* 10 uA into 2 kohm and 100 fF: the largest M1 of the grid converged at ss_cold with IREF at
+  2331 V (the res_xhigh_po hazard of review case R12), which the rails guard refused, so the
+  run stopped before the search.
+
+Two of the sizer's steps were changed on the way without moving the DAC's record: the switch
+step now holds a width only to its drop and M1's headroom, and the cascode step leaves the
+switches' overdrive and oxide peaks to the VDRV step, because VDRV, sized after both, is what
+sets them. The switch grid runs to 8 um, and a candidate M1 too small to carry IREF, whose
+ideal source then drives VBN above the supply, counts as failing instead of stopping the run.

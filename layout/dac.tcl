@@ -8,6 +8,12 @@ foreach part {dac_unit dac_ref dac_bias} {
 }
 unset layout::library
 
+# width (um) of a bus that carries CURRENT_UA at UA_PER_UM, up to the grid
+proc layout::bus_width {current_ua ua_per_um} {
+    variable grid
+    expr {ceil($current_ua / $ua_per_um / $grid - 1e-6) * $grid}
+}
+
 # Slots from west to east. The even cells run west of the reference and the odd cells
 # east of it, so each pair k, k+1 straddles the centre.
 proc layout::column_order {} {
@@ -103,12 +109,15 @@ proc layout::dac {sizing} {
     set ring_width 0.6
     set pin_reach 1.0
 
-    # bus widths (um)
-    set vss_width 2.0
+    # bus widths (um). VSS and the outputs carry the full-scale current of the record's
+    # conditions, so their widths follow it at a fixed current per um (150 and 200 uA), which
+    # keeps the drop along the column the same share of the output for every unit current.
+    set full_scale [conditions::full_scale_ua [dict get $sizing conditions] $record::units]
+    set vss_width [bus_width $full_scale 150.0]
+    set output_width [bus_width $full_scale 200.0]
     set vbn_width 0.6
     set shield_width 0.6
     set vddl_width 1.0
-    set output_width 1.5
     set vcasc_width 1.0
     set vdrv_width 1.0
 

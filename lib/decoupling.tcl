@@ -252,7 +252,7 @@ proc decoupling::table {limitsfile marginsfile recordfile spicedir workdir {prog
     set fields [record::device [record::read $recordfile] vbn_cap]
     set area [expr {[dict get $fields w] * [dict get $fields l]}]
     set swings [lmap corner $corners {swing $corner}]
-    set text [handcalc::cells $spicedir][handcalc::nodeset $spicedir]
+    set text [handcalc::cells $spicedir][handcalc::includes $spicedir]
 
     set rows {}
     foreach corner $corners swing $swings {

@@ -1,9 +1,11 @@
 # The sizer's targets and margins from design/
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval design {
     # key, number of values, and the test each value must pass
     variable keys {
-        sigma_target_pct  1 positive
+        sigma_fraction    1 positive
         headroom_v        1 positive
         ratio_pct         1 positive
         m1_lengths        * positive
@@ -22,7 +24,7 @@ namespace eval design {
         switch_von_v       1 positive
         switch_overdrive_v 1 positive
         cascode_sizes      * pair
-        settle_target_ns   1 positive
+        settle_fraction    1 positive
         rout_factor        1 positive
         vcasc_lengths      * positive
         oxide_margin_v     1 positive
@@ -59,8 +61,10 @@ proc design::valid {test value} {
     }
 }
 
-# Lines "KEY VALUE", where VALUE is one number or a Tcl list; # starts a comment line.
-proc design::read {file} {
+# Lines "KEY VALUE", where VALUE is one number or a Tcl list; # starts a comment line. With
+# LIMITS, the targets that follow a row of the specification are added in its units:
+# sigma_target_pct from the unit_mismatch row and settle_target_ns from the settling row.
+proc design::read {file {limits ""}} {
     variable keys
     set specs {}
     foreach {key count test} $keys {
@@ -124,5 +128,28 @@ proc design::read {file} {
     if {[llength [dict get $result cascode_sizes]] < 2} {
         fail $file "cascode_sizes needs at least two sizes, to cap the gate area from their settling"
     }
+    foreach key {sigma_fraction settle_fraction} {
+        if {[dict get $result $key] >= 1} {
+            fail $file "$key must lie below 1, so that the target stays inside its row, not '[dict get $result $key]'"
+        }
+    }
+    if {$limits ne ""} {
+        set result [targets $result $limits]
+    }
     return $result
+}
+
+# the margins with the targets of the rows they follow, in the rows' own units
+proc design::targets {margins limits} {
+    foreach {target fraction row bound} {
+        sigma_target_pct sigma_fraction unit_mismatch max
+        settle_target_ns settle_fraction settling max
+    } {
+        set spec [spice::spec $limits $row]
+        if {![dict exists $spec $bound]} {
+            return -code error "limits file $limits: row $row has no $bound, which [string map {_fraction ""} $fraction]'s target follows"
+        }
+        dict set margins $target [expr {[dict get $margins $fraction] * [dict get $spec $bound]}]
+    }
+    return $margins
 }

@@ -21,13 +21,18 @@ proc handcalc::cells {spicedir} {
     return $text
 }
 
-# the include of the benches' nodeset that the netlister writes beside the schematics
-proc handcalc::nodeset {spicedir} {
-    set path [file join $spicedir nodeset.spice]
-    if {![file readable $path]} {
-        return -code error "nodeset $path is missing (run nascent-sizer netlist first)"
+# the includes that the netlister writes beside the schematics for every bench: the nodeset and
+# the operating conditions
+proc handcalc::includes {spicedir} {
+    set text ""
+    foreach {name what} {nodeset.spice nodeset conditions.spice "operating conditions"} {
+        set path [file join $spicedir $name]
+        if {![file readable $path]} {
+            return -code error "$what $path is missing (run nascent-sizer netlist first)"
+        }
+        append text ".include [file normalize $path]\n"
     }
-    return ".include [file normalize $path]\n"
+    return $text
 }
 
 # the circuit part of a bench deck: every line after the title and ahead of .control
@@ -50,7 +55,7 @@ proc handcalc::dac_deck {corner spicedir} {
     variable m1
     variable root
     set deck "* hand calculation, full-scale operating point\n"
-    append deck [spice::header $corner] [cells $spicedir] [nodeset $spicedir]
+    append deck [spice::header $corner] [cells $spicedir] [includes $spicedir]
     append deck [bench_circuit [file join $root benches fullscale.sp]]
     append deck {
 .control
@@ -59,7 +64,7 @@ op
 }
     append deck "let gm_id = $m1\[gm\] / $m1\[id\]\n"
     append deck "let vdsat = $m1\[vdsat\]\n"
-    append deck {let ifs_ua = (v(OUTN) - v(OUTP)) / 1k * 1e6
+    append deck {let ifs_ua = (v(OUTN) - v(OUTP)) / @rp[resistance] * 1e6
 let vbn = v(IREF)
 let vcasc = v(XDUT.VCASC)
 let vdrv = v(XDUT.VDRV)
@@ -83,7 +88,7 @@ VVDDL VDDL 0 {vddl}
 VHIGH DHIGH 0 {vddl}
 VOUT OUTP 0 {vdd - 0.3}
 VOUTN OUTN 0 {vdd}
-IREF AVDD IREF 20u
+IREF AVDD IREF {iunit}
 XREF IREF VCASC VDRV 0 dac_ref
 XU1 DHIGH OUTP OUTN IREF VCASC VDRV VDDL 0 dac_unit
 XBIAS IREF VCASC VDRV AVDD 0 dac_bias
@@ -96,11 +101,12 @@ proc handcalc::ratio_deck {corner spicedir sizing} {
     set levels [netlist::levels $sizing]
     set nodeset [netlist::nodeset_line [dict create IREF [dict get $levels vbn] \
         VDRV [dict get $levels vdrv] VCASC [dict get $levels vcasc]]]
-    append deck [spice::header $corner] [cells $spicedir] [ratio_circuit $nodeset]
+    append deck [spice::header $corner] [cells $spicedir]
+    append deck [conditions::params [dict get $sizing conditions]] [ratio_circuit $nodeset]
     append deck {.control
 set num_threads=1
 op
-let ratio = @m.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / 20u
+let ratio = @m.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] / @iref[dc]
 let keepalive_ua = @m.xu1.xm6.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 print ratio keepalive_ua
 .endc
@@ -110,8 +116,8 @@ print ratio keepalive_ua
 }
 
 # the differential current at full scale from one unit: 15 units at ratio x IREF
-proc handcalc::hand_full_scale {ratio} {
-    expr {15 * 20.0 * [dict get $ratio ratio]}
+proc handcalc::hand_full_scale {ratio conditions} {
+    expr {[conditions::full_scale_ua $conditions $record::units] * [dict get $ratio ratio]}
 }
 
 # one row per corner: the figures of the full-scale point, sigma(I)/I predicted from gm/I, and the hand full scale
@@ -143,7 +149,7 @@ proc handcalc::table {limitsfile recordfile spicedir workdir} {
         dict set row sigma_pct [expr {100.0 * [dict get $point gm_id] * $avt * 1e-3 / sqrt($area)}]
         dict set row ratio [dict get $ratio ratio]
         dict set row keepalive_ua [dict get $ratio keepalive_ua]
-        dict set row hand_ifs_ua [hand_full_scale $ratio]
+        dict set row hand_ifs_ua [hand_full_scale $ratio [dict get $sizing conditions]]
         lappend rows $row
     }
     return $rows
@@ -157,7 +163,7 @@ proc handcalc::bench {benchfile corner spicedir workdir {header ""}} {
     if {$header eq ""} {
         set header [spice::header $corner]
     }
-    append deck $header [cells $spicedir] [nodeset $spicedir]
+    append deck $header [cells $spicedir] [includes $spicedir]
     append deck [join [lrange $lines 1 end] \n]
     return [spice::run $workdir $deck]
 }
@@ -176,7 +182,7 @@ proc handcalc::format_table {rows} {
         off_drain  "Off drain (V)"  %.3f
         ratio      "Ratio"          %.4f
         keepalive_ua "Keep-alive (uA)" %.3f
-        hand_ifs_ua "15 x ratio x 20 uA" %.1f
+        hand_ifs_ua "15 x ratio x IREF" %.1f
         ifs_ua     "Full scale (uA)" %.1f
         iavdd_ua   "AVDD (uA)"      %.1f
     }
@@ -186,8 +192,9 @@ proc handcalc::format_table {rows} {
 # The 3.3 V supply current at CORNER as the sizing record's operating point gives it, in uA: the
 # loads carry every unit, each its M1 current (ratio x IREF) and both keep-alive currents, and the
 # bias carries its four branches. Returns a dict of loads_ua, bias_ua and total_ua.
-proc handcalc::supply_from_record {sizing corner {iref_ua 20.0}} {
+proc handcalc::supply_from_record {sizing corner} {
     set units $record::units
+    set iref_ua [dict get $sizing conditions unit_current_ua]
     set figures {}
     foreach key {ratio keep_on_ua keep_off_ua i_mirror_ua i_vcasc_ua i_vgate_ua i_follower_ua} {
         if {![dict exists $sizing predicted $corner $key]} {

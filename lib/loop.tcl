@@ -3,13 +3,15 @@
 package require math::fourier
 
 source [file join [file dirname [file normalize [info script]]] modulator.tcl]
+source [file join [file dirname [file normalize [info script]]] conditions.tcl]
 
 namespace eval loop {
     # record of one tone period
     variable record 4096
     variable osr 6
-    variable fs 200e6
-    # 3.27 MHz keeps harmonics 2 to 5 in band (review case S1)
+    # sample rate (Hz), from the operating conditions; loop::use_conditions takes another file's
+    variable fs [expr {[dict get [conditions::read] sample_rate_mhz] * 1e6}]
+    # 67 cycles of the record keep harmonics 2 to 5 in band (review case S1)
     variable tone_cycles 67
     # clamp range 16 ... 223
     variable amplitude 103
@@ -17,6 +19,12 @@ namespace eval loop {
     # 51% duty cycle
     variable duty_error 0.01
     variable pi [expr {acos(-1)}]
+}
+
+# the sample rate of the operating conditions in FILE
+proc loop::use_conditions {file} {
+    variable fs
+    set fs [expr {[dict get [conditions::read $file] sample_rate_mhz] * 1e6}]
 }
 
 # A coherent tone sampled half a sample off its zero crossings. About a half-integer centre no

@@ -145,7 +145,14 @@ proc netlist::nodeset_line {voltages} {
     return ".nodeset [join $values]\n"
 }
 
-# writes every cell's schematic and the benches' nodeset into DIR, each through a temporary file
+# the benches' operating conditions from the record, as .param lines
+proc netlist::conditions {sizing} {
+    set text "* operating conditions, written by bin/nascent-sizer netlist from the sizing record; do not edit\n"
+    append text [conditions::params [dict get $sizing conditions]]
+}
+
+# writes every cell's schematic, the benches' nodeset and their operating conditions into DIR,
+# each through a temporary file
 proc netlist::write {recordfile dir} {
     variable cells
     set sizing [record::read $recordfile]
@@ -154,6 +161,7 @@ proc netlist::write {recordfile dir} {
         dict set texts $name.spice [cell $sizing $name]
     }
     dict set texts nodeset.spice [nodeset $sizing]
+    dict set texts conditions.spice [conditions $sizing]
     file mkdir $dir
     set written {}
     dict for {name text} $texts {

@@ -95,7 +95,7 @@ proc oxide::corners {limitsfile names} {
 # include lines of the schematic in SPICEDIR, or of NETLIST (flat or hierarchical) if one is given
 proc oxide::cells {spicedir netlist} {
     if {$netlist eq ""} {
-        return [handcalc::cells $spicedir][handcalc::nodeset $spicedir]
+        return [handcalc::cells $spicedir][handcalc::includes $spicedir]
     }
     if {![file readable $netlist]} {
         return -code error "netlist $netlist cannot be read"
@@ -106,7 +106,7 @@ proc oxide::cells {spicedir netlist} {
     if {![regexp -nocase -line {^\s*\.subckt\s+dac(\s|$)} $text]} {
         return -code error "netlist $netlist holds no subckt dac"
     }
-    return ".include [file normalize $netlist]\n[handcalc::nodeset $spicedir]"
+    return ".include [file normalize $netlist]\n[handcalc::includes $spicedir]"
 }
 
 # The figures of the bench's output. Every line of the form "name = ..." must carry exactly one

@@ -1,5 +1,7 @@
 # Sizing record reader
 
+source [file join [file dirname [file normalize [info script]]] conditions.tcl]
+
 namespace eval record {
     # kit limits per device kind: minimum w, minimum l (um)
     variable kinds {
@@ -50,8 +52,9 @@ proc record::parse {text file} {
             $interp hide $command
         }
     }
-    set state [dict create kit "" devices {} instances {} predicted {} version ""]
+    set state [dict create kit "" devices {} instances {} predicted {} version "" conditions {}]
     $interp alias record  ::record::Record $file
+    $interp alias conditions ::record::Conditions $file
     $interp alias device  ::record::Device $file
     $interp alias instance ::record::Instance $file
     $interp alias predicted ::record::Predicted $file
@@ -73,6 +76,9 @@ proc record::parse {text file} {
     }
     if {[dict get $result kit] eq ""} {
         fail $file "names no kit on its record line"
+    }
+    if {![llength [dict get $result conditions]]} {
+        fail $file "has no 'conditions' line"
     }
     foreach name $required {
         if {![dict exists $result devices $name]} {
@@ -110,6 +116,35 @@ proc record::Record {file version args} {
     }
     dict set Current version $version
     return
+}
+
+# the operating conditions that the record was sized for, as design/conditions.tcl gives them
+proc record::Conditions {file args} {
+    variable Current
+    if {[llength [dict get $Current conditions]]} {
+        fail $file "the conditions are given twice"
+    }
+    if {[llength $args] % 2} {
+        fail $file "conditions line has an odd number of fields"
+    }
+    set text ""
+    foreach {key value} $args {
+        append text "$key $value\n"
+    }
+    if {[catch {conditions::parse $text "of the record"} message]} {
+        fail $file [string map {"operating conditions of the record: " "conditions line: "} $message]
+    }
+    dict set Current conditions $message
+    return
+}
+
+# the record's conditions line for CONDITIONS
+proc record::conditions_line {conditions} {
+    set words {}
+    foreach key $conditions::keys {
+        lappend words $key [dict get $conditions $key]
+    }
+    return "conditions [join $words]"
 }
 
 proc record::Device {file name kind args} {

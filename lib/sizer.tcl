@@ -22,8 +22,11 @@ proc sizer::progress {text} {
 
 # The fixed devices (record syntax) read into a sizing dict, with M1 and bias_n as parameters.
 # bias_n is M1 at a fraction of its width, so the bias branches keep their share of IREF.
-proc sizer::parametric {devices margins} {
-    set text "record 1 kit sky130A\n"
+proc sizer::parametric {devices margins {conditions ""}} {
+    if {$conditions eq ""} {
+        set conditions [conditions::read]
+    }
+    set text "record 1 kit sky130A\n[record::conditions_line $conditions]\n"
     append text "device m1 nfet_g5v0d10v5 w 1 l 1 nf [dict get $margins m1_fingers]\n"
     append text "device bias_n nfet_g5v0d10v5 w 1 l 1 nf 1\n"
     append text [devices_text $devices]
@@ -90,6 +93,7 @@ proc sizer::corner_seed {margins corners name} {
 proc sizer::deck {corner margins sizing seed {kitfile ""} {fit 0}} {
     set deck "* nascent-sizer size, [dict get $corner name]\n"
     append deck [kit::header $corner 1 $seed $kitfile]
+    append deck [conditions::params [dict get $sizing conditions]]
     if {$fit} {
         append deck [match::circuit [dict get $margins fit_sizes] [dict get $margins fit_copies]]
     }
@@ -119,13 +123,41 @@ proc sizer::fit {handle margins} {
     match::fit [match::draws $lines $sizes $copies]
 }
 
+# A candidate too small to carry IREF drives the ideal reference's node above the supply. When a
+# failed analysis left only that node outside the rails, this returns its reading, and the search
+# counts the candidate as failing; any other node outside the rails stops the run as before
+# (review case R12).
+proc sizer::above_supply {handle message options} {
+    if {[dict get $options -errorcode] ne {NGSPICE FAILED}
+            || ![regexp {operating point outside the rails in (\S+\.raw):} $message -> raw]} {
+        return ""
+    }
+    lassign [dict get $ngspice::sessions($handle) rails] low high
+    if {[catch {rails::check [rails::read_raw $raw] $low $high} result]} {
+        return ""
+    }
+    set outside [dict get $result outside]
+    if {![llength $outside] || [lsort -unique [lmap entry $outside {lindex $entry 0}]] ne {iref}} {
+        return ""
+    }
+    lassign [lindex $outside 0] node value
+    return [format "VBN at %.3f V, above the supply of %s V" $value $high]
+}
+
 # operating point of M1 in the unit at W and L, mismatch off
 proc sizer::evaluate {handle w l} {
     variable m1
-    set lines [ngspice::ask $handle [join [list \
+    set code [catch {ngspice::ask $handle [join [list \
         "alterparam m1_w=$w" "alterparam m1_l=$l" "alterparam mc_mm_switch=0" reset op \
         "let gm_id = $m1\[gm\] / $m1\[id\]" "let vds = $m1\[vds\]" "let vdsat = $m1\[vdsat\]" \
-        "let ratio = $m1\[id\] / 20u" "print gm_id vds vdsat ratio"] \n]]
+        "let ratio = $m1\[id\] / @iref\[dc\]" "print gm_id vds vdsat ratio"] \n]} lines options]
+    if {$code} {
+        set outside [above_supply $handle $lines $options]
+        if {$outside eq ""} {
+            return -options $options $lines
+        }
+        return [dict create outside $outside]
+    }
     set figures [ngspice::figures $lines]
     foreach name {gm_id vds vdsat ratio} {
         if {![dict exists $figures $name]} {
@@ -158,6 +190,9 @@ proc sizer::predicted_sigma {gm_id avt w l} {
 
 # Reasons that M1 at W and L fails at one corner, empty when it holds there.
 proc sizer::failures {figures margins avt w l} {
+    if {[dict exists $figures outside]} {
+        return [list "[dict get $figures outside], so it cannot carry IREF"]
+    }
     set reasons {}
     set sigma [predicted_sigma [dict get $figures gm_id] $avt $w $l]
     if {$sigma > [dict get $margins sigma_target_pct]} {
@@ -284,6 +319,9 @@ proc sizer::largest {margins} {
 # device than any of the grid would be needed.
 proc sizer::feasible {figures margins avt largest} {
     dict for {name values} $figures {
+        if {[dict exists $values outside]} {
+            return -code error "infeasible: even the largest M1 of the design grid, [join $largest /] um, has [dict get $values outside] at $name"
+        }
         set sigma [predicted_sigma [dict get $values gm_id] $avt {*}$largest]
         if {$sigma > [dict get $margins sigma_target_pct]} {
             return -code error [format "infeasible: even the largest M1 of the design grid, %s um, predicts sigma %.3f%% at %s, above the target of %s%%" \
@@ -410,10 +448,11 @@ proc sizer::confirm {sessions margins chosen avt} {
 }
 
 # Runs the whole sizing and returns its result; writes nothing.
-proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
+proc sizer::size {limits margins_file devices_file work {kitfile ""} {conditions_file ""}} {
     set corners [spice::corners $limits]
-    set margins [design::read $margins_file]
-    set sizing [parametric $devices_file $margins]
+    set margins [design::read $margins_file $limits]
+    set conditions [conditions::read $conditions_file]
+    set sizing [parametric $devices_file $margins $conditions]
     set model [kit::avt nfet_g5v0d10v5]
     set limit_figures [stage_limits $limits $margins]
     ngspice::reset_counts
@@ -488,6 +527,7 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""}} {
     dict set chosen analyses $ngspice::analyses
     dict set chosen corners [lmap corner $corners {dict get $corner name}]
     dict set chosen margins $margins
+    dict set chosen conditions $conditions
     dict set chosen typical $typical
     dict set chosen limits $limit_figures
     if {$ngspice::mode eq "pipe" && $ngspice::loads != 3 * [llength $corners]} {
@@ -507,14 +547,18 @@ proc sizer::shown {path} {
 }
 
 # The sizing record: M1 and bias_n as sized, the fixed devices as they stand, the figures per corner.
-proc sizer::record_text {result limits margins_file devices_file} {
+proc sizer::record_text {result limits margins_file devices_file {conditions_file ""}} {
+    if {$conditions_file eq ""} {
+        set conditions_file $conditions::default
+    }
     set margins [dict get $result margins]
     set w [dict get $result w]
     set l [dict get $result l]
     set fit [dict get $result fit]
     set bias_w [format %g [expr {$w * [dict get $margins bias_fraction]}]]
-    set text "# Written by nascent-sizer size from [shown $limits], [shown $margins_file] and [shown $devices_file]; do not edit\n"
-    append text "record 1 kit sky130A\n\n"
+    set text "# Written by nascent-sizer size from [shown $limits], [shown $conditions_file], [shown $margins_file] and [shown $devices_file]; do not edit\n"
+    append text "record 1 kit sky130A\n"
+    append text "[record::conditions_line [dict get $result conditions]]\n\n"
     append text "# current source, and the bias branch that copies it at [dict get $margins bias_fraction] of its width\n"
     append text "device m1     nfet_g5v0d10v5 w $w l $l nf [dict get $margins m1_fingers]\n"
     append text "device bias_n nfet_g5v0d10v5 w $bias_w l $l nf 1\n\n"

@@ -12,8 +12,6 @@ namespace eval sizer {
     # one unit steps into a fifteenth of the load, which moves it exactly as fifteen units move the
     # whole load while the bias nodes stay stiff
     variable units 15
-    variable load_ohm 1000.0
-    variable load_farad 200e-15
     variable edge_start 1e-9
     variable edge 0.1e-9
     variable window 6e-9
@@ -52,8 +50,6 @@ proc sizer::staged_parameters {sizing} {
 # The stepping unit XS and its scaled load. DSTEP goes from step_from to the other code.
 proc sizer::step_circuit {} {
     variable units
-    variable load_ohm
-    variable load_farad
     variable edge_start
     variable edge
     set rise [expr {$edge_start + $edge}]
@@ -61,8 +57,8 @@ proc sizer::step_circuit {} {
     append text "VSTEP DSTEP 0 PWL(0 {vddl*step_from} $edge_start {vddl*step_from} $rise {vddl*(1-step_from)})\n"
     append text "XS DSTEP SP SN IREF VCASC VDRV VDDL 0 dac_unit\n"
     foreach side {P N} {
-        append text "RS$side AVDD S$side [expr {$load_ohm * $units}]\n"
-        append text "CS$side S$side 0 [expr {$load_farad / $units}]\n"
+        append text "RS$side AVDD S$side {rload * $units}\n"
+        append text "CS$side S$side 0 {cload / $units}\n"
     }
     return $text
 }
@@ -140,7 +136,7 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
     set switch @m.xu1.xm2.$switch_model
     set cascode @m.xu1.xm4.msky130_fd_pr__nfet_g5v0d10v5
     lappend commands "alterparam step_from=0" reset op \
-        "let vds = $m1\[vds\]" "let vdsat = $m1\[vdsat\]" "let ratio = $m1\[id\] / 20u" \
+        "let vds = $m1\[vds\]" "let vdsat = $m1\[vdsat\]" "let ratio = $m1\[id\] / @iref\[dc\]" \
         "let vbn = v(IREF)" "let vcasc = v(VCASC)" "let vdrv = v(VDRV)" \
         "let von = v(xu1.n2p) - v(xu1.n1)" "let overdrive = $switch\[vgs\] - $switch\[vth\]" \
         "let casc_vds = $cascode\[vds\]" "let casc_vdsat = $cascode\[vdsat\]" \
@@ -222,6 +218,7 @@ proc sizer::stage_evaluate {handle w l parameters {transient 1} {rout 0} {step 1
 proc sizer::stage_deck {corner sizing {kitfile ""}} {
     set deck "* nascent-sizer size, later steps, [dict get $corner name]\n"
     append deck [kit::header $corner 0 "" $kitfile]
+    append deck [conditions::params [dict get $sizing conditions]]
     append deck ".param m1_w=4 m1_l=4\n" [dict get $sizing parameters]
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
     append deck [handcalc::ratio_circuit [dict get $sizing nodeset]] [step_circuit]
@@ -254,14 +251,27 @@ proc sizer::holds {margins limits figures} {
     expr {![llength [stage_failures $figures $margins $limits]]}
 }
 
+# The switch width is held only to the rules that a wider switch helps: its drop and M1's
+# headroom. Its overdrive falls a little as it widens, and VDRV, sized after it, is what sets the
+# overdrive and the oxide peaks, so those are judged in VDRV's step and in the final check.
+proc sizer::switch_holds {margins figures} {
+    expr {[dict get $figures von] <= [dict get $margins switch_von_v]
+        && [dict get $figures vds] - [dict get $figures vdsat] >= [dict get $margins headroom_v]}
+}
+
 # The first candidate that holds at every corner, where each corner has run its candidates in
 # order up to the first that holds there: the last of those over the corners, because a wider
 # switch only lowers its drop and raises M1's headroom.
-proc sizer::widest_needed {figures candidates margins limits what} {
+proc sizer::widest_needed {figures candidates margins limits what {holds ""}} {
+    if {$holds eq ""} {
+        set holds [list sizer::holds $margins $limits]
+    } else {
+        set holds [list $holds $margins]
+    }
     set needed -1
     dict for {corner tried} $figures {
         set last [lindex [dict keys $tried] end]
-        if {![holds $margins $limits [dict get $tried $last]]} {
+        if {![{*}$holds [dict get $tried $last]]} {
             set reasons [stage_failures [dict get $tried $last] $margins $limits]
             return -code error "infeasible: no $what holds at $corner; the last, [join $last /] um, has [join $reasons {, }]"
         }
@@ -347,7 +357,7 @@ proc sizer::area_cap {times small large target} {
 }
 
 # reasons that one corner's figures break the rules that every staged size must keep
-proc sizer::stage_failures {figures margins limits} {
+proc sizer::stage_failures {figures margins limits {skip {}}} {
     set reasons {}
     set headroom [expr {[dict get $figures vds] - [dict get $figures vdsat]}]
     if {$headroom < [dict get $margins headroom_v]} {
@@ -364,11 +374,11 @@ proc sizer::stage_failures {figures margins limits} {
     if {[dict get $figures von] > [dict get $margins switch_von_v]} {
         lappend reasons [format "switch drops %.3f V" [dict get $figures von]]
     }
-    if {[dict get $figures overdrive] < [dict get $margins switch_overdrive_v]} {
+    if {"overdrive" ni $skip && [dict get $figures overdrive] < [dict get $margins switch_overdrive_v]} {
         lappend reasons [format "switch overdrive %.3f V" [dict get $figures overdrive]]
     }
     set ceiling [expr {[dict get $limits oxide] - [dict get $margins oxide_margin_v]}]
-    if {[dict get $figures vmax_v] > $ceiling} {
+    if {"oxide" ni $skip && [dict get $figures vmax_v] > $ceiling} {
         lappend reasons [format "switch pair %.3f V (%s) above %.3f V" [dict get $figures vmax_v] [dict get $figures vmax_at] $ceiling]
     }
     if {[dict exists $figures settle_ns] && [dict get $figures settle_ns] > [dict get $margins settle_target_ns]} {
@@ -420,8 +430,8 @@ proc sizer::stage {sessions margins limits sizing m1} {
     }
     progress "switches: up to [llength $candidates] widths at every corner"
     set figures [at_every_corner $sessions $candidates [list sizer::try_size $m1 $sizes switch {0 0}] \
-        [list sizer::holds $margins $limits]]
-    dict set sizes switch [widest_needed $figures $candidates $margins $limits "switch width"]
+        [list sizer::switch_holds $margins]]
+    dict set sizes switch [widest_needed $figures $candidates $margins $limits "switch width" sizer::switch_holds]
     dict set notes switch [dict create candidates $candidates figures $figures]
     progress "switches: [join [dict get $sizes switch] /] um"
 
@@ -440,7 +450,8 @@ proc sizer::stage {sessions margins limits sizing m1} {
     }]
     progress [format "cascode: gate area capped at %.2f um2 (%s, %.3f ns per um2)" [dict get $cap cap] [dict get $cap corner] [dict get $cap slope]]
     set checked [at_every_corner $sessions $allowed [list sizer::try_size $m1 $sizes cascode {0 1}]]
-    dict set sizes cascode [first_holding $checked $allowed $margins $limits "cascode under the area cap"]
+    # the switches' overdrive and oxide peaks follow VDRV, which is sized after the cascode
+    dict set sizes cascode [first_holding $checked $allowed $margins $limits "cascode under the area cap" {overdrive oxide}]
     dict set notes cascode [dict create candidates $candidates cap $cap times $times small $small large $large \
         large_figures [dict map {corner pair} $figures {dict get $pair $large}]]
     progress "cascode: [join [dict get $sizes cascode] /] um"
@@ -500,6 +511,7 @@ proc sizer::literal_deck {corner sizing m1 sizes fraction {kitfile ""}} {
     }
     set deck "* nascent-sizer size, check of the chosen sizes, [dict get $corner name]\n"
     append deck [kit::header $corner 0 "" $kitfile]
+    append deck [conditions::params [dict get $sizing conditions]]
     append deck ".param m1_w=$w m1_l=$l\n"
     append deck [netlist::dac_unit $sizing] [netlist::dac_ref $sizing] [netlist::dac_bias $sizing]
     append deck [handcalc::ratio_circuit [dict get $sizing nodeset]] [step_circuit]
@@ -544,12 +556,12 @@ proc sizer::by_area {a b} {
 }
 
 # The first candidate, in the order given, with no failure at any corner (op figures alone).
-proc sizer::first_holding {figures candidates margins limits what} {
+proc sizer::first_holding {figures candidates margins limits what {skip {}}} {
     set last ""
     foreach candidate $candidates {
         set reasons {}
         dict for {corner values} $figures {
-            foreach reason [stage_failures [dict get $values $candidate] $margins $limits] {
+            foreach reason [stage_failures [dict get $values $candidate] $margins $limits $skip] {
                 lappend reasons "$corner: $reason"
             }
         }

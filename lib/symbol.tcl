@@ -317,5 +317,5 @@ proc symbol::testbench_deck {netlist corner spicedir} {
     variable root
     set text [string map [list {$ROOT} $root] [text $netlist netlist]]
     string cat "* [file rootname [file tail $netlist]], netlisted by xschem\n" [spice::header $corner] \
-        [handcalc::cells $spicedir] [handcalc::nodeset $spicedir] $text
+        [handcalc::cells $spicedir] [handcalc::includes $spicedir] $text
 }

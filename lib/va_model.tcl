@@ -1,17 +1,17 @@
 # Behavioural model of the dac: its parameters from the extracted array, and the card that holds them
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] handcalc.tcl]
 
 namespace eval va_model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # OUTP and OUTN are held where the rout bench holds them, which is also near the output
-    # common mode of the 1 kohm loads
+    # common mode of the loads
     variable below_vdd 0.15
-    variable iref_ua 20
     # The output admittance is read at 100 MHz. Below some 10 MHz the bias network adds to the
     # capacitance of the side that carries the units, and settling happens well above that.
     variable frequency 100e6
-    variable statics {ioutp0_ua ioutn0_ua viref0 ibias0_ua cp0_ff cn0_ff
+    variable statics {iref_ua ioutp0_ua ioutn0_ua viref0 ibias0_ua cp0_ff cn0_ff
         ioutp15_ua ioutn15_ua viref15 ibias15_ua cp15_ff cn15_ff}
     variable steps {tau_up_ps tau_down_ps}
     # the card's parameters in the order written
@@ -32,14 +32,13 @@ proc va_model::drivers {} {
 # The reference has a supply of its own, so AVDD carries the bias alone.
 proc va_model::circuit {header includes} {
     variable below_vdd
-    variable iref_ua
     set text "* va-model: the dac with OUTP and OUTN held at vdd - $below_vdd V\n"
     append text $header $includes
     append text "
 VAVDD AVDD 0 {vdd}
 VVDDL VDDL 0 {vddl}
 VREFSUPPLY REFSUPPLY 0 {vdd}
-IREF REFSUPPLY IREF ${iref_ua}u
+IREF REFSUPPLY IREF {iunit}
 
 .param code_from=0 code_to=0
 VRAMP RAMP 0 PWL(0 0 0.5n 0 0.6n 1)
@@ -82,7 +81,7 @@ let cn${code}_ff = imag(i(VOUTN)) / (2 * pi * $frequency) * 1e15
 print cp${code}_ff cn${code}_ff
 "
     }
-    append deck ".endc\n.end\n"
+    append deck "let iref_ua = @iref\[dc\] * 1e6\nprint iref_ua\n.endc\n.end\n"
     return $deck
 }
 
@@ -156,7 +155,6 @@ proc va_model::read_log {log names} {
 proc va_model::parameters {figures rout_mohm corner} {
     variable statics
     variable steps
-    variable iref_ua
     variable below_vdd
     foreach name [list {*}$statics {*}$steps] {
         if {![dict exists $figures $name]} {
@@ -296,9 +294,12 @@ proc va_model::compile {va osdi} {
 # The statics run of the model with CARD against the extracted FIGURES: the four output currents
 # within 0.1% of the larger full-scale current.
 proc va_model::check_card {card osdi corner work figures} {
+    if {![dict exists $figures iref_ua]} {
+        return -code error "the characterisation gave no iref_ua to run the model at"
+    }
+    set includes ".include [file normalize $card]\n.param iunit=[format %.10g [expr {[dict get $figures iref_ua] * 1e-6}]]\n"
     set model [spice::run [file join $work model] \
-        [statics_deck [spice::header $corner] ".include [file normalize $card]\n" [file normalize $osdi]] \
-        [rails::of $corner]]
+        [statics_deck [spice::header $corner] $includes [file normalize $osdi]] [rails::of $corner]]
     set scale [expr {max([dict get $figures ioutp15_ua], [dict get $figures ioutn0_ua])}]
     foreach name {ioutp0_ua ioutn0_ua ioutp15_ua ioutn15_ua} {
         if {![dict exists $model $name]} {
@@ -320,13 +321,9 @@ proc va_model::run {limits corner_name netlist spicedir out work command {progre
     if {![file readable $netlist]} {
         return -code error "extracted netlist $netlist cannot be read (signoff extract signoff/dac.toml dac writes it)"
     }
-    set nodeset [file join $spicedir nodeset.spice]
-    if {![file readable $nodeset]} {
-        return -code error "nodeset $nodeset is missing (nascent-sizer netlist writes it)"
-    }
     set corner [spice::corner $limits $corner_name]
     set header [spice::header $corner]
-    set includes ".include [file normalize $netlist]\n.include [file normalize $nodeset]\n"
+    set includes ".include [file normalize $netlist]\n[handcalc::includes $spicedir]"
     set rails [rails::of $corner]
     set work [file normalize $work]
 

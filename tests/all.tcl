@@ -19,7 +19,7 @@ set ::root [file dirname $here]
 # Files in the order they are started, heaviest first by the times this runner prints; the rest
 # follow by name. The order only balances the processes, and every file runs whatever its place. A
 # file that waits for a preparation is passed over until it is made.
-set heaviest {rails_draws.test sizer.test oxide.test settle.test layout_extracted.test
+set heaviest {rails_draws.test sizer.test respin.test oxide.test settle.test layout_extracted.test
     oxide_probe.test verilog_a.test decoupling.test loop.test modulator_cosim.test stage.test}
 
 # runs one file in this process and ends with a line the parent reads: "result: PASSED {FAILED ...}"

@@ -212,7 +212,7 @@ set measured {}
 # the schematic's own copy without MC4, which the last tests run as well
 set nodecap [file join $work spice_without_mc4]
 file mkdir $nodecap
-foreach name {dac_unit dac_ref nodeset} {
+foreach name {dac_unit dac_ref nodeset conditions} {
     file copy -force [file join $spicedir $name.spice] $nodecap
 }
 set channel [open [file join $spicedir dac.spice] r]
@@ -299,11 +299,11 @@ proc second_simulation {name cells with_decap} {
 }
 
 test second-simulation-with-mc4 "a 15 fF kick at ff_cold moves the output as the formula says, within 30%" -body {
-    second_simulation with_mc4 [handcalc::cells $spicedir] 1
+    second_simulation with_mc4 [handcalc::cells $spicedir][conditions::params [conditions::read]] 1
 } -result {1 1}
 
 test second-simulation-without-mc4 "the same without MC4, so a missing or doubled decap would show" -body {
-    second_simulation without_mc4 [handcalc::cells $nodecap] 0
+    second_simulation without_mc4 [handcalc::cells $nodecap][conditions::params [conditions::read]] 0
 } -result {1 1}
 
 # The least decap is figured on top of VBN's capacitance less MC4's own, taken from its gate.

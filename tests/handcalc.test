@@ -46,7 +46,7 @@ test fullscale-hand-tt "fullscale bench at tt within 1% of 15 x ratio x 20 uA" -
     set corner [corner tt]
     set ::fullscale_tt [handcalc::bench [file join $::root benches fullscale.sp] $corner $spicedir [file join $work bench]]
     set ::ratio_tt [spice::run [file join $work ratio] [handcalc::ratio_deck $corner $spicedir $sizing] [rails::of $corner]]
-    set hand [handcalc::hand_full_scale $::ratio_tt]
+    set hand [handcalc::hand_full_scale $::ratio_tt [dict get $sizing conditions]]
     set error [expr {abs([dict get $::fullscale_tt ifs_ua] - $hand) / $hand}]
     list [expr {$error < 0.01}] [expr {abs([dict get $::ratio_tt ratio] - 1) < 0.05}]
 } -result {1 1}

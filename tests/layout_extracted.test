@@ -27,10 +27,11 @@ proc full_scale_point {netlist folder prints} {
     set corner [spice::corner $limits tt]
     set deck "* full-scale operating point of the extracted dac\n"
     append deck [spice::header $corner] ".include [file normalize $netlist]\n"
+    append deck [conditions::params [conditions::read]]
     append deck [handcalc::bench_circuit [file join $::root benches fullscale.sp]]
     append deck "\n.control\nset num_threads=1\nop\n"
-    append deck "let ioutp_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6\n"
-    append deck "let ioutn_ua = (v(AVDD) - v(OUTN)) / 1k * 1e6\n"
+    append deck "let ioutp_ua = (v(AVDD) - v(OUTP)) / @rp\[resistance\] * 1e6\n"
+    append deck "let ioutn_ua = (v(AVDD) - v(OUTN)) / @rn\[resistance\] * 1e6\n"
     append deck "let ifs_ua = ioutp_ua - ioutn_ua\n"
     append deck "let iavdd_ua = -i(VAVDD) * 1e6\n"
     append deck [join $prints \n] "\nprint ifs_ua ioutp_ua ioutn_ua iavdd_ua"

@@ -374,6 +374,7 @@ exec {*}$sizer netlist --out $spice
 set header [file join $work tt.spice]
 set channel [open $header w]
 puts $channel [spice::header [spice::corner [file join $::root signoff dac.limits.toml] tt]]
+puts $channel [conditions::params [conditions::read]]
 close $channel
 set cells [file join $work cells.spice]
 set channel [open $cells w]

@@ -28,7 +28,7 @@ test draws-extracted-ss-hot "40 fresh draws of the extracted array at ss_hot lan
 test draws-without-nodeset "seed 10 of the schematic without the nodeset is refused by the guard" -body {
     set bare [file join $work bare]
     file mkdir $bare
-    foreach name {dac_unit dac_ref dac} {
+    foreach name {dac_unit dac_ref dac conditions} {
         file copy -force [file join $spicedir $name.spice] $bare
     }
     set channel [open [file join $bare nodeset.spice] w]
@@ -48,6 +48,7 @@ test draws-extracted-forced-high "a draw of the extracted array started at VDRV 
     set channel [open [file join $forced nodeset.spice] w]
     puts $channel ".nodeset v(xdut.vdrv)=316"
     close $channel
+    file copy -force [file join $spicedir conditions.spice] $forced
     lassign [draws --samples 1 --seed 1 --spice $forced --netlist [dict get $views c] --work [file join $work forced_run]] code line
     set channel [open [file join $work forced_run seed1 ngspice.log] r]
     set log [read $channel]

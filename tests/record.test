@@ -81,7 +81,7 @@ test record-no-commands "a record cannot run commands" -body {
 } -returnCodes error -match glob -result {*cannot be read: invalid command name "exec"}
 
 test record-at-minimum "sizes exactly at the kit's minimum read" -body {
-    set file [makeFile "record 1 kit sky130A\ndevice switch nfet_01v8 w 0.42 l 0.15\ndevice cascode nfet_g5v0d10v5 w 0.42 l 0.5" record_minimum.tcl]
+    set file [makeFile "record 1 kit sky130A\nconditions unit_current_ua 20 load_ohm 1000 load_ff 200 sample_rate_mhz 200\ndevice switch nfet_01v8 w 0.42 l 0.15\ndevice cascode nfet_g5v0d10v5 w 0.42 l 0.5" record_minimum.tcl]
     catch {record::read $file} message
     set message
 } -match glob -result {*device 'm1' is missing}

@@ -22,7 +22,7 @@ proc rout_ac_deck {corner} {
         return -code error "the rout bench has no source VOUTP holding OUTP"
     }
     set deck "* rout, small-signal impedance at OUTP\n"
-    append deck [spice::header $corner] [handcalc::cells $::spicedir] $circuit
+    append deck [spice::header $corner] [handcalc::cells $::spicedir] [conditions::params [conditions::read]] $circuit
     append deck {
 .control
 set num_threads=1

@@ -52,7 +52,7 @@ proc settle_ideal_deck {{loads ""}} {
     if {$loads eq ""} {
         set loads [settle_bench_lines {RP RN CP CN}]
     }
-    set deck "* ideal current step into the settle bench's loads\n.param vdd=3.3 vddl=1.8\n"
+    set deck "* ideal current step into the settle bench's loads\n.param vdd=3.3 vddl=1.8\n[conditions::params [conditions::read]]"
     append deck [settle_bench_lines {.param VAVDD VRAMP}] \n $loads \n
     append deck {BIP OUTP 0 I = 20u * ({code_from} + ({code_to} - {code_from}) * V(RAMP))
 BIN OUTN 0 I = 20u * (15 - {code_from} - ({code_to} - {code_from}) * V(RAMP))

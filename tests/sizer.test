@@ -7,7 +7,7 @@ source [file join $::root tests schematic.tcl]
 set limits [file join $::root signoff dac.limits.toml]
 set margins_file [file join $::root design margins.tcl]
 set devices_file [file join $::root design devices.tcl]
-set margins [design::read $margins_file]
+set margins [design::read $margins_file $limits]
 set work [makeDirectory sizer_work]
 set command [file join $::root bin nascent-sizer]
 
@@ -32,9 +32,31 @@ set good {gm_id 4.0 vds 0.60 vdsat 0.45 ratio 1.005}
 
 # design margins
 
-test margins-read "the design's margins read" -body {
-    list [dict get $margins sigma_target_pct] [dict get $margins confirm_band] [llength [dict get $margins fit_sizes]]
-} -result {0.9 {0.75 1.3} 3}
+test margins-read "the design's margins read, with the sigma and settling targets from their rows" -body {
+    list [format %.4f [dict get $margins sigma_target_pct]] [format %.3f [dict get $margins settle_target_ns]] \
+        [dict get $margins confirm_band] [llength [dict get $margins fit_sizes]]
+} -result {0.8998 1.800 {0.75 1.3} 3}
+
+# a limits file whose unit_mismatch and settling rows are twice the present ones
+test margins-follow-rows "the targets move with the rows of another limits file" -body {
+    set text [read [set channel [open $limits r]]]
+    close $channel
+    set text [string map {"max = 1.1\n" "max = 2.2\n" "max = 2.5\n" "max = 5.0\n"} $text]
+    set other [makeFile $text limits_rows_doubled.toml $work]
+    set moved [design::read $margins_file $other]
+    list [format %.4f [dict get $moved sigma_target_pct]] [format %.3f [dict get $moved settle_target_ns]]
+} -result {1.7996 3.600}
+
+test margins-fraction-whole "a fraction of 1 or more of its row fails" -body {
+    design::read [case margins_fraction_whole.tcl]
+} -returnCodes error -match glob -result {*sigma_fraction must lie below 1*}
+
+test margins-row-missing "a limits file without the row that a target follows fails" -body {
+    set text [read [set channel [open $limits r]]]
+    close $channel
+    regsub {name = "settling"} $text {name = "settling_other"} text
+    design::read $margins_file [makeFile $text limits_no_settling.toml $work]
+} -returnCodes error -match glob -result {*settling*}
 
 test margins-garbled "a key with two values fails" -body {
     design::read [case margins_garbled.tcl]
@@ -90,8 +112,9 @@ test failures-none "figures inside every margin pass" -body {
 } -result {}
 
 test failures-sigma "a predicted sigma just above the target fails and just under passes" -body {
-    list [sizer::failures [sigma_figures 0.901 7.5 3.5] $margins 8 7.5 3.5] \
-        [sizer::failures [sigma_figures 0.899 7.5 3.5] $margins 8 7.5 3.5]
+    set target [dict replace $margins sigma_target_pct 0.9]
+    list [sizer::failures [sigma_figures 0.901 7.5 3.5] $target 8 7.5 3.5] \
+        [sizer::failures [sigma_figures 0.899 7.5 3.5] $target 8 7.5 3.5]
 } -result {{{sigma 0.901% above 0.9%}} {}}
 
 test failures-headroom "VDS just under VDSAT plus the margin fails and just over passes" -body {
@@ -305,7 +328,7 @@ proc result_of {corners} {
         dict set measured $name 0.5
     }
     dict create w 7.5 l 3.5 table $table measured $measured corners [dict keys $corners] \
-        margins $::margins fit {avt_mv_um 8.0}
+        margins [dict replace $::margins sigma_target_pct 0.9] fit {avt_mv_um 8.0}
 }
 
 test binding-either-order "the corner of higher gm/I binds, whichever comes first" -body {
@@ -460,9 +483,9 @@ test size-missing-mm "a kit file without the _mm section fails and leaves the re
     list $code [string match "*has no section 'tt_mm'*" $output] $kept
 } -result {1 1 1}
 
-test size-infeasible "a sigma target of 0.05% is infeasible and leaves the record" -body {
+test size-infeasible "a sigma target of 0.0495% is infeasible and leaves the record" -body {
     lassign [size_fails [file join $work infeasible.tcl] --design [case margins_infeasible.tcl]] code output kept
-    list $code [string match "*infeasible: even the largest M1 of the design grid*above the target of 0.05%*" $output] $kept
+    list $code [string match "*infeasible: even the largest M1 of the design grid*above the target of 0.0495%*" $output] $kept
 } -result {1 1 1}
 
 test size-help "the command answers --help" -body {

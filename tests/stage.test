@@ -3,7 +3,7 @@
 source [file join $::root lib sizer.tcl]
 
 set limits_file [file join $::root signoff dac.limits.toml]
-set margins [design::read [file join $::root design margins.tcl]]
+set margins [design::read [file join $::root design margins.tcl] $limits_file]
 set limits [sizer::stage_limits $limits_file $margins]
 set work [makeDirectory stage_work]
 

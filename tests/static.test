@@ -163,7 +163,7 @@ test bench-log-not-code "a worst code past 15 fails" -body {
 
 proc ideal_bench {name units {dac static_ideal_dac.spice}} {
     lassign [spice::split_bench $::bench] circuit commands
-    set header ".param vdd=3.3 vddl=1.8\n.param"
+    set header ".param vdd=3.3 vddl=1.8\n[conditions::params [conditions::read]].param"
     set k 0
     foreach unit $units {
         append header " unit[incr k]=$unit"
@@ -213,7 +213,7 @@ test static-ideal-exchanged "a dac whose outputs are exchanged stops the bench, 
 
 test static-ideal-no-dac "a bench with no dac fails" -body {
     lassign [spice::split_bench $bench] circuit commands
-    set deck [spice::bench_deck $circuit ".param vdd=3.3 vddl=1.8\n" ""]
+    set deck [spice::bench_deck $circuit ".param vdd=3.3 vddl=1.8\n[conditions::params [conditions::read]]" ""]
     append deck "\n.control\n$commands\n.endc\n.end\n"
     spice::run [file join $work ideal_none] $deck
 } -returnCodes error -match glob -result {*dac*}
@@ -269,7 +269,7 @@ test static-extracted-mismatch-sample "a mismatch draw of the extracted array, b
     set dir [file join $work extracted_seed7]
     lassign [spice::split_bench $bench] circuit commands
     set deck [spice::bench_deck $circuit [kit::header $corner 1 7] \
-        ".include [file normalize $netlist]\n[handcalc::nodeset [dict get [suite_views c] spice]]"]
+        ".include [file normalize $netlist]\n[handcalc::includes [dict get [suite_views c] spice]]"]
     append deck "\n.control\n$commands\n.endc\n.end\n"
     spice::run $dir $deck
     set figures [linearity::bench_log [file join $dir run.log]]

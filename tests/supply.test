@@ -21,7 +21,7 @@ proc supply_read {log} {
 # the bench on the ideal dac, whose AVDD pin draws BASE uA and EARLY or LATE more at two codes each
 proc ideal_bench {name base early late} {
     lassign [spice::split_bench $::bench] circuit commands
-    set header ".param vdd=3.3 vddl=1.8 base=$base early=$early late=$late\n"
+    set header ".param vdd=3.3 vddl=1.8 base=$base early=$early late=$late\n[conditions::params [conditions::read]]"
     set deck [spice::bench_deck $circuit $header ".include [file join $::root tests cases supply_ideal_dac.spice]\n"]
     append deck "\n.control\n$commands\n.endc\n.end\n"
     set dir [file join $::work ideal_$name]
@@ -50,7 +50,7 @@ test supply-ideal-reference-apart "the ideal reference's 20 uA stays out of the 
 
 test supply-no-dac "a bench with no dac fails" -body {
     lassign [spice::split_bench $bench] circuit commands
-    set deck [spice::bench_deck $circuit ".param vdd=3.3 vddl=1.8\n" ""]
+    set deck [spice::bench_deck $circuit ".param vdd=3.3 vddl=1.8\n[conditions::params [conditions::read]]" ""]
     append deck "\n.control\n$commands\n.endc\n.end\n"
     spice::run [file join $work ideal_none] $deck
 } -returnCodes error -match glob -result {*dac*}

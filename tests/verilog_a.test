@@ -56,15 +56,13 @@ proc bench_run {name bench includes {osdi ""}} {
 # the extracted array, with the nodeset that sign-off includes
 proc extracted_includes {} {
     set views [suite_views c]
-    set nodeset [file join [dict get $views spice] nodeset.spice]
-    return ".include [file normalize [dict get $views c]]\n.include [file normalize $nodeset]\n"
+    return ".include [file normalize [dict get $views c]]\n[handcalc::includes [dict get $views spice]]"
 }
 
 # The committed card in place of the array, with the same nodeset. ngspice warns about and
 # ignores its two bias nodes, which the model lacks.
 proc model_includes {} {
-    set nodeset [file join [dict get [suite_views c] spice] nodeset.spice]
-    return ".include $::card\n.include [file normalize $nodeset]\n"
+    return ".include $::card\n[handcalc::includes [dict get [suite_views c] spice]]"
 }
 
 proc static_levels {log} {
@@ -82,7 +80,7 @@ proc card_with {name value} {
 }
 
 proc model_run {kind name card} {
-    set deck [va_model::${kind}_deck [spice::header $::corner] ".include $card\n" [model_osdi]]
+    set deck [va_model::${kind}_deck [spice::header $::corner] ".include $card\n[conditions::params [conditions::read]]" [model_osdi]]
     spice::run [file join $::work $name] $deck [rails::of $::corner]
 }
 
@@ -250,8 +248,8 @@ test va-settle-not-positive "an extracted settling time of zero fails the compar
 test va-reference-scales "half the reference current halves the full scale and IREF's voltage" -body {
     set base [bench_run model_fullscale fullscale.sp [model_includes] [model_osdi]]
     lassign [spice::split_bench [file join $::root benches fullscale.sp]] circuit commands
-    set count [llength [lsearch -all -exact $circuit "IREF AVDD IREF 20u"]]
-    set circuit [lmap line $circuit {expr {$line eq "IREF AVDD IREF 20u" ? "IREF AVDD IREF 10u" : $line}}]
+    set count [llength [lsearch -all -exact $circuit "IREF AVDD IREF {iunit}"]]
+    set circuit [lmap line $circuit {expr {$line eq "IREF AVDD IREF {iunit}" ? "IREF AVDD IREF {iunit / 2}" : $line}}]
     set deck [spice::bench_deck $circuit [spice::header $corner] [model_includes]]
     append deck "\n.control\npre_osdi [model_osdi]\n$commands\nprint v(IREF)\n.endc\n.end\n"
     spice::run [file join $work model_half] $deck [rails::of $corner]

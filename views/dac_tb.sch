@@ -38,13 +38,13 @@ C {gnd.sym} 520 -70 0 0 {name=l25 lab=GND}
 C {vsource.sym} 640 -100 0 0 {name=VVSS value=0 savecurrent=false}
 C {lab_pin.sym} 640 -130 0 0 {name=p26 sig_type=std_logic lab=VSS}
 C {gnd.sym} 640 -70 0 0 {name=l27 lab=GND}
-C {isource.sym} 400 100 0 0 {name=IREF value=20u}
+C {isource.sym} 400 100 0 0 {name=IREF value=\{iunit\}}
 C {lab_pin.sym} 400 70 0 0 {name=p28 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 400 130 0 0 {name=p29 sig_type=std_logic lab=IREF}
-C {res.sym} 520 100 0 0 {name=RP value=1k footprint=1206 device=resistor m=1}
+C {res.sym} 520 100 0 0 {name=RP value=\{rload\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 520 70 0 0 {name=p30 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 520 130 0 0 {name=p31 sig_type=std_logic lab=OUTP}
-C {res.sym} 640 100 0 0 {name=RN value=1k footprint=1206 device=resistor m=1}
+C {res.sym} 640 100 0 0 {name=RN value=\{rload\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 640 70 0 0 {name=p32 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 130 0 0 {name=p33 sig_type=std_logic lab=OUTN}
 C {vsource.sym} -660 400 0 0 {name=VD1 value=\{vddl\} savecurrent=false}
@@ -98,10 +98,11 @@ set rails_root = \\"$ROOT\\"
 set rails_except = \\"\\"
 op
 source $ROOT/benches/rails_guard.ngspice
-let ioutp_ua = (v(AVDD) - v(OUTP)) / 1k * 1e6
-let ioutn_ua = (v(AVDD) - v(OUTN)) / 1k * 1e6
+let ioutp_ua = (v(AVDD) - v(OUTP)) / @rp[resistance] * 1e6
+let ioutn_ua = (v(AVDD) - v(OUTN)) / @rn[resistance] * 1e6
 let ifs_ua = ioutp_ua - ioutn_ua
 print ifs_ua ioutp_ua ioutn_ua
 .endc"}
-T {Full scale: every D input at VDDL, 1 kohm from AVDD to each output, 20 uA into IREF.
-The test puts the models of a corner, the netlists of the cells and the nodeset ahead of this netlist.} -700 -520 0 0 0.3 0.3 {}
+T {Full scale: every D input at VDDL, a load (rload) from AVDD to each output, iunit into IREF.
+The test puts the models of a corner, the netlists of the cells, the nodeset and the operating
+conditions (iunit, rload) ahead of this netlist.} -700 -520 0 0 0.3 0.3 {}

@@ -32,3 +32,13 @@ max = 1.95
 unit = "V"
 cell = "dac"
 about = "largest of |VGS|, |VGD|, |VDS|, |VGB|, |VDB| and |VSB| of any thin-oxide switch, over the 16 codes in DC and through full-scale steps in both directions"
+
+[[spec]]
+name = "unit_mismatch"
+figure = "mismatch.dev_pct"
+statistic = "sigma"
+samples = 40
+max = 1.1
+unit = "%"
+cell = "dac"
+about = "deviation of the current of cell 1, next to the centre, from the mean of the 15 cells, 40 fixed-seed samples"

@@ -1,7 +1,7 @@
 # Design margins with a kick margin of 0.05 LSB
 
 # current source M1
-sigma_target_pct  0.9
+sigma_fraction    0.818
 headroom_v        0.1
 ratio_pct         1.0
 m1_lengths        {3 3.5 4 4.5 5 5.5 6}
@@ -33,7 +33,7 @@ switch_von_v       0.05
 
 # cascode: W/L pairs (um), the settling target (ns) and rout over the specification's minimum
 cascode_sizes      {{2 0.5} {3 0.5} {4 0.5} {2 1} {3 1} {4 1} {4 2} {8 2}}
-settle_target_ns   1.8
+settle_fraction    0.72
 rout_factor        2
 
 # VCASC, from the length of its diode (um), between M1's headroom and the switch peaks

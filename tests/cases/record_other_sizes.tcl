@@ -1,5 +1,6 @@
 # Test case: a complete record in which every size differs from the design's, for the netlister.
 record 1 kit sky130A
+conditions unit_current_ua 20 load_ohm 1000 load_ff 200 sample_rate_mhz 200
 device m1      nfet_g5v0d10v5 w 9.1  l 4.35 nf 1
 device switch  nfet_01v8      w 1.23 l 0.18 nf 1
 device cascode nfet_g5v0d10v5 w 2.45 l 0.6  nf 1

@@ -1,3 +1,4 @@
 # Test case: a device kind the netlister does not draw.
 record 1 kit sky130A
+conditions unit_current_ua 20 load_ohm 1000 load_ff 200 sample_rate_mhz 200
 device m1 nfet_g5v0d10v5_lvt w 8 l 4 nf 2

@@ -1,5 +1,6 @@
 # A record whose M1 gives a whole width over two fingers (0.5 um each)
 record 1 kit sky130A
+conditions unit_current_ua 20 load_ohm 1000 load_ff 200 sample_rate_mhz 200
 device m1     nfet_g5v0d10v5 w 1 l 4 nf 2
 device bias_n nfet_g5v0d10v5 w 1 l 4 nf 1
 device switch  nfet_01v8      w 2    l 0.15 nf 1

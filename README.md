@@ -57,6 +57,30 @@ rails, because the kit's res_xhigh_po model lets ngspice converge on states at a
 codes on 40 fresh mismatch draws at ss_hot and counts those outside the rails
 (`tclsh bin/nascent-sizer draws --help` for other corners and netlists).
 
+## A respin
+
+The operating conditions of the specification (the unit current, the load resistance and
+capacitance per side and the sample rate) are in `design/conditions.tcl`. The sizer copies them
+into the sizing record, the netlister writes them as `.param iunit rload cload tsample` into
+`build/spice/conditions.spice`, which every bench and sign-off include, and the layout draws
+the VSS and output buses for the full-scale current. No other file spells them out, and
+`tests/conditions.test` fails when one of them turns up as a literal in `lib/`, `benches/` or
+`layout/`.
+
+A respin for another chip takes two files in one folder: `dac.limits.toml`, a limits file with
+the seven corners and the rows of `signoff/dac.limits.toml` at their new values, and
+`conditions.tcl` with the new conditions. Then
+
+    make respin SPEC=path/to/folder
+
+sizes the design for them, writes the record, the netlists, the layouts and the LEF into
+`build/respin/`, runs the layout check and signs it off with `build/respin/dac-respin.toml`,
+which `nascent-sizer respin-config` writes from `signoff/dac.toml` (the DAC's benches on the
+respin's limits, without the planted faults). `tests/cases/respin/` holds an example, 15 uA
+units into 1.2 kohm and 150 fF per side at 200 MS/s. The respin is signed off as a variant of
+`dac`, so the DAC's pending rows stand for it too, and sign-off's lock check notes that its
+limits are its own.
+
 ## Tools
 
 The project needs these tools on PATH: tclsh with tcllib, python3 (3.11 or newer), ngspice,
