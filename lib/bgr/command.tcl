@@ -1,0 +1,41 @@
+# nascent-sizer bgr: the bandgap's commands
+
+namespace eval bgr {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+proc bgr::usage {} {
+    puts {usage: nascent-sizer bgr COMMAND [options]
+
+commands:
+  characterise [--work DIR] [--out F]   VBE of pnp_05v5_W3p40L3p40 against emitter current and
+                                        temperature at every process, and dVBE at 1:8
+  stretch --netlist F --corner C --temp T [--out F]
+                                        the netlist with every res_xhigh_po body scaled to its
+                                        value at the run's temperature and sheet resistance
+
+every command takes --help}
+}
+
+proc bgr::command {arguments} {
+    variable here
+    set arguments [lassign $arguments subcommand]
+    switch -- $subcommand {
+        characterise {
+            source [file join $here characterise.tcl]
+            bgr::characterise_command $arguments
+        }
+        stretch {
+            source [file join $here resistor.tcl]
+            bgr::stretch_command $arguments
+        }
+        "" - -h - --help - help {
+            usage
+            exit [expr {$subcommand eq "" ? 1 : 0}]
+        }
+        default {
+            usage
+            die "unknown bgr command '$subcommand'"
+        }
+    }
+}
