@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT ?= build/layout
 LAYOUT_CELLS := dac_unit dac_ref dac
 
-.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws views lef datasheet va-model respin
+.PHONY: all size netlist redraw cells draw layout signoff test pending clean cosim figures pictures match oxide bench-sizer decoupling draws views lef datasheet va-model respin bgr
 
 all: netlist layout cosim views signoff
 
@@ -120,6 +120,16 @@ pictures: layout
 	mkdir -p $(FIGURES)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac.gds $(FIGURES)/dac_column.png --width 3200
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_OUT)/dac_unit.gds $(FIGURES)/dac_unit.png --width 900
+
+# the bandgap: the PNPs' characterisation and the core's weights, each equal to its committed file
+bgr:
+	mkdir -p build/bgr
+	tclsh bin/nascent-sizer bgr characterise --work build/bgr/characterise --out build/bgr/characterisation.rst
+	@cmp -s build/bgr/characterisation.rst design/bgr/characterisation.rst || { diff design/bgr/characterisation.rst build/bgr/characterisation.rst; \
+		echo "design/bgr/characterisation.rst is not what bgr characterise writes"; exit 1; }
+	tclsh bin/nascent-sizer bgr size --out build/bgr/sizing.tcl
+	@cmp -s build/bgr/sizing.tcl design/bgr/sizing.tcl || { diff design/bgr/sizing.tcl build/bgr/sizing.tcl; \
+		echo "design/bgr/sizing.tcl is not what bgr size writes"; exit 1; }
 
 # A respin: the limits file and the operating conditions in SPEC (dac.limits.toml and
 # conditions.tcl) sized, netlisted, drawn, checked and signed off in build/respin

@@ -3,7 +3,8 @@ Design review findings
 
 This is the project's own table of the design review of the first plan, with the cases of
 the second review, of the review of the second-release plan, of the review runs on the sized
-current source and on the extracted array, and those found while sizing.
+current source and on the extracted array, those found while sizing, and those of the bandgap's
+plan and proof of concept.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. Where that
 test belongs to a part not built yet, the row names the part and says that the test is not
@@ -306,3 +307,90 @@ Found while sizing
      - The test oxide-probe-ff-hot now reads 1.34 V at ff_hot and has left the listed misses.
        The oxide bench puts the units' off drains at 1.37 V at most, and the switch_oxide row
        passes on the schematic at all seven corners.
+   * - N4
+     - Sized for other operating conditions (``make respin``), the sizer stopped at 40 uA
+       into 500 ohm (no VDRV level diode kept the switches' oxide peak under 1.8 V at ff_hot
+       while holding their overdrive, best 0.289 V over), at 25 uA into 800 ohm (the switch
+       drop 25 mV over its margin once VDRV was set) and at 10 uA into 2 kohm (the largest M1
+       converged at ss_cold with IREF at 2331 V). On the way, the switch step also refused
+       every width at 40 uA because it judged the overdrive, which the later VDRV step sets.
+     - medium
+     - The switch step holds a width only to its drop and M1's headroom, the cascode step
+       leaves the overdrive and the oxide peaks to the VDRV step, and a candidate M1 whose
+       ideal reference drives VBN above the supply counts as failing. The committed record is
+       unchanged by all three. The higher currents need the switch width and VDRV sized
+       together, which the sizer does not do yet ("Sizing of the output stage", A respin).
+     - ``make respin`` on 15 uA into 1.2 kohm and 150 fF sizes, draws and signs off with
+       every binding row met but sndr_transient, which has no bench yet; the test
+       respin-full-scale holds its full scale at tt within 5% of 15 units in CI.
+
+Design review of the bandgap plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The plan took VBE at 5 uA, but the diodes carry only the PTAT part. With that weight
+       ff at 125 C read -6.71% after a perfect 27 C trim.
+     - high
+     - ``nascent-sizer bgr size`` takes VBE and dVBE at the diodes' own current from the
+       characterisation and chooses the one weight that balances the worst ends over every
+       corner.
+     - The record ``design/bgr/sizing.tcl`` gives weight 0.0510 with Q1 at 1.02 uA, and the
+       ends ss at -40 C (-2.96%) against ff at 125 C (-2.99%). The weight is the same with
+       the corners in either order (test bgr-balance-orders), and an ideal core in ngspice on
+       the kit's PNPs agrees with the sizer's bow at tt within 0.015% (test bgr-ideal-core).
+   * - B2
+     - The best weight leaves about 0.6% of the iref row for the trim step, the line row and
+       mismatch.
+     - high
+     - The trim moves R2 on both sides, and the sizer writes the iref row's budget at every
+       corner and says where it does not close.
+     - The budget in the record closes at tt, sf, fs and the ss corners (0.03% to spare at
+       ss) and misses at ff_hot and ff_cold by 0.215%, with the line row and half a trim step
+       taken whole and no curvature correction yet. The iref_mismatch row on 40 samples needs
+       the core of the next part and is not run yet.
+   * - B3
+     - Stretching l alone scales the mismatch term, and reset and alterparam can redraw
+       mismatch.
+     - medium
+     - ``nascent-sizer bgr stretch`` keeps w l as drawn for every res_xhigh_po body.
+     - One draw at 27 C on tt_mm is the same after reset, after alterparam and reset and with
+       the netlist stretched by k = 1, and stretched to 125 C each body keeps its share of the
+       draw within 4e-9 (tests in ``tests/bgr_resistor.test``). A run that holds its draw
+       across the trim search and the temperature steps needs the iref bench of the next part.
+   * - B5
+     - Resistor units 0.35 um long reached states at 5 to 33 V, and trim searches read 19.7 to
+       20.1 uA at code 0 with every node inside the rails.
+     - high
+     - The stretch refuses units under 1.41 um wide or 3 um long, and the sizer's unit is
+       2 um wide and 13.09 um long.
+     - The narrow and the short unit are refused with their messages (tests in
+       ``tests/bgr_resistor.test``). The trim curve with a point out of order belongs to the
+       iref bench of the next part and is not written yet.
+   * - B6
+     - l sqrt(k) and w / sqrt(k) miss R(T) by +0.26% at -40 C and -0.56% at 125 C.
+     - medium
+     - l and w are solved from the model's effective dimensions so that the body is k times
+       its drawn value with w l kept.
+     - The stretched bodies land within 0.00001% of the hand ratio at -40, 27 and 125 C at
+       tt, ss_hot and ff_hot, where the square-root stretch misses by up to 0.80% at 125 C
+       (tests in ``tests/bgr_resistor.test``).
+   * - B4
+     - After a 27 C trim the 125 C end of 17 draws at tt averaged -1.75% with a sigma of
+       1.09%.
+     - high
+     - Not built yet. The record's mismatch term comes from the kit's coefficients (R1 and R2
+       bodies, Q1 against Q2 and the amplifier's pair) and gives 3 sigma of 0.32% at 125 C at
+       tt, far under the proof of concept's spread, so the fitted figure of the third part is
+       needed before the budget can be trusted there.
+     - Not written yet: the predicted and measured sigma of the drift and iref_mismatch on
+       40 samples.
+

@@ -8,9 +8,13 @@ proc bgr::usage {} {
     puts {usage: nascent-sizer bgr COMMAND [options]
 
 commands:
-  characterise [--work DIR] [--out F]   VBE of pnp_05v5_W3p40L3p40 against emitter current and
+  characterise [--limits F] [--work DIR] [--out F]
+                                        VBE of pnp_05v5_W3p40L3p40 against emitter current and
                                         temperature at every process, and dVBE at 1:8
-  stretch --netlist F --corner C --temp T [--out F]
+  size [--limits F] [--margins F] [--report F] [--out F]
+                                        the core's PTAT weight, R1 and R2, and the iref row's budget
+                                        at every corner, into design/bgr/sizing.tcl
+  stretch --netlist F --corner C [--temp T] [--limits F] [--out F]
                                         the netlist with every res_xhigh_po body scaled to its
                                         value at the run's temperature and sheet resistance
 
@@ -22,11 +26,15 @@ proc bgr::command {arguments} {
     set arguments [lassign $arguments subcommand]
     switch -- $subcommand {
         characterise {
-            source [file join $here characterise.tcl]
+            uplevel #0 [list source [file join $here characterise.tcl]]
             bgr::characterise_command $arguments
         }
+        size {
+            uplevel #0 [list source [file join $here sizer.tcl]]
+            bgr::size_command $arguments
+        }
         stretch {
-            source [file join $here resistor.tcl]
+            uplevel #0 [list source [file join $here resistor.tcl]]
             bgr::stretch_command $arguments
         }
         "" - -h - --help - help {

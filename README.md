@@ -145,3 +145,14 @@ of the same commit under it.
 and the sizing record (`tclsh bin/nascent-sizer datasheet` on an earlier run). The datasheet
 names the commit and command of the run behind its figures, and prints every pending row as
 unmet with its reason.
+
+## The bandgap
+
+The bandgap that will supply the DAC's IREF is under way, with its own limits file
+(`signoff/bgr.limits.toml`), design folder (`design/bgr/`) and commands under
+`nascent-sizer bgr`. `bgr characterise` runs the PNPs at every process and temperature into
+`design/bgr/characterisation.rst`, `bgr size` chooses the core's PTAT weight, R1 and R2 and
+writes the record `design/bgr/sizing.tcl` with the iref row's budget at every corner, and
+`bgr stretch` rewrites a netlist's res_xhigh_po bodies for a temperature, because ngspice
+drops their temperature coefficients. `doc/bgr.rst` explains the figures. Its rows, benches,
+cells and faults that are not built yet are listed in `signoff/pending`.
