@@ -7,7 +7,7 @@ one of 16 output levels in place of each code and takes the in-band SNDR at OSR 
 spectrum of the result. The levels are either ideal or measured in ngspice at a corner or
 mismatch sample, so the mismatch of the unit cells and their finite output resistance show up
 in the SNDR. The loop is in ``lib/loop.tcl`` and the sign-off bench around it in
-``lib/sndr_bench.tcl``.
+``lib/dac/sndr_bench.tcl``.
 
 The tones
 ---------

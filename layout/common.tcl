@@ -1,6 +1,6 @@
 # Drawing procs shared by the DAC cell layouts
 
-source [file join [file dirname [info script]] .. lib netlist.tcl]
+source [file join [file dirname [info script]] .. lib dac netlist.tcl]
 
 namespace eval layout {
     variable grid 0.005

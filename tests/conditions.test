@@ -1,7 +1,7 @@
 # The operating conditions: their file, the record's line, the benches' include and the search for literals
 
 source [file join $::root lib conditions.tcl]
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac netlist.tcl]
 source [file join $::root tests records.tcl]
 
 set work [makeDirectory conditions_work]
@@ -78,10 +78,19 @@ test conditions-spice "the netlister writes the record's conditions as .param li
 
 # literals of the conditions in the code
 
+# every file under FOLDER, its subfolders too
+proc files_under {folder} {
+    set files [lsort [glob -nocomplain -type f -directory $folder *]]
+    foreach sub [lsort [glob -nocomplain -type d -directory $folder *]] {
+        lappend files {*}[files_under $sub]
+    }
+    return $files
+}
+
 proc code_files {root} {
     set files {}
     foreach folder {lib benches layout} {
-        lappend files {*}[lsort [glob -nocomplain -type f -directory [file join $root $folder] *]]
+        lappend files {*}[files_under [file join $root $folder]]
     }
     return $files
 }
@@ -115,11 +124,11 @@ foreach {name file text what} {
     bench_cap      benches/settle.sp    {CP OUTP 0 200f}               "load capacitance"
     bench_bare     benches/rout.sp      {RN AVDD OUTN 1000}            "load resistance"
     bench_si       benches/oxide.sp     {CN OUTN 0 2e-13}              "load capacitance"
-    tcl_current    lib/handcalc.tcl     {    expr {15 * 20.0 * $ratio}} "unit current"
-    tcl_ua         lib/sizer.tcl        {proc x {{iref_ua 20.0}} {}}   "unit current"
-    tcl_si_current lib/stage.tcl        {    variable unit 2e-05}       "unit current"
-    tcl_load       lib/stage.tcl        {    variable load_ohm 1000.0}  "load resistance"
-    tcl_cap        lib/stage.tcl        {    variable load_farad 200e-15} "load capacitance"
+    tcl_current    lib/dac/handcalc.tcl     {    expr {15 * 20.0 * $ratio}} "unit current"
+    tcl_ua         lib/dac/sizer.tcl    {proc x {{iref_ua 20.0}} {}}   "unit current"
+    tcl_si_current lib/dac/stage.tcl    {    variable unit 2e-05}       "unit current"
+    tcl_load       lib/dac/stage.tcl    {    variable load_ohm 1000.0}  "load resistance"
+    tcl_cap        lib/dac/stage.tcl    {    variable load_farad 200e-15} "load capacitance"
     tcl_rate       lib/loop.tcl         {    variable fs 200e6}         "sample rate"
     comment_load   layout/dac.tcl       {# the 1 kohm loads}           "load resistance"
     comment_rate   layout/common.tcl    {# at 200 MS/s}                "sample rate"

@@ -1,6 +1,6 @@
 # VBN's kick: the formula, the judgement, the measurement and a transient that checks them
 
-source [file join $::root lib decoupling.tcl]
+source [file join $::root lib dac decoupling.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set command [file join $::root bin nascent-sizer]

@@ -1,6 +1,6 @@
 # Full-scale bench against the hand calculation, and the corner runner
 
-source [file join $::root lib handcalc.tcl]
+source [file join $::root lib dac handcalc.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set work [makeDirectory handcalc_work]

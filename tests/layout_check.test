@@ -1,7 +1,7 @@
 # Layout check of the DAC column: order, dummies, guard ring and the gradient error
 # needs: extracted
 
-source [file join $::root lib layout_check.tcl]
+source [file join $::root lib dac layout_check.tcl]
 source [file join $::root tests extracted.tcl]
 
 source [file join $::root tests command.tcl]

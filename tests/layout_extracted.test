@@ -1,9 +1,9 @@
 # Hand checks of the DAC's extracted view, and the reader behind them
 # needs: extracted
 
-source [file join $::root lib extracted.tcl]
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib design.tcl]
+source [file join $::root lib dac extracted.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac design.tcl]
 source [file join $::root tests extracted.tcl]
 
 set work [makeDirectory layout_extracted_work]

@@ -1,7 +1,7 @@
 # Behavioural loop: SNDR measurement, level files, the held waveform, hand checks, Table I and the
 # sndr bench
 
-source [file join $::root lib sndr_bench.tcl]
+source [file join $::root lib dac sndr_bench.tcl]
 source [file join $::root lib paper.tcl]
 source [file join $::root lib spice.tcl]
 

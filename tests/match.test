@@ -2,7 +2,7 @@
 
 source [file join $::root lib spice.tcl]
 source [file join $::root lib match.tcl]
-source [file join $::root lib design.tcl]
+source [file join $::root lib dac design.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set margins [design::read [file join $::root design margins.tcl]]

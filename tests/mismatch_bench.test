@@ -1,7 +1,7 @@
 # The mismatch bench on the schematic, with one cell's M1 widened in a copy
 
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac netlist.tcl]
 source [file join $::root tests records.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]

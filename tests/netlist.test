@@ -1,6 +1,6 @@
 # SPICE netlister
 
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac netlist.tcl]
 source [file join $::root tests records.tcl]
 
 # instance, record role and terminal count of every kit device in each cell

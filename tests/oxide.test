@@ -1,8 +1,8 @@
 # The oxide check: worst pick and limit on plain figures, the bench on the schematic, and review case R2
 # needs: schematic
 
-source [file join $::root lib oxide.tcl]
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac oxide.tcl]
+source [file join $::root lib dac netlist.tcl]
 source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]

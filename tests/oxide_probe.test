@@ -1,6 +1,6 @@
 # Probe of the off switch's drain through a full-scale step, ahead of the oxide bench
 
-source [file join $::root lib handcalc.tcl]
+source [file join $::root lib dac handcalc.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set work [makeDirectory oxide_probe_work]

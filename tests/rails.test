@@ -1,6 +1,6 @@
 # The rails guard on ngspice operating points, and review case R12
 
-source [file join $::root lib handcalc.tcl]
+source [file join $::root lib dac handcalc.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set command [file join $::root bin nascent-sizer]

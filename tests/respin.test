@@ -1,7 +1,7 @@
 # The respin of tests/cases/respin: sized, netlisted and its full scale on the schematic at tt
 
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib respin.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac respin.tcl]
 source [file join $::root tests command.tcl]
 
 set work [makeDirectory respin_work]

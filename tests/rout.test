@@ -1,7 +1,7 @@
 # The rout bench at tt against the small-signal impedance of the same node
 
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac netlist.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set cases [file join $::root tests cases]

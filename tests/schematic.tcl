@@ -31,8 +31,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "usage: tclsh tests/schematic.tcl FOLDER"
         exit 2
     }
-    source [file join $::root lib handcalc.tcl]
-    source [file join $::root lib netlist.tcl]
+    source [file join $::root lib dac handcalc.tcl]
+    source [file join $::root lib dac netlist.tcl]
     source [file join $::root tests command.tcl]
     set folder [file normalize [lindex $::argv 0]]
     set limits [file join $::root signoff dac.limits.toml]

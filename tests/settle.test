@@ -1,8 +1,8 @@
 # The settle bench's measurement on an ideal current step, and the bench itself at tt
 # needs: schematic
 
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac netlist.tcl]
 source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]

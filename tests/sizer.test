@@ -1,7 +1,7 @@
 # The sizer: design margins, the checks of a candidate, the search and the generated record
 # needs: schematic
 
-source [file join $::root lib sizer.tcl]
+source [file join $::root lib dac sizer.tcl]
 source [file join $::root tests schematic.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]

@@ -1,6 +1,6 @@
 # The sizer's later steps: switches, cascode, VDRV and VCASC
 
-source [file join $::root lib sizer.tcl]
+source [file join $::root lib dac sizer.tcl]
 
 set limits_file [file join $::root signoff dac.limits.toml]
 set margins [design::read [file join $::root design margins.tcl] $limits_file]

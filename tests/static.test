@@ -1,9 +1,9 @@
 # The static bench and the DNL and INL calculation beside it
 # needs: extracted
 
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib netlist.tcl]
-source [file join $::root lib linearity.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac netlist.tcl]
+source [file join $::root lib dac linearity.tcl]
 source [file join $::root tests extracted.tcl]
 source [file join $::root tests records.tcl]
 

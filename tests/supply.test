@@ -1,7 +1,7 @@
 # The supply bench, on an ideal dac and on the schematic against the sizing record's branches
 
-source [file join $::root lib handcalc.tcl]
-source [file join $::root lib netlist.tcl]
+source [file join $::root lib dac handcalc.tcl]
+source [file join $::root lib dac netlist.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set bench [file join $::root benches supply.sp]

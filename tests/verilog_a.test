@@ -1,7 +1,7 @@
 # The Verilog-A model of the dac with its committed card, against the extracted array at tt
 # needs: extracted
 
-source [file join $::root lib va_model.tcl]
+source [file join $::root lib dac va_model.tcl]
 source [file join $::root tests extracted.tcl]
 source [file join $::root tests command.tcl]
 

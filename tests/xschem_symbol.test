@@ -1,6 +1,6 @@
 # The xschem symbol of the dac and its full-scale testbench
 
-source [file join $::root lib symbol.tcl]
+source [file join $::root lib dac symbol.tcl]
 
 set limits [file join $::root signoff dac.limits.toml]
 set views [file join $::root views]

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] handcalc.tcl]
 
 namespace eval symbol {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable program xschem
     # fields that follow the tag of each record of an xschem file, the property string last
     # (P is read apart, because its point count sets its length)

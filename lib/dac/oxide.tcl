@@ -2,10 +2,10 @@
 
 package require json
 source [file join [file dirname [file normalize [info script]]] handcalc.tcl]
-source [file join [file dirname [file normalize [info script]]] rst.tcl]
+source [file join [file dirname [file normalize [info script]]] .. rst.tcl]
 
 namespace eval oxide {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable row switch_oxide
     variable figure oxide.vmax_v
     # the bench's analyses, in the order it runs them

@@ -1,6 +1,6 @@
 # DNL and INL of the 16 DAC levels with the endpoint LSB, and the static bench's levels
 
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. spice.tcl]
 
 namespace eval linearity {
     variable codes 16

@@ -1,17 +1,17 @@
 # The sizer: current source M1 at every corner, one ngspice session per corner
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here spice.tcl]
+source [file join $here .. spice.tcl]
 source [file join $here handcalc.tcl]
 source [file join $here netlist.tcl]
 source [file join $here design.tcl]
-source [file join $here match.tcl]
-source [file join $here rst.tcl]
+source [file join $here .. match.tcl]
+source [file join $here .. rst.tcl]
 source [file join $here stage.tcl]
 unset here
 
 namespace eval sizer {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable m1 {@m.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}
     variable grid 0.005
 }

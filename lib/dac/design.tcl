@@ -1,6 +1,6 @@
 # The sizer's targets and margins from design/
 
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. spice.tcl]
 
 namespace eval design {
     # key, number of values, and the test each value must pass

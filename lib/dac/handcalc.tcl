@@ -1,12 +1,12 @@
 # Operating points behind the hand calculation of the sizing notes
 
-source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] .. spice.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
-source [file join [file dirname [info script]] rst.tcl]
+source [file join [file dirname [info script]] .. rst.tcl]
 
 namespace eval handcalc {
     variable m1 {@m.xdut.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 proc handcalc::cells {spicedir} {

@@ -2,10 +2,10 @@
 
 source [file join [file dirname [file normalize [info script]]] handcalc.tcl]
 source [file join [file dirname [file normalize [info script]]] design.tcl]
-source [file join [file dirname [file normalize [info script]]] rst.tcl]
+source [file join [file dirname [file normalize [info script]]] .. rst.tcl]
 
 namespace eval decoupling {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable cells 15
     variable row settling
     variable m1 {@m.xdut.xu1.xm1.msky130_fd_pr__nfet_g5v0d10v5}

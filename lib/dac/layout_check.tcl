@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] extracted.tcl]
 
 namespace eval layout_check {
     variable units 15
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 proc layout_check::python {} {

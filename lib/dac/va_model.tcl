@@ -1,10 +1,10 @@
 # Behavioural model of the dac: its parameters from the extracted array, and the card that holds them
 
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. spice.tcl]
 source [file join [file dirname [file normalize [info script]]] handcalc.tcl]
 
 namespace eval va_model {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     # OUTP and OUTN are held where the rout bench holds them, which is also near the output
     # common mode of the loads
     variable below_vdd 0.15

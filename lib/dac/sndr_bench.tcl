@@ -1,11 +1,11 @@
 # sndr bench: the DAC's 16 levels in ngspice, then the behavioural loop
 
-source [file join [file dirname [file normalize [info script]]] loop.tcl]
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
-source [file join [file dirname [file normalize [info script]]] rst.tcl]
+source [file join [file dirname [file normalize [info script]]] .. loop.tcl]
+source [file join [file dirname [file normalize [info script]]] .. spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. rst.tcl]
 
 namespace eval sndr_bench {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 # deck with the run's includes after its title

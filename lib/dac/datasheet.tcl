@@ -3,12 +3,12 @@
 package require csv
 package require json
 
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
-source [file join [file dirname [file normalize [info script]]] record.tcl]
+source [file join [file dirname [file normalize [info script]]] .. spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. record.tcl]
 source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 
 namespace eval datasheet {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable header {Row Limit Worst Unit Where Least Greatest Status}
 
     # port table of the block: name, direction, domain, function
