@@ -100,9 +100,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is st
 | `bin/` | the `nascent-sizer` command (`--help` lists its commands) |
 | `lib/` | the Tcl package's shared part: ngspice sessions, the kit's sections, the rails guard, the limits and log readers, the sizing record and the operating conditions, the matching fit, the netlister's core, the modulator model and proofs and the behavioural loop |
 | `lib/dac/` | the DAC's own part: margins, sizer, netlist cells, hand calculations, benches' helpers and checks (oxide, decoupling, layout check, linearity, sndr bench), the hand-over views' code and the datasheet |
-| `lib/bgr/` | the bandgap's own part: its commands (`nascent-sizer bgr`) |
+| `lib/bgr/` | the bandgap's own part: the PNPs' characterisation, the resistor's stretch over temperature, the core's sizer and their commands (`nascent-sizer bgr`) |
 | `rtl/` | Verilog of the look-ahead MASH 1-1 modulator and its loop-unrolled reference |
-| `design/` | the sizer's margins (`margins.tcl`), the devices it does not size and the starting sizes of those it does (`devices.tcl`), and the generated sizing record that schematics and layouts are drawn from |
+| `design/` | the operating conditions (`conditions.tcl`), the sizer's margins (`margins.tcl`), the devices it does not size and the starting sizes of those it does (`devices.tcl`), and the generated sizing record that schematics and layouts are drawn from; `design/bgr/` the bandgap's margins, characterisation and record |
 | `layout/` | Magic Tcl scripts for each cell and for the array (`dac.tcl`), `lef.tcl`, which writes the LEF abstract from the built GDS, `check.py`, the layout check's reading of the GDS, and `picture.py`, which draws a GDS to a PNG |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
