@@ -20,6 +20,7 @@ size:
 
 netlist: size
 	tclsh bin/nascent-sizer netlist --out build/spice
+	tclsh bin/nascent-sizer bgr netlist --out build/spice
 
 match:
 	tclsh bin/nascent-sizer match --work build/match

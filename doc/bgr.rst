@@ -5,9 +5,9 @@ The bandgap gives the DAC its 20 uA reference on every chip that reuses the outp
 core is a current-mode bandgap on pnp_05v5_W3p40L3p40 at 1 to 8 with res_xhigh_po resistors. Each
 branch carries a PTAT part, dVBE / R1, which is all that the diodes carry, and a CTAT part,
 VBE / R2. A 6-bit trim on R2, on both sides of the core, is set once per chip at 27 C and 3.3 V.
-This note covers what the first part of the work built: the resistor over temperature, the
-PNPs' characterisation and the core's weights. The core itself, its trim and its benches come
-next.
+This note covers the resistor over temperature, the PNPs' characterisation, the core's weights,
+the core on the schematic with its trim, and the iref bench. The layout, the mismatch rows'
+study and the other benches come later.
 
 The resistor over temperature
 -----------------------------
@@ -91,3 +91,80 @@ at tt, within 0.015% of the sizer's figures (test bgr-ideal-core). That core als
 no PTAT current at all, both diodes off and every node inside the rails, so the test starts
 ngspice from the diodes' voltages. The core of the next part needs its start-up circuit for
 the same reason.
+
+The core on the schematic
+-------------------------
+
+``nascent-sizer bgr netlist`` writes ``bgr.spice`` from the record and ``design/bgr/devices.tcl``
+(122 kit devices, no ideal element). The ports are IREF, TRIM0 ... TRIM5 (TRIM0 the LSB), AVDD
+and VSS.
+
+============================ =================== ============ ===========================================
+Devices                      Kind                W/L (um)     Job
+============================ =================== ============ ===========================================
+XMA, XMB, XMO                pfet_g5v0d10v5      24/8, nf 4   mirror of both branches and of IREF, 20 uA
+XMD                          pfet_g5v0d10v5      12/8         the mirror's diode
+XCA, XCB, XCO                pfet_g5v0d10v5      24/1         cascodes of both branches and of IREF
+XCD, XCS                     pfet / nfet         1/8, 4/8     the cascodes' bias, about 0.8 V under AVDD
+XAT                          pfet_g5v0d10v5      3/8          amplifier tail, 2.5 uA from the mirror gate
+XAA, XAB                     pfet_g5v0d10v5      20/4         input pair on Q1's emitter and R1's top
+XLA, XLB, XDR                nfet_g5v0d10v5      2/8, 19.2/8  the pair's load and the mirror gate's driver
+XCC                          nfet_g5v0d10v5      80/20, nf 8  about 4.7 pF on the amplifier's output
+XQ1, XQ2_1 ... XQ2_8         pnp_05v5_W3p40L3p40              Q1 and eight separate units of Q2
+XR1_1 ... XR1_4              res_xhigh_po        2 x 13.09    R1
+XR2A, XR2B                   res_xhigh_po        2 x 13.09    fixed part of R2 on each side
+start-up                     pfet / nfet                      compares R1's voltage with about 40% of
+                                                              dVBE and kicks about 1 uA into the
+                                                              amplifier's output while it reads dead
+trim                         res_xhigh_po, nfet  7.2 x 3,     six binary segments per side, each with a
+                                                 100/0.5      switch in series and a bypass switch
+============================ =================== ============ ===========================================
+
+The start-up senses the PTAT current through R1 and never the amplifier's output, because a
+version that pulled the mirror gate down made the relaxation oscillator of the proof of concept.
+Each trim bit has a switch in series with its segment and an identical bypass switch on the
+inverted bit, so exactly one of them conducts and the switches' resistance drops out of every
+step. The LSB is 216.8 ohm and R2 runs from 29.94 to 43.60 kohm (0.83 to 1.21 of the record's
+R2, which it equals at code 28). A binary series trim of R2 cannot reach the record's +-24% with
+every step under 1%, because the step grows as 1/R2 squared, so the drawn range is narrower:
+at 27 C and 3.3 V, ss trims at code 5 and ff at code 58, about 3.5% from either end.
+
+The iref bench
+--------------
+
+``nascent-sizer bgr iref-bench`` is sign-off's iref bench. From the run's header, with its
+models, seed and mismatch section kept, it writes a header at 27 C and 3.3 V and stretches the
+netlist for 27 C. One transient ramps AVDD from 0 in 1 us with IREF held at 1.2 V, gives the
+power-up 50 us at code 0 and then steps the code through 1 ... 63 in slots of 5 us, and IREF
+is read at the end of every slot. A slot must have settled within 0.1% by its middle, IREF must
+fall with every code (review case B5) and the core must have started, or the run fails naming
+the code. The code nearest the centre of the iref_trimmed row is powered up on its own for
+``trimmed_ua``, and then at the run's temperature and supply, with the netlist stretched for
+that temperature, for ``iref_ua``. The search of one corner or sample is kept under the hash of
+its inputs, so its other temperatures reuse it.
+
+A first ``signoff run signoff/bgr.toml`` on the work tree after this part, stopped by hand,
+gave these figures on the schematic (iref_ua in uA, with the code found at 27 C and 3.3 V):
+
+======== ==== ======== ======== ======== ============
+Corner   Code -40 C    27 C     125 C    Supply (V)
+======== ==== ======== ======== ======== ============
+tt       27   19.642   20.048   19.684   3.3
+ss       5    19.454   19.998   19.928   3.0
+ff       58   19.734   20.015   19.407   3.6
+sf       27   19.587   19.993   19.621   3.3
+fs       28   19.549   19.955   19.622   3.3
+======== ==== ======== ======== ======== ============
+
+Every corner holds the iref row (19.2 to 20.8 uA) and the trimmed value (19.9 to 20.1 uA) on the
+schematic, with ff at 125 C the closest at 19.41 uA. Of the 40 mismatch draws at tt, 31 trimmed
+to 19.95 ... 20.05 uA and nine failed the bench: four never settled after the power-up (no
+working point, so the core oscillates), three stopped ngspice, and two read IREF rising from
+code 31 to 32, where the MSB's segments take over from the five lower bits. Two draws' searches at
+27 C were still running after several minutes, because an oscillating core makes the transient
+crawl, and the run was stopped there. The core's offset between its two sides, from the two R2s
+(2 um units), the mirror and the input pair, is what breaks those draws: with 5% of the current
+in the diodes, about 9 mV of offset leaves no working point. The sizer's budget counts the offset
+in dVBE only, so it reads far too little mismatch (review case B4). Wider resistor units, a larger
+PTAT weight or a segmented MSB are the candidates for the next part.
+

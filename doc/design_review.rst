@@ -323,6 +323,19 @@ Found while sizing
      - ``make respin`` on 15 uA into 1.2 kohm and 150 fF sizes, draws and signs off with
        every binding row met but sndr_transient, which has no bench yet; the test
        respin-full-scale holds its full scale at tt within 5% of 15 units in CI.
+   * - N5
+     - The core on the schematic, trimmed by the iref bench, fails 9 of 40 mismatch draws at
+       tt: four have no working point and oscillate, three stop ngspice and two read IREF
+       rising between codes 31 and 32. An oscillating draw makes the bench's transient crawl
+       (13.6 us of 365 us in five minutes).
+     - high
+     - Not fixed yet. The offset between the core's two sides (the R2s, the mirror and the
+       pair) must stay well under the 9 mV that 5% of PTAT current tolerates, and the trim's
+       MSB must not overtake the lower bits under mismatch. CI does not run the bandgap's
+       sign-off until then, and the mismatch rows stay pending.
+     - The first ``signoff run signoff/bgr.toml`` on the work tree after the core was drawn
+       ("The bandgap", The iref bench). The bench refuses the rising draws by its falling check
+       (test iref-flat-step and the cases of review case B5).
 
 Design review of the bandgap plan
 ---------------------------------

@@ -87,10 +87,13 @@ proc files_under {folder} {
     return $files
 }
 
+# The DAC's code: lib with its subfolders, benches and layout. The bandgap's own code in lib/bgr is
+# left out, because the conditions are the DAC's specification's and the bandgap takes its
+# conditions from its own limits file, so a 1 kohm there (the trim pins' driver) is no DAC load.
 proc code_files {root} {
     set files {}
     foreach folder {lib benches layout} {
-        lappend files {*}[files_under [file join $root $folder]]
+        lappend files {*}[lsearch -all -inline -not -glob [files_under [file join $root $folder]] [file join $root lib bgr *]]
     }
     return $files
 }

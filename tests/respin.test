@@ -55,12 +55,12 @@ test respin-differs "the respin's M1 and loads differ from the DAC's own" -body 
 test respin-config "the DAC's configuration moved to the respin's limits and build folder" -body {
     set text [respin::config [file join $::root signoff dac.toml] $spec build/respin]
     list [regexp -line {^include = "[^"]*tests/cases/respin/dac.limits.toml"$} $text] \
-        [regexp -line {^name = "dac-\$variant"$} $text] [regexp -line {^variant = "respin"$} $text] \
+        [regexp -line {^name = "dac-respin"$} $text] \
         [regexp -line {^name = "dac"$} $text] \
         [regexp {"build/(spice|layout|lef)/} $text] \
         [regexp {\[\[(fault|rebuilt)\]\]} $text] \
         [regexp {"build/respin/spice/conditions.spice"} $text]
-} -result {1 1 1 1 0 0 1}
+} -result {1 1 1 0 0 1}
 
 test respin-config-no-spec "a respin folder without its conditions fails" -body {
     set folder [file join $work spec_without_conditions]

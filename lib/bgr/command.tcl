@@ -14,6 +14,11 @@ commands:
   size [--limits F] [--margins F] [--report F] [--out F]
                                         the core's PTAT weight, R1 and R2, and the iref row's budget
                                         at every corner, into design/bgr/sizing.tcl
+  netlist [--record F] [--devices F] [--out DIR]
+                                        the schematic of the core, bgr.spice, from the record
+  iref-bench [--header F --netlist F --dir D]
+                                        the iref sign-off bench: the trim search at 27 C and 3.3 V,
+                                        then IREF at the run's temperature and supply
   stretch --netlist F --corner C [--temp T] [--limits F] [--out F]
                                         the netlist with every res_xhigh_po body scaled to its
                                         value at the run's temperature and sheet resistance
@@ -32,6 +37,14 @@ proc bgr::command {arguments} {
         size {
             uplevel #0 [list source [file join $here sizer.tcl]]
             bgr::size_command $arguments
+        }
+        netlist {
+            uplevel #0 [list source [file join $here netlist.tcl]]
+            bgr::netlist::command $arguments
+        }
+        iref-bench {
+            uplevel #0 [list source [file join $here iref_bench.tcl]]
+            bgr::iref::command $arguments
         }
         stretch {
             uplevel #0 [list source [file join $here resistor.tcl]]

@@ -3,9 +3,8 @@
 namespace eval respin {}
 
 # The text of CONFIG (the DAC's configuration) for the respin in BUILD with the limits file of
-# SPEC: named dac-respin, a variant of dac, so that the DAC's pending rows cover it, with every
-# built path moved under BUILD, and without the planted faults and the rebuilt views, which
-# belong to the DAC's own record and views.
+# SPEC: named dac-respin, with every built path moved under BUILD, and without the planted faults
+# and the rebuilt views, which belong to the DAC's own record and views.
 proc respin::config {config spec build} {
     if {[catch {open $config r} channel]} {
         return -code error "configuration $config cannot be read"
@@ -19,9 +18,6 @@ proc respin::config {config spec build} {
     set seen {}
     foreach line $lines {
         if {[regexp {^\s*\[\[?([^\]]+)\]\]?\s*$} $line -> table]} {
-            if {$top} {
-                append text "\[vars\]\nvariant = \"respin\"\n\n"
-            }
             set keep [expr {$table ni {fault rebuilt}}]
             set top 0
         }
@@ -32,7 +28,7 @@ proc respin::config {config spec build} {
             set line "include = \"$limits\""
             lappend seen include
         } elseif {$top && [regexp {^name = "dac"$} $line]} {
-            set line {name = "dac-$variant"}
+            set line {name = "dac-respin"}
             lappend seen name
         }
         foreach folder {spice layout lef} {

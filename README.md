@@ -64,8 +64,8 @@ capacitance per side and the sample rate) are in `design/conditions.tcl`. The si
 into the sizing record, the netlister writes them as `.param iunit rload cload tsample` into
 `build/spice/conditions.spice`, which every bench and sign-off include, and the layout draws
 the VSS and output buses for the full-scale current. No other file spells them out, and
-`tests/conditions.test` fails when one of them turns up as a literal in `lib/`, `benches/` or
-`layout/`.
+`tests/conditions.test` fails when one of them turns up as a literal in `lib/` (but the
+bandgap's own `lib/bgr/`, whose conditions come from its limits file), `benches/` or `layout/`.
 
 A respin for another chip takes two files in one folder: `dac.limits.toml`, a limits file with
 the seven corners and the rows of `signoff/dac.limits.toml` at their new values, and
@@ -77,9 +77,10 @@ sizes the design for them, writes the record, the netlists, the layouts and the 
 `build/respin/`, runs the layout check and signs it off with `build/respin/dac-respin.toml`,
 which `nascent-sizer respin-config` writes from `signoff/dac.toml` (the DAC's benches on the
 respin's limits, without the planted faults). `tests/cases/respin/` holds an example, 15 uA
-units into 1.2 kohm and 150 fF per side at 200 MS/s. The respin is signed off as a variant of
-`dac`, so the DAC's pending rows stand for it too, and sign-off's lock check notes that its
-limits are its own.
+units into 1.2 kohm and 150 fF per side at 200 MS/s. Its sign-off passes the lock check, which
+notes that its limits are its own, and every check but the sndr_transient row, which has no
+bench yet. That row stands in `signoff/pending` for the DAC only, so the respin's verdict reads
+SIGNOFF FAIL until the system bench exists.
 
 ## Tools
 
@@ -156,5 +157,10 @@ The bandgap that will supply the DAC's IREF is under way, with its own limits fi
 `design/bgr/characterisation.rst`, `bgr size` chooses the core's PTAT weight, R1 and R2 and
 writes the record `design/bgr/sizing.tcl` with the iref row's budget at every corner, and
 `bgr stretch` rewrites a netlist's res_xhigh_po bodies for a temperature, because ngspice
-drops their temperature coefficients. `doc/bgr.rst` explains the figures. Its rows, benches,
-cells and faults that are not built yet are listed in `signoff/pending`.
+drops their temperature coefficients. `bgr netlist` (part of `make netlist`) writes the core's
+schematic `build/spice/bgr.spice` from the record and `design/bgr/devices.tcl`, and
+`bgr iref-bench` is the iref bench of `signoff run signoff/bgr.toml`. CI does not run that
+configuration yet, because mismatch draws of the core without a working point make the bench's
+transient crawl (the configuration's note gives the figures). `make bgr` checks that the characterisation and the record are what the commands
+write. `doc/bgr.rst` explains the figures. Its rows, benches, cells and faults that are not built
+yet are listed in `signoff/pending`.
