@@ -57,11 +57,12 @@ The core's weights
 keeps the weight whose worst end over every corner is the least. On the record of the commit
 that added this note the weight is 0.0510, with Q1 at 1.02 uA, R1 53.62 kohm and R2 36.01 kohm
 (drawn at 25 C), and the balanced ends are ss at -40 C (-2.96%) and ff at 125 C (-2.99%). R1 is
-four units of 2 x 13.09 um (13.41 kohm) and R2 about 2.7 of them.
+four units of 6 x 39.9 um (13.41 kohm) and R2 about 2.7 of them. The units are that wide
+because the R2s set most of the core's offset between its sides (see the iref bench below).
 
 The record also gives the iref row's budget at every corner (review case B2). The bow is IREF
 at each end with tt's resistor TC, and the process part is what the corner's own TC adds.
-Mismatch is 3 sigma from the kit's coefficients alone: the R1 and R2 bodies (0.45% and 0.55%
+Mismatch is 3 sigma from the kit's coefficients alone: the R1 and R2 bodies (0.15% and 0.18%
 one sigma), Q1 against Q2's eight units (0.06 mV) and an assumed 20/4 um pfet input pair in the
 amplifier (1.9 mV), each trimmed at 27 C like a chip. Half a trim step (0.38%) and the line row
 (0.5%) are taken whole.
@@ -70,16 +71,16 @@ amplifier (1.9 mV), each trimmed at 27 C like a chip. Half a trim step (0.38%) a
 Corner   Trim R2  Bow     TC part  Bow     TC part  3 sigma Lowest  Highest Margin
          (%)      -40 C   -40 C    125 C   125 C    125 C   (%)     (%)     (%)
 ======== ======== ======= ======== ======= ======== ======= ======= ======= =======
-tt        0.00    -2.32    0.00    -1.69    0.00    0.32    -3.34   0.88     0.66
-ss       -13.56   -2.10   -0.86    -2.17    2.01    0.30    -3.97   1.03     0.03
-ff        18.63   -2.61    0.87    -1.03   -1.95    0.35    -4.22   0.88    -0.22
-sf       -0.29    -2.32    0.00    -1.72    0.00    0.32    -3.34   0.88     0.66
-fs        0.11    -2.32    0.00    -1.68    0.00    0.32    -3.34   0.88     0.66
+tt        0.00    -2.32    0.00    -1.69    0.00    0.31    -3.34   0.88     0.67
+ss       -13.56   -2.10   -0.86    -2.17    2.01    0.29    -3.97   1.01     0.04
+ff        18.63   -2.61    0.87    -1.03   -1.95    0.34    -4.20   0.88    -0.20
+sf       -0.29    -2.32    0.00    -1.72    0.00    0.31    -3.33   0.88     0.67
+fs        0.11    -2.32    0.00    -1.68    0.00    0.31    -3.33   0.88     0.67
 ======== ======== ======= ======== ======= ======== ======= ======= ======= =======
 
 The rows ss and ff stand for ss_hot and ss_cold, and ff_hot and ff_cold, which have the same
 process and resistor corner and so the same budget. The margin is the room left to the iref row's
-19.2 to 20.8 uA. The budget closes at tt, sf, fs and ss and misses at ff by 0.22%, where the
+19.2 to 20.8 uA. The budget closes at tt, sf, fs and ss and misses at ff by 0.20%, where the
 low end at 125 C is set by ff's smaller resistor TC. The sizer says so and adds no curvature
 correction yet. The mismatch term is far smaller than the proof of concept's spread of 1.09% at
 125 C (review case B4), so the budget is not yet to be trusted at that end. It covers no mirror
@@ -111,8 +112,8 @@ XAA, XAB                     pfet_g5v0d10v5      20/4         input pair on Q1's
 XLA, XLB, XDR                nfet_g5v0d10v5      2/8, 19.2/8  the pair's load and the mirror gate's driver
 XCC                          nfet_g5v0d10v5      80/20, nf 8  about 4.7 pF on the amplifier's output
 XQ1, XQ2_1 ... XQ2_8         pnp_05v5_W3p40L3p40              Q1 and eight separate units of Q2
-XR1_1 ... XR1_4              res_xhigh_po        2 x 13.09    R1
-XR2A, XR2B                   res_xhigh_po        2 x 13.09    fixed part of R2 on each side
+XR1_1 ... XR1_4              res_xhigh_po        6 x 39.9     R1
+XR2A, XR2B                   res_xhigh_po        6 x 39.9     fixed part of R2 on each side
 start-up                     pfet / nfet                      compares R1's voltage with about 40% of
                                                               dVBE and kicks about 1 uA into the
                                                               amplifier's output while it reads dead
@@ -143,8 +144,8 @@ the code. The code nearest the centre of the iref_trimmed row is powered up on i
 that temperature, for ``iref_ua``. The search of one corner or sample is kept under the hash of
 its inputs, so its other temperatures reuse it.
 
-A first ``signoff run signoff/bgr.toml`` on the work tree after this part, stopped by hand,
-gave these figures on the schematic (iref_ua in uA, with the code found at 27 C and 3.3 V):
+A first ``signoff run signoff/bgr.toml`` on the work tree of commit 1e70fdc, whose resistor units
+were 2 um wide, stopped by hand, gave these figures on the schematic (iref_ua in uA, with the code found at 27 C and 3.3 V):
 
 ======== ==== ======== ======== ======== ============
 Corner   Code -40 C    27 C     125 C    Supply (V)
@@ -165,6 +166,9 @@ code 31 to 32, where the MSB's segments take over from the five lower bits. Two 
 crawl, and the run was stopped there. The core's offset between its two sides, from the two R2s
 (2 um units), the mirror and the input pair, is what breaks those draws: with 5% of the current
 in the diodes, about 9 mV of offset leaves no working point. The sizer's budget counts the offset
-in dVBE only, so it reads far too little mismatch (review case B4). Wider resistor units, a larger
-PTAT weight or a segmented MSB are the candidates for the next part.
+in dVBE only, so it reads far too little mismatch (review case B4). With the units 6 um wide, the
+bench at tt and 27 C on seeds 1 to 12 of the kit's _mm section failed 1 draw (no working point)
+where the 2 um units failed 4 (two without a working point, one ngspice stop and one still
+crawling after 150 s), and the drawn units are now 6 um wide. A larger PTAT weight or a segmented
+MSB are the next candidates.
 

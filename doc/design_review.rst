@@ -331,8 +331,10 @@ Found while sizing
      - high
      - Not fixed yet. The offset between the core's two sides (the R2s, the mirror and the
        pair) must stay well under the 9 mV that 5% of PTAT current tolerates, and the trim's
-       MSB must not overtake the lower bits under mismatch. CI does not run the bandgap's
-       sign-off until then, and the mismatch rows stay pending.
+       MSB must not overtake the lower bits under mismatch. The resistor units went from 2 to
+       6 um wide, which took the failing draws at tt and 27 C on seeds 1 to 12 from 4 to 1. CI
+       does not run the bandgap's sign-off until the rest is fixed, and the mismatch rows stay
+       pending.
      - The first ``signoff run signoff/bgr.toml`` on the work tree after the core was drawn
        ("The bandgap", The iref bench). The bench refuses the rising draws by its falling check
        (test iref-flat-step and the cases of review case B5).
@@ -366,8 +368,8 @@ Design review of the bandgap plan
      - high
      - The trim moves R2 on both sides, and the sizer writes the iref row's budget at every
        corner and says where it does not close.
-     - The budget in the record closes at tt, sf, fs and the ss corners (0.03% to spare at
-       ss) and misses at ff_hot and ff_cold by 0.215%, with the line row and half a trim step
+     - The budget in the record closes at tt, sf, fs and the ss corners (0.035% to spare at
+       ss) and misses at ff_hot and ff_cold by 0.203%, with the line row and half a trim step
        taken whole and no curvature correction yet. The iref_mismatch row on 40 samples needs
        the core of the next part and is not run yet.
    * - B3
@@ -384,7 +386,7 @@ Design review of the bandgap plan
        20.1 uA at code 0 with every node inside the rails.
      - high
      - The stretch refuses units under 1.41 um wide or 3 um long, and the sizer's unit is
-       2 um wide and 13.09 um long.
+       6 um wide and 39.9 um long.
      - The narrow and the short unit are refused with their messages (tests in
        ``tests/bgr_resistor.test``). The trim curve with a point out of order belongs to the
        iref bench of the next part and is not written yet.
@@ -401,7 +403,7 @@ Design review of the bandgap plan
        1.09%.
      - high
      - Not built yet. The record's mismatch term comes from the kit's coefficients (R1 and R2
-       bodies, Q1 against Q2 and the amplifier's pair) and gives 3 sigma of 0.32% at 125 C at
+       bodies, Q1 against Q2 and the amplifier's pair) and gives 3 sigma of 0.31% at 125 C at
        tt, far under the proof of concept's spread, so the fitted figure of the third part is
        needed before the budget can be trusted there.
      - Not written yet: the predicted and measured sigma of the drift and iref_mismatch on

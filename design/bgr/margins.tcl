@@ -10,9 +10,12 @@ ends            {-40 125}
 trim_bits       6
 trim_range_pct  24
 
-# R1 in units of res_xhigh_po at unit_w (um); R2 in units of the same value
+# R1 in units of res_xhigh_po at unit_w (um); R2 in units of the same value. The units are wide
+# because the R2s' mismatch sets most of the core's offset between its sides, which leaves a draw
+# without a working point: on the iref bench at tt and 27 C, seeds 1 to 12, 4 draws failed at 2 um
+# and 1 at 6 um.
 r1_units        4
-unit_w          2
+unit_w          6
 
 # the amplifier's pfet_g5v0d10v5 input pair (um), whose offset adds to dVBE
 pair_w          20
