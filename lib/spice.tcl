@@ -50,6 +50,16 @@ except ValueError:
     json::json2dict $rest
 }
 
+# PATH as the project names it, relative to its root, for the first lines of generated files
+proc spice::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
 # the specification's corners
 proc spice::corners {limitsfile} {
     set result {}

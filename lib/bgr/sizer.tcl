@@ -373,7 +373,7 @@ proc bgr::core::unit_length {model w kohm} {
 
 # the record's text
 proc bgr::core::record_text {result limits marginsfile report} {
-    set text "# Written by nascent-sizer bgr size from [relative $limits], [relative $marginsfile] and [relative $report]; do not edit\n"
+    set text "# Written by nascent-sizer bgr size from [spice::relative $limits], [spice::relative $marginsfile] and [spice::relative $report]; do not edit\n"
     append text "record 1 kit sky130A block bgr\n\n"
     append text "# the core: PTAT weight at tt and 27 C, Q1's current, R1 and R2 drawn at 25 C on the typical sheet\n"
     append text [format "core target_ua %.3f weight %.4f diode_ua %.4f r1_kohm %.4f r2_kohm %.4f\n" \
@@ -420,15 +420,6 @@ proc bgr::core::record_text {result limits marginsfile report} {
         append text "# the budget closes at every corner\n"
     }
     return $text
-}
-
-proc bgr::core::relative {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root]+1 end]
-    }
-    return $path
 }
 
 proc bgr::core::write {text out} {

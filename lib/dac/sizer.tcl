@@ -536,16 +536,6 @@ proc sizer::size {limits margins_file devices_file work {kitfile ""} {conditions
     return [summary $chosen]
 }
 
-# a path as the record's first line names it: relative to the project when inside it
-proc sizer::shown {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # The sizing record: M1 and bias_n as sized, the fixed devices as they stand, the figures per corner.
 proc sizer::record_text {result limits margins_file devices_file {conditions_file ""}} {
     if {$conditions_file eq ""} {
@@ -556,13 +546,13 @@ proc sizer::record_text {result limits margins_file devices_file {conditions_fil
     set l [dict get $result l]
     set fit [dict get $result fit]
     set bias_w [format %g [expr {$w * [dict get $margins bias_fraction]}]]
-    set text "# Written by nascent-sizer size from [shown $limits], [shown $conditions_file], [shown $margins_file] and [shown $devices_file]; do not edit\n"
+    set text "# Written by nascent-sizer size from [spice::relative $limits], [spice::relative $conditions_file], [spice::relative $margins_file] and [spice::relative $devices_file]; do not edit\n"
     append text "record 1 kit sky130A\n"
     append text "[record::conditions_line [dict get $result conditions]]\n\n"
     append text "# current source, and the bias branch that copies it at [dict get $margins bias_fraction] of its width\n"
     append text "device m1     nfet_g5v0d10v5 w $w l $l nf [dict get $margins m1_fingers]\n"
     append text "device bias_n nfet_g5v0d10v5 w $bias_w l $l nf 1\n\n"
-    append text "# the other devices as [shown $devices_file] gives them, with the switch, the cascode and the\n"
+    append text "# the other devices as [spice::relative $devices_file] gives them, with the switch, the cascode and the\n"
     append text "# diodes that set VCASC and VDRV as sized\n"
     set channel [open $devices_file r]
     set lines [split [string trim [read $channel]] \n]
