@@ -338,6 +338,12 @@ Found while sizing
      - The first ``signoff run signoff/bgr.toml`` on the work tree after the core was drawn
        ("The bandgap", The iref bench). The bench refuses the rising draws by its falling check
        (test iref-flat-step and the cases of review case B5).
+   * - N6
+     - The datasheet called the tt-only mismatch rows the worst over the corners; ff_cold
+       reads 22 to 23% more.
+     - low
+     - The datasheet says tt only and gives ff_cold's figures.
+     - Test datasheet-mismatch-tt.
 
 Design review of the bandgap plan
 ---------------------------------

@@ -287,7 +287,8 @@ proc datasheet::text {options} {
     append text "[dict get $conditions load_ff] fF per side to AVDD, at [dict get $conditions sample_rate_mhz] MS/s.\n"
     append text "Every figure below comes from the sign-off run of $run\n"
     append text "on the extracted layout, except the sizing tables, which are the sizer's figures on the\n"
-    append text "schematic. That run's verdict was SIGNOFF [dict get $report verdict], so the block is\n"
+    append text "schematic, and the three mismatch figures at ff_cold under Specification, which name their\n"
+    append text "own run. The sign-off run's verdict was SIGNOFF [dict get $report verdict], so the block is\n"
     append text [expr {[dict get $report verdict] eq "PASS" ? "signed off.\n\n" : "not signed off.\n\n"}]
 
     # ports
@@ -309,8 +310,15 @@ proc datasheet::text {options} {
     foreach {title stretch} {Specification 0 {Stretch rows} 1} {
         append text [section $title]
         if {!$stretch} {
-            append text "The worst figure of every row over the corners (and over the 40 mismatch samples\n"
-            append text "where the row says so), with the corner or sample where it lies.\n\n"
+            # the commands behind the ff_cold figures are in the sizing notes, Static linearity
+            append text "The worst figure of every row over the corners, with the corner or sample where it lies.\n"
+            append text "The four mismatch rows (unit_mismatch, dnl_mismatch, inl_mismatch and sndr_mismatch)\n"
+            append text "draw their 40 fixed-seed samples at tt only, so they are not figures over the corners,\n"
+            append text "and for three of them tt is not the worst. At ff_cold, the sizer's binding corner for\n"
+            append text "sigma(I)/I, the same 40 samples on the extracted array read a unit mismatch sigma of 0.648%, a\n"
+            append text "worst DNL of 0.0269 LSB and a worst INL of 0.0418 LSB (``signoff sim`` on the tree of\n"
+            append text "commit cad047f; sizing notes, Static linearity). The project holds no figure of\n"
+            append text "sndr_mismatch at another corner.\n\n"
         }
         set table {}
         foreach row $rows {
