@@ -310,7 +310,6 @@ proc datasheet::text {options} {
     foreach {title stretch} {Specification 0 {Stretch rows} 1} {
         append text [section $title]
         if {!$stretch} {
-            # the commands behind the ff_cold figures are in the sizing notes, Static linearity
             append text "The worst figure of every row over the corners, with the corner or sample where it lies.\n"
             append text "The four mismatch rows (unit_mismatch, dnl_mismatch, inl_mismatch and sndr_mismatch)\n"
             append text "draw their 40 fixed-seed samples at tt only, so they are not figures over the corners,\n"
